@@ -1,0 +1,48 @@
+# Yersub build, simulation and test targets
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/yersub.toml
+BUILD    := build
+LOGIC    := $(BUILD)/logic
+PYTHON   ?= python3
+RTL      := rtl/osc_trim.sv
+COSIM    := $(LOGIC)/osc_trim_cosim.so
+
+.PHONY: all build lock typ test pytest signoff logic_bench clean
+
+all: build
+
+build: $(COSIM) $(LOGIC)/osc_trim_bench
+
+# d_cosim model of the trim logic
+$(COSIM): $(RTL) rtl/osc_trim_cosim.v
+	rm -rf $(LOGIC)/cosim && mkdir -p $(LOGIC)/cosim
+	cp $^ $(LOGIC)/cosim/
+	cd $(LOGIC)/cosim && ngspice vlnggen -- --top-module osc_trim_cosim osc_trim_cosim.v osc_trim.sv > vlnggen.log 2>&1
+	test -s $(LOGIC)/cosim/osc_trim_cosim.so
+	cp $(LOGIC)/cosim/osc_trim_cosim.so $@
+
+$(LOGIC)/osc_trim_bench: $(RTL) rtl/bench/osc_trim_bench.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+logic_bench: $(LOGIC)/osc_trim_bench
+	vvp -n $<
+
+# Copy of the locked limits; CI compares it with `signoff run` and never runs this target.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) steady --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+test: build pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+// Oscillator bias trim: a 4-bit successive approximation that centres the ring on 1 MHz.
+// We count both edges of osc during one clk_ref period (61.04 edges at 1 MHz against 32.768 kHz)
+// and keep a trial bit when the count is 62 or fewer. The search waits for one window with at
+// least 16 edges before it starts (the first, partial window after reset counts), repeats any step
+// whose window was short, and gates its own clock off once done is asserted.
+`timescale 1ns / 1ps
+
+module osc_trim #(
+    parameter int unsigned KEEP_MAX   = 62,
+    parameter int unsigned START_MIN  = 16
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       osc,
+    output logic [3:0] code,
+    output logic       done
+);
+
+    typedef enum logic [1:0] {GUARD, STEP, FINISHED} state_t;
+
+    logic       reset_sync_1, reset_sync_n;
+    logic       enable_latch;
+    logic       gated_clock;
+    logic [2:0] rise_ref, fall_ref;
+    logic       rise_boundary, fall_boundary;
+    logic [1:0] settle;
+    logic       evaluate;
+    logic [6:0] rise_count, rise_mark, rise_window;
+    logic [6:0] fall_count, fall_mark, fall_window;
+    logic [7:0] edges;
+    state_t     state;
+    logic [1:0] bit_index;
+
+    // reset release, synchronised to osc
+    always_ff @(posedge osc or negedge rst_n)
+        if (!rst_n) {reset_sync_n, reset_sync_1} <= 2'b00;
+        else        {reset_sync_n, reset_sync_1} <= {reset_sync_1, 1'b1};
+
+    // clock gate, latch open while osc is low
+    always_latch
+        if (!osc) enable_latch = !done;
+
+    assign gated_clock = osc & enable_latch;
+
+    // Rising and falling edges are counted in windows of their own, each opened and closed by clk_ref
+    // synchronised on that edge. The two windows are offset by half a period, so their sum has the
+    // resolution of one edge rather than one period.
+    always_ff @(posedge gated_clock or negedge reset_sync_n)
+        if (!reset_sync_n) begin
+            rise_ref    <= '0;
+            rise_count  <= '0;
+            rise_mark   <= '0;
+            rise_window <= '0;
+        end else begin
+            rise_ref   <= {rise_ref[1:0], clk_ref};
+            rise_count <= rise_count + 7'd1;
+            if (rise_boundary) begin
+                rise_mark   <= rise_count;
+                rise_window <= rise_count - rise_mark;
+            end
+        end
+
+    always_ff @(negedge gated_clock or negedge reset_sync_n)
+        if (!reset_sync_n) begin
+            fall_ref    <= '0;
+            fall_count  <= '0;
+            fall_mark   <= '0;
+            fall_window <= '0;
+        end else begin
+            fall_ref   <= {fall_ref[1:0], clk_ref};
+            fall_count <= fall_count + 7'd1;
+            if (fall_boundary) begin
+                fall_mark   <= fall_count;
+                fall_window <= fall_count - fall_mark;
+            end
+        end
+
+    assign rise_boundary = rise_ref[1] & !rise_ref[2];
+    assign fall_boundary = fall_ref[1] & !fall_ref[2];
+
+    // The falling window closes within one and a half periods of the rising one, so the sum is read
+    // two rising edges after the rising boundary.
+    always_ff @(posedge gated_clock or negedge reset_sync_n)
+        if (!reset_sync_n) settle <= '0;
+        else               settle <= {settle[0], rise_boundary};
+
+    assign evaluate = settle[1];
+    assign edges    = {1'b0, rise_window} + {1'b0, fall_window};
+
+    // search
+    always_ff @(posedge gated_clock or negedge reset_sync_n)
+        if (!reset_sync_n) begin
+            state     <= GUARD;
+            bit_index <= 2'd3;
+            code      <= 4'b1000;
+            done      <= 1'b0;
+        end else if (evaluate) begin
+            case (state)
+                GUARD:
+                    if (edges >= 8'(START_MIN)) state <= STEP;
+
+                STEP:
+                    if (edges >= 8'(START_MIN)) begin
+                        if (edges > 8'(KEEP_MAX)) code[bit_index] <= 1'b0;
+
+                        if (bit_index == 2'd0) begin
+                            state <= FINISHED;
+                            done  <= 1'b1;
+                        end else begin
+                            bit_index              <= bit_index - 2'd1;
+                            code[bit_index - 2'd1] <= 1'b1;
+                        end
+                    end
+
+                default: ;
+            endcase
+        end
+
+endmodule

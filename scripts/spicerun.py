@@ -1,0 +1,52 @@
+"""Running ngspice from a command bench: decks built on signoff's header and netlist, and their printed figures."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|undefined")
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set: run this through signoff")
+    return value
+
+
+def project_file(relative):
+    """A project SPICE file with the project files it includes written in, and $ROOT made absolute."""
+    path = ROOT / relative
+    if not path.is_file():
+        raise MeasureError(f"{relative}: no such project file")
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: project_file(match[1]), text)
+
+
+def parse_figures(text):
+    """The 'name = number' lines of an ngspice log, failing on any sign of a failed run."""
+    if FAILURE.search(text):
+        raise MeasureError("ngspice reported a failure: " + FAILURE.search(text)[0])
+    figures = {}
+    for line in text.splitlines():
+        if match := FIGURE.match(line):
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def run(deck_text, name, folder, minutes=40):
+    """Write the deck, run ngspice on one thread, and return its figures."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {deck}")
+    return parse_figures(log)
