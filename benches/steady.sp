@@ -5,18 +5,18 @@ Yersub steady state at 10 uA into 100 pF
 
 .control
 save v(vin) v(vll) v(vout) i(vsupply) i(vconverter) i(vload)
-tran 20n 400u
+tran 20n 250u
 
 let input_power = -v(vin) * i(vsupply)
 let converter_power = v(vll) * i(vconverter)
 let load_power = v(vout) * i(vload)
-meas tran vll_v avg v(vll) from=300u to=400u
-meas tran vout_v avg v(vout) from=300u to=400u
-meas tran vout_pp pp v(vout) from=300u to=400u
-meas tran vll_pp pp v(vll) from=300u to=400u
-meas tran pin avg input_power from=300u to=400u
-meas tran pconverter avg converter_power from=300u to=400u
-meas tran pload avg load_power from=300u to=400u
+meas tran vll_v avg v(vll) from=200u to=250u
+meas tran vout_v avg v(vout) from=200u to=250u
+meas tran vout_pp pp v(vout) from=200u to=250u
+meas tran vll_pp pp v(vll) from=200u to=250u
+meas tran pin avg input_power from=200u to=250u
+meas tran pconverter avg converter_power from=200u to=250u
+meas tran pload avg load_power from=200u to=250u
 
 let vout_mvpp = 1000 * vout_pp
 let vll_mvpp = 1000 * vll_pp

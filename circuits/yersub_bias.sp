@@ -2,8 +2,8 @@
 .subckt yersub_bias vin gnd iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 vp vn iref_reg
 
 * reference, stacked diodes so that the mirror below sees its own Vds
-XMNR r r gnd gnd sg13_lv_nmos w=10u l=13u ng=5 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-XMNRC iref iref r gnd sg13_lv_nmos w=1.5u l=2u ng=5 as=0.44p ad=0.44p ps=3.6u pd=3.6u
+XMNR r r gnd gnd sg13_lv_nmos w=10u l=13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+XMNRC iref iref r gnd sg13_lv_nmos w=1.5u l=2u ng=5 as=0.33p ad=0.33p ps=4.0u pd=4.0u
 
 * 20 nA into the pmos diode, 26 um2 for the regulator reference
 XMNM m r gnd gnd sg13_lv_nmos w=2u l=13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -12,17 +12,17 @@ XMNM m r gnd gnd sg13_lv_nmos w=2u l=13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58
 XMNMC pg iref m gnd sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * pmos diode, 10 units of 2 nA
-XMPD pg pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.87p ad=0.87p ps=7.2u pd=7.2u
+XMPD pg pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.66p ad=0.57p ps=8.0u pd=6.8u
 
 * regulator reference copy, 20 nA, matched to the diode
-XMPR iref_reg pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.87p ad=0.87p ps=7.2u pd=7.2u
+XMPR iref_reg pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.66p ad=0.57p ps=8.0u pd=6.8u
 
 * trim units: 13 fixed plus 1, 2, 4 and 8 switched
-XMU13 vn pg vin vin sg13_lv_pmos w=3.9u l=9u ng=13 as=1.13p ad=1.13p ps=9.0u pd=9.0u
+XMU13 vn pg vin vin sg13_lv_pmos w=3.9u l=9u ng=13 as=0.79p ad=0.79p ps=9.44u pd=9.44u
 XMU0 u0 pg vin vin sg13_lv_pmos w=0.3u l=9u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMU1 u1 pg vin vin sg13_lv_pmos w=0.6u l=9u ng=2 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMU2 u2 pg vin vin sg13_lv_pmos w=1.2u l=9u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XMU3 u3 pg vin vin sg13_lv_pmos w=2.4u l=9u ng=8 as=0.7p ad=0.7p ps=5.4u pd=5.4u
+XMU1 u1 pg vin vin sg13_lv_pmos w=0.6u l=9u ng=2 as=0.2p ad=0.11p ps=2.56u pd=1.36u
+XMU2 u2 pg vin vin sg13_lv_pmos w=1.2u l=9u ng=4 as=0.32p ad=0.23p ps=3.92u pd=2.72u
+XMU3 u3 pg vin vin sg13_lv_pmos w=2.4u l=9u ng=8 as=0.55p ad=0.46p ps=6.64u pd=5.44u
 
 * unit switches, long to keep leakage off vn at fast and hot
 XMS0 vn sel0 u0 vin sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u

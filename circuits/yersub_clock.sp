@@ -1,7 +1,9 @@
 * Yersub clock: starved five-stage ring, squaring and two-phase non-overlap
 .subckt yersub_clock vin gnd vp vn phi1 phi2 osc
 
-* ring, each stage starved by one copy of the bias diodes
+* ring
+* Starve devices carry about 0.65 of the trimmed current, which puts code 1000 near 1 MHz.
+* Switches are 0.5 um long to add gate load and keep leakage down at fast and hot.
 XR1PS r1p vp vin vin sg13_lv_pmos w=0.65u l=2u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u
 XR1P r1 r5 r1p vin sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XR1N r1 r5 r1n gnd sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -23,71 +25,60 @@ XR5P r5 r4 r5p vin sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u 
 XR5N r5 r4 r5n gnd sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XR5NS r5n vn gnd gnd sg13_lv_nmos w=0.65u l=2u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u
 
-* ring squaring: starved Schmitt, long-channel inverter, driver
-XQ0PS q0a vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XQ0P1 q0b r5 q0a vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQ0P2 s0 r5 q0b vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQ0P3 gnd s0 q0b vin sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ0N2 s0 r5 q0c gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ0N1 q0c r5 q0d gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ0N3 vin s0 q0c gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ0NS q0d vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XL0PL l0p gnd vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* ring squaring
+* A plain inverter starved at four times the trimmed current, then a long-channel
+* limited inverter and the driver. We use no Schmitt feedback here, because its
+* regenerative trip made ngspice lose the solution at loose tolerances, and at low
+* current its feedback device could hold the stage.
+* Long-channel limiters cap the limited inverter's crowbar near 9 uA.
+* Driver sized for 25 fF at under 3 ns.
+XQ0PS q0p vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XQ0P s0 r5 q0p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQ0N s0 r5 q0n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XQ0NS q0n vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XL0PL l0p gnd vin vin sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XL0P x0 s0 l0p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XL0N x0 s0 l0n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XL0NL l0n vin gnd gnd sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XL0NL l0n vin gnd gnd sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XD0P osc x0 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XD0N osc x0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* non-overlap NANDs, starved: phase 1 on osc and phase 2 off, phase 2 on x0 and phase 1 off
-XA1PS a1p vp vin vin sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XA1PA y1 osc a1p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XA1PB y1 f2 a1p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XA1NA y1 osc a1m gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XA1NB a1m f2 a1n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XA1NS a1n vn gnd gnd sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XA2PS a2p vp vin vin sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XA2PA y2 x0 a2p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XA2PB y2 f1 a2p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XA2NA y2 x0 a2m gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XA2NB a2m f1 a2n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XA2NS a2n vn gnd gnd sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* dead-time delay
+* Starved at the trimmed current, so the fall or rise of yd to the next trip sets the
+* dead time. The delayed copy is squared like the ring, so nothing downstream sees a
+* slow edge. We keep this path free of feedback: the cross-coupled NAND pair it
+* replaces formed a latch that ngspice could not solve in one long step.
+XYPS ydp vp vin vin sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYP yd osc ydp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XYN yd osc ydn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XYNS ydn vn gnd gnd sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XQDPS qdp vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XQDP sd yd qdp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQDN sd yd qdn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XQDNS qdn vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XLDPL ldp gnd vin vin sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XLDP xd sd ldp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XLDN xd sd ldn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XLDNL ldn vin gnd gnd sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XDDP od xd vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XDDN od xd gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* phase 1 squaring and driver
-XQ1PS q1a vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XQ1P1 q1b y1 q1a vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQ1P2 s1 y1 q1b vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQ1P3 gnd s1 q1b vin sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ1N2 s1 y1 q1c gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ1N1 q1c y1 q1d gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ1N3 vin s1 q1c gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ1NS q1d vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XL1PL l1p gnd vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XL1P x1 s1 l1p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XL1N x1 s1 l1n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XL1NL l1n vin gnd gnd sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XD1P phi1 x1 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XD1N phi1 x1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XF1P f1 phi1 vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XF1N f1 phi1 gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* phase 1, osc and its delayed copy
+* NAND nmos doubled for the stack
+XN1PA n1 osc vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN1PB n1 od vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN1NA n1 osc n1m gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN1NB n1m od gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XD1P phi1 n1 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XD1N phi1 n1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* phase 2 squaring and driver
-XQ2PS q2a vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XQ2P1 q2b y2 q2a vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQ2P2 s2 y2 q2b vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQ2P3 gnd s2 q2b vin sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ2N2 s2 y2 q2c gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ2N1 q2c y2 q2d gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ2N3 vin s2 q2c gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XQ2NS q2d vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=0.35p ad=0.35p ps=3.0u pd=3.0u
-XL2PL l2p gnd vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XL2P x2 s2 l2p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XL2N x2 s2 l2n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XL2NL l2n vin gnd gnd sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XD2P phi2 x2 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XD2N phi2 x2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XF2P f2 phi2 vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XF2N f2 phi2 gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* phase 2, the inverted pair
+XN2PA n2 x0 vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN2PB n2 xd vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN2NA n2 x0 n2m gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN2NB n2m xd gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XD2P phi2 n2 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XD2N phi2 n2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * wire
 Cw_r1 r1 gnd 2f
@@ -96,13 +87,11 @@ Cw_r3 r3 gnd 2f
 Cw_r4 r4 gnd 2f
 Cw_r5 r5 gnd 2f
 Cw_s0 s0 gnd 1f
-Cw_s1 s1 gnd 1f
-Cw_s2 s2 gnd 1f
 Cw_x0 x0 gnd 2f
-Cw_x1 x1 gnd 1f
-Cw_x2 x2 gnd 1f
-Cw_y1 y1 gnd 2f
-Cw_y2 y2 gnd 2f
-Cw_f1 f1 gnd 1f
-Cw_f2 f2 gnd 1f
+Cw_yd yd gnd 2f
+Cw_sd sd gnd 1f
+Cw_xd xd gnd 2f
+Cw_od od gnd 1f
+Cw_n1 n1 gnd 1f
+Cw_n2 n2 gnd 1f
 .ends yersub_clock

@@ -10,13 +10,14 @@ from pathlib import Path
 import spicerun
 import waveform
 
-SETTLE = 200e-6
-SPAN = 50e-6
+SETTLE = 80e-6
+SPAN = 20e-6
 
 TRANSIENT = """\
 * V_LL at the corner and load
 .include {header}
 .include {netlist}
+{cells}
 {whole}
 .param iload={iload}
 .control
@@ -76,7 +77,7 @@ def main():
     common = {"header": spicerun.environment("header"), "netlist": spicerun.environment("netlist"),
               "iload": spicerun.environment("iload"), "vdd": spicerun.environment("vdd")}
     whole = spicerun.project_file("benches/lib/whole.sp")
-    printed = spicerun.run(TRANSIENT.format(whole=whole, stop=SETTLE, start=SETTLE - SPAN, **common), "settle", folder)
+    printed = spicerun.run(TRANSIENT.format(whole=whole, cells=spicerun.kit_cells(), stop=SETTLE, start=SETTLE - SPAN, **common), "settle", folder)
     if "vll_level" not in printed:
         raise waveform.MeasureError("the transient printed no V_LL")
     caps = "\n".join(f"xoutput{index} vll 0 cap_cmim w=75u l=75u" for index in range(36))

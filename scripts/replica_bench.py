@@ -1,30 +1,38 @@
 """Replica current after the reference trim, over one mismatch draw at one corner.
 
-The trim code is chosen at ttrim and vtrim from an operating point at every code, with V_LL forced, then the
-whole circuit powers up at the corner with that code, carries 1 uA and steps to 20 uA. One ngspice run does
-both, so the draw is the same throughout.
+The whole circuit first powers up at ttrim and vtrim, carrying 1 uA, and the trim code is found inside that one
+transient as a tester would: the current at code 1000 predicts the code through the mirror's linear trim law,
+that code is measured, then its neighbour on the side of 10 nA, and the nearer of the two is kept. The circuit
+then powers up again at the corner with that code, carries 1 uA and steps to 20 uA. One ngspice run does both,
+so the mismatch draw is the same throughout.
 """
 
 import math
+import re
 from pathlib import Path
 
 import spicerun
 import waveform
 
 TARGET = 10e-9
-STEP_AT = 400e-6
-STOP = 700e-6
-SPAN = 50e-6
+TRIM_BASE = 0.86 / 0.0213   # the trim mirror's fixed part, in codes (0.86 of a unit, 2.13% a code)
+FIRST_WINDOW = 70e-6
+WINDOW = 20e-6
+AVERAGE = 5e-6
+STEP_AT = 80e-6
+STOP = 150e-6
+SPAN = 20e-6
 
 CIRCUIT = """\
 * replica trim and corner check
 .include {header}
 .include {netlist}
+{cells}
 {top}
 {logic}
 {load}
 
-.param supply={vtrim} code=8 trimming=1
+.param supply={vtrim} code=8
 
 * supply, reference, clock and reset as in the whole-circuit testbench
 vsupply supply 0 PWL(0 0 10u {{supply}})
@@ -52,38 +60,77 @@ rtrim0 trim0_source reg_trim_0 1k
 xdut vin 0 iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 reg_trim_3 reg_trim_2 reg_trim_1 reg_trim_0
 + vll vll_reg vout mon osc yersub
 xlogic vin 0 clk_ref rst_n osc osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 done osc_trim_logic
+vconverter vll vll_reg 0
 vreplica mon 0 0
 
-* While the code is chosen, V_LL is forced from the tester and the converter is left open.
-rconverter vll vll_reg {{trimming > 0.5 ? 1e12 : 1e-3}}
-vforce force 0 {{supply / 2}}
-rforce force vll_reg {{trimming > 0.5 ? 1k : 1e12}}
-
-* load: 1 uA, then 20 uA from {step_at}
+* load: 1 uA, then 20 uA from {step_at} in the corner run
 xload vout 0 load_domain current=1u
 bstep vout 0 i = 19u * (time > {step_at} ? 1 : 0) * (1 - exp(-max(v(vout), 0) / 0.02))
 
 .control
-let best = 8
-let besterror = 1
-let code = 0
-while code < 16
-  alterparam code = $&code
-  reset
-  option temp={ttrim}
-  op
-  let error = abs(i(vreplica) - {target})
-  if error < besterror
-    let besterror = error
-    let best = code
+option temp={ttrim}
+save v(vout) i(vreplica)
+
+* trim search at ttrim and vtrim
+let code = 8
+let window_end = {first_window}
+stop when time > $&window_end
+tran 20n {search_stop}
+let from = window_end - {average}
+meas tran current avg i(vreplica) from=$&from to=$&window_end
+echo "trim_window0 = $&code $&current"
+let predicted = floor(({target} / current) * ({base} + 8) - {base} + 0.5)
+let code = predicted
+if code < 0
+  let code = 0
+end
+if code > 15
+  let code = 15
+end
+let window = 1
+while window < 3
+  let level3 = {vtrim} * floor(code / 8)
+  let level2 = {vtrim} * (floor(code / 4) - 2 * floor(code / 8))
+  let level1 = {vtrim} * (floor(code / 2) - 2 * floor(code / 4))
+  let level0 = {vtrim} * (code - 2 * floor(code / 2))
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  let window_end = window_end + {window}
+  delete all
+  stop when time > $&window_end
+  resume
+  let from = window_end - {average}
+  meas tran current avg i(vreplica) from=$&from to=$&window_end
+  echo "trim_window$&window = $&code $&current"
+  if window = 1
+    let first_code = code
+    let first_current = current
+    if current > {target}
+      let code = code - 1
+    else
+      let code = code + 1
+    end
+    if code < 0
+      let code = 1
+    end
+    if code > 15
+      let code = 14
+    end
+  else
+    let best = first_code
+    if abs(current - {target}) < abs(first_current - {target})
+      let best = code
+    end
   end
-  echo "trim_code$&code = $&i(vreplica)"
-  let code = code + 1
+  let window = window + 1
 end
 echo "trim_best = $&best"
 
+* corner run with the chosen code
+delete all
 alterparam code = $&best
-alterparam trimming = 0
 alterparam supply = {vdd}
 reset
 option temp={temp}
@@ -97,10 +144,10 @@ wrdata replica.txt v(vout) i(vreplica)
 """
 
 
-def figures(sweep, best, table):
-    """Trimmed and untrimmed errors from the code sweep and the corner transient."""
-    if len(sweep) != 16 or best not in sweep:
-        raise waveform.MeasureError(f"the code sweep gave {len(sweep)} codes and chose {best}")
+def figures(windows, best, table):
+    """Trimmed and untrimmed errors from the search windows, each (code, current), and the corner transient."""
+    if len(windows) != 3 or windows[0][0] != 8 or best not in (windows[1][0], windows[2][0]):
+        raise waveform.MeasureError(f"the trim search gave {len(windows)} windows and chose {best}")
     time, vout, replica = table["time"], table["v(vout)"], table["i(vreplica)"]
     light = waveform.average(time, replica, STEP_AT - SPAN, STEP_AT)
     heavy = waveform.average(time, replica, STOP - SPAN, STOP)
@@ -109,7 +156,7 @@ def figures(sweep, best, table):
     after = time > STEP_AT
     return {
         "error_pct": waveform.worst(errors),
-        "untrimmed_error_pct": abs(sweep[8] / TARGET - 1) * 100,
+        "untrimmed_error_pct": abs(windows[0][1] / TARGET - 1) * 100,
         "trim_code": best,
         "replica_light_na": light * 1e9,
         "replica_heavy_na": heavy * 1e9,
@@ -119,18 +166,21 @@ def figures(sweep, best, table):
 
 def main():
     folder = Path(spicerun.environment("dir"))
+    vtrim = float(spicerun.environment("vtrim"))
     deck = CIRCUIT.format(
-        header=spicerun.environment("header"), netlist=spicerun.environment("netlist"),
+        header=spicerun.environment("header"), netlist=spicerun.environment("netlist"), cells=spicerun.kit_cells(),
         top=spicerun.project_file("circuits/yersub.sp"), logic=spicerun.project_file("benches/lib/logic.sp"),
-        load=spicerun.project_file("benches/lib/load.sp"), vtrim=spicerun.environment("vtrim"),
-        ttrim=spicerun.environment("ttrim"), vdd=spicerun.environment("vdd"), temp=spicerun.environment("temp"),
-        target=TARGET, step_at=STEP_AT, stop=STOP)
-    printed = spicerun.run(deck, "replica", folder)
-    sweep = {int(name[len("trim_code"):]): value for name, value in printed.items() if name.startswith("trim_code")}
-    if "trim_best" not in printed or not math.isfinite(printed["trim_best"]):
-        raise waveform.MeasureError("the trim sweep chose no code")
+        load=spicerun.project_file("benches/lib/load.sp"), vtrim=vtrim, ttrim=spicerun.environment("ttrim"),
+        vdd=spicerun.environment("vdd"), temp=spicerun.environment("temp"), target=TARGET, step_at=STEP_AT,
+        stop=STOP, first_window=FIRST_WINDOW, window=WINDOW, average=AVERAGE, base=TRIM_BASE,
+        search_stop=FIRST_WINDOW + 3 * WINDOW)
+    log = spicerun.run_log(deck, "replica", folder)
+    windows = [(int(float(code)), float(current)) for code, current in re.findall(r"(?m)^trim_window\d+ = (\S+) (\S+)$", log)]
+    best = re.search(r"(?m)^trim_best = (\S+)$", log)
+    if not best or not math.isfinite(float(best[1])):
+        raise waveform.MeasureError("the trim search chose no code")
     table = waveform.read_table(folder / "replica.txt")
-    for name, value in figures(sweep, int(printed["trim_best"]), table).items():
+    for name, value in figures(windows, int(float(best[1])), table).items():
         print(f"{name} = {value:.6g}")
 
 

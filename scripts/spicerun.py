@@ -8,6 +8,7 @@ from pathlib import Path
 from waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|undefined")
 
@@ -28,6 +29,14 @@ def project_file(relative):
     return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: project_file(match[1]), text)
 
 
+def kit_cells():
+    """The kit's standard-cell netlists, for the logic's port cells, which signoff's netlist leaves out."""
+    path = Path(os.path.expandvars(KIT_CELLS))
+    if not path.is_file():
+        raise MeasureError(f"{path}: the kit's standard-cell netlists are missing")
+    return f".include {path}"
+
+
 def parse_figures(text):
     """The 'name = number' lines of an ngspice log, failing on any sign of a failed run."""
     if FAILURE.search(text):
@@ -41,6 +50,11 @@ def parse_figures(text):
 
 def run(deck_text, name, folder, minutes=40):
     """Write the deck, run ngspice on one thread, and return its figures."""
+    return parse_figures(run_log(deck_text, name, folder, minutes))
+
+
+def run_log(deck_text, name, folder, minutes=40):
+    """Write the deck, run ngspice on one thread, and return its log once it shows no failure."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -49,4 +63,5 @@ def run(deck_text, name, folder, minutes=40):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise MeasureError(f"ngspice exited with {done.returncode} on {deck}")
-    return parse_figures(log)
+    parse_figures(log)
+    return log

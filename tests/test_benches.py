@@ -77,15 +77,15 @@ def replica_table(light, heavy):
     time = np.linspace(0, replica_bench.STOP, 7001)
     replica = np.where(time < replica_bench.STEP_AT, light, heavy)
     vout = np.where(time < replica_bench.STEP_AT, 0.38, 0.37)
-    vout[(time > replica_bench.STEP_AT) & (time < replica_bench.STEP_AT + 10e-6)] = 0.30
+    vout[(time > replica_bench.STEP_AT) & (time < replica_bench.STEP_AT + 5e-6)] = 0.30
     return {"time": time, "v(vout)": vout, "i(vreplica)": replica}
 
 
 def test_replica_error_takes_the_worse_load_in_both_orders():
-    sweep = {code: 8e-9 + code * 0.2e-9 for code in range(16)}
-    result = replica_bench.figures(sweep, 10, replica_table(10.3e-9, 9.5e-9))
+    windows = [(8, 9.6e-9), (10, 10.0e-9), (11, 10.2e-9)]
+    result = replica_bench.figures(windows, 10, replica_table(10.3e-9, 9.5e-9))
     assert result["error_pct"] == pytest.approx(5.0, rel=1e-3)
-    result = replica_bench.figures(sweep, 10, replica_table(9.5e-9, 10.3e-9))
+    result = replica_bench.figures(windows, 10, replica_table(9.5e-9, 10.3e-9))
     assert result["error_pct"] == pytest.approx(5.0, rel=1e-3)
     assert result["untrimmed_error_pct"] == pytest.approx(4.0, rel=1e-3)
     assert result["step_undershoot_mv"] == pytest.approx(80, abs=0.5)
@@ -93,7 +93,10 @@ def test_replica_error_takes_the_worse_load_in_both_orders():
 
 def test_replica_with_a_short_sweep_fails():
     with pytest.raises(MeasureError):
-        replica_bench.figures({0: 1e-8}, 0, replica_table(1e-8, 1e-8))
+        replica_bench.figures([(8, 1e-8)], 8, replica_table(1e-8, 1e-8))
+    windows = [(8, 9.6e-9), (10, 10.0e-9), (11, 10.2e-9)]
+    with pytest.raises(MeasureError):
+        replica_bench.figures(windows, 3, replica_table(1e-8, 1e-8))
 
 
 def test_parse_figures():

@@ -6,11 +6,11 @@ Iref vdd_bias iref pwl(0 0 10u 100n)
 Rref vdd_bias iref 1g
 Cref vdd_bias iref 1p
 
-* trim pins through 1 kOhm, counting 0000 to 1111 from 12 us, 2 us a code
-Vt0 t0 0 pulse(0 {vdd} 14u 5n 5n 1.995u 4u)
-Vt1 t1 0 pulse(0 {vdd} 16u 5n 5n 3.995u 8u)
-Vt2 t2 0 pulse(0 {vdd} 20u 5n 5n 7.995u 16u)
-Vt3 t3 0 pulse(0 {vdd} 28u 5n 5n 15.995u 32u)
+* trim pins through 1 kOhm, counting 0000 to 1111 from 20 us, 2 us a code
+Vt0 t0 0 pulse(0 {vdd} 22u 5n 5n 1.995u 4u)
+Vt1 t1 0 pulse(0 {vdd} 24u 5n 5n 3.995u 8u)
+Vt2 t2 0 pulse(0 {vdd} 28u 5n 5n 7.995u 16u)
+Vt3 t3 0 pulse(0 {vdd} 36u 5n 5n 15.995u 32u)
 Rt3 t3 osc_trim_3 1k
 Rt2 t2 osc_trim_2 1k
 Rt1 t1 osc_trim_1 1k
@@ -18,11 +18,12 @@ Rt0 t0 osc_trim_0 1k
 
 Xbias vdd_bias 0 iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 vp vn iref_reg yersub_bias
 
-* regulator-like diode on iref_reg
+* regulator input, two stacked diodes for a higher compliance voltage than its own
 Vireg iref_reg reg 0
-XMreg reg reg 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMreg reg reg reg2 0 sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMreg2 reg2 reg2 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* starving current probes, one nmos and one pmos copy as in the ring
+* starving current probes, one copy of each bias diode at the trimmed current
 Vpn pn 0 {vdd/2}
 XMsn pn vn 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Vprobe vdd_probe 0 pwl(0 0 10u {vdd})
@@ -31,16 +32,16 @@ XMsp pp vp vdd_probe vdd_probe sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=
 
 .control
 save all
-tran 10n 44u
-meas tran vdd_v avg v(vdd_bias) from=29u to=30u
-meas tran ibias avg i(vbias) from=29u to=30u
-meas tran ireg avg i(vireg) from=29u to=30u
-meas tran vreg avg v(reg) from=29u to=30u
-meas tran vn_v avg v(vn) from=29u to=30u
-meas tran vp_v avg v(vp) from=29u to=30u
-meas tran vr_v avg v(xbias.r) from=29u to=30u
-meas tran vm_v avg v(xbias.m) from=29u to=30u
-meas tran ip_a avg i(vpp) from=29u to=30u
+tran 10n 52u
+meas tran vdd_v avg v(vdd_bias) from=37u to=38u
+meas tran ibias avg i(vbias) from=37u to=38u
+meas tran ireg avg i(vireg) from=37u to=38u
+meas tran vreg avg v(reg) from=37u to=38u
+meas tran vn_v avg v(vn) from=37u to=38u
+meas tran vp_v avg v(vp) from=37u to=38u
+meas tran vr_v avg v(xbias.r) from=37u to=38u
+meas tran vm_v avg v(xbias.m) from=37u to=38u
+meas tran ip_a avg i(vpp) from=37u to=38u
 let bias_uw = -ibias*vdd_v*1e6
 let iref_reg_na = ireg*1e9
 let istarve_p_na = ip_a*1e9
@@ -56,8 +57,8 @@ let prev = 0
 let inow = 0
 let istore = vector(16)
 while step < 16
-  let tstart = 13u + 2u*step
-  let tstop = 14u + 2u*step
+  let tstart = 21u + 2u*step
+  let tstop = 22u + 2u*step
   meas tran iavg avg i(vpn) from=$&tstart to=$&tstop
   let inow = -iavg*1e9
   let istore[step] = inow

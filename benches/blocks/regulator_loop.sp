@@ -3,7 +3,7 @@ Regulator loop gain, opened at vsense
 .param code=8
 .include ../../circuits/yersub_regulator.sp
 
-* supply, converter output and reference
+* supply, converter output behind its 1 kOhm, and the bias mirror's 20 nA with its output impedance
 Vsupply supply 0 {vdd}
 Vpin supply vin 0
 Vconverter source 0 {vdd/2}

@@ -4,7 +4,7 @@ Regulator operating point at one load
 .param rconverter=1k
 .include ../../circuits/yersub_regulator.sp
 
-* supply, converter output and reference
+* supply, converter output behind its 1 kOhm, and the bias mirror's 20 nA with its output impedance
 Vsupply supply 0 {vdd}
 Vpin supply vin 0
 Vconverter source 0 {vdd/2}

@@ -2,7 +2,7 @@ Regulator start-up at zero load from a 10 us supply ramp
 .param iload=0
 .include ../../circuits/yersub_regulator.sp
 
-* supply, converter output and reference
+* supply, converter output behind its 1 kOhm, and the bias mirror's 20 nA with its output impedance
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Vpin supply vin 0
 Vconverter source 0 pwl(0 0 10u {vdd/2})

@@ -3,7 +3,7 @@ Regulator load release from 20 uA to zero, then a 1 to 20 uA step
 .param code=8
 .include ../../circuits/yersub_regulator.sp
 
-* supply, converter output and reference
+* supply, converter output behind its 1 kOhm, and the bias mirror's 20 nA with its output impedance
 Vsupply supply 0 {vdd}
 Vpin supply vin 0
 Vconverter source 0 {vdd/2}

@@ -75,9 +75,11 @@ module osc_trim_bench;
     endtask
 
     initial begin
-        // Thresholds just below and just above 62 edges, at several codes. A window holds two periods
-        // of the previous trial code, so a ring closer than about 0.7 edges to 63 may read either way.
+        // Thresholds just below and just above 62 edges, at several codes
         search_case("code 8 at 61.3 edges",  61.3);
+        search_case("code 8 at 63.3 edges",  63.3);
+        search_case("code 3 at 63.3 edges",  63.3 * 21.0 / 16.0);
+        search_case("code 12 at 63.3 edges", 63.3 * 21.0 / 25.0);
         search_case("code 8 at 63.7 edges",  63.7);
         search_case("code 3 at 61.3 edges",  61.3 * 21.0 / 16.0);
         search_case("code 3 at 63.7 edges",  63.7 * 21.0 / 16.0);

@@ -1,0 +1,57 @@
+# Yersub
+
+Yersub is the supply IP for the always-on subthreshold domain of a battery-powered smart-sensor chip on
+IHP SG13G2. A 2:1 switched-capacitor converter takes the 1.2 V rail (1.1 to 1.3 V) down to V_LL, near
+0.6 V, and a replica-current series regulator makes V_OUT, about 0.38 V at typical, for loads of 0 to
+20 uA from 0 to 70 C. The regulator does not hold a fixed voltage. It sets V_OUT so that a monitor
+transistor, a replica of the load's logic gate, carries a 10 nA reference, so the load's gates keep the
+same on-current at every corner. The design follows "Power Supply Circuits for Ultralow-Power Subthreshold
+CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
+
+```
+ vin ──┬──────────────┬────────────────────┬──────────────────┐
+       │              │                    │                  │
+  iref ┴► bias ──vp/vn──► clock ──phi1/phi2──► powerstage ──vll──► regulator ──► vout (load, 100 pF)
+        osc_trim[3:0] ▲      │ osc             (2 dividers,       ▲ iref_reg    │ mon (replica source)
+                      │      ▼                  8 switches,       │ reg_trim[3:0] (static pins)
+                      └── osc_trim logic ◄── clk_ref 32.768 kHz   4 MIM arrays)
+```
+
+| block | file | job |
+|---|---|---|
+| `yersub_bias` | circuits/yersub_bias.sp | 100 nA bench reference into a diode, starving biases for the clock through a 4-bit trim mirror, 20 nA for the regulator |
+| `yersub_clock` | circuits/yersub_clock.sp | five-stage current-starved ring, squaring and a non-overlapping two-phase generator |
+| `yersub_powerstage` | circuits/yersub_powerstage.sp | two 2:1 series-parallel dividers in antiphase, 150 pF flying and output MIM arrays |
+| `yersub_regulator` | circuits/yersub_regulator.sp | 800 um pMOS pass device, replica stack, 4-bit reference trim, replica-mirrored standing sink |
+| `yersub` | circuits/yersub.sp | top level; ties vsense to vout |
+| `osc_trim` | rtl/osc_trim.sv | 4-bit successive approximation of the oscillator bias against clk_ref |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the machine's `signoff` command, the project's sign-off tool. Only a run whose last
+line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog,
+Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+```
+make typ     # the whole circuit at typical, 10 uA: V_LL, V_OUT, ripple and efficiency
+make test    # pytest on the measurement scripts, then signoff run on signoff/yersub.toml
+```
+
+`make typ` runs the `steady` testbench at tt through `signoff sim`. `make test` is what CI runs (see
+`.ci/run`), and it ends with signoff's verdict. Everything still open is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one SPICE subcircuit for each block, and the top level |
+| rtl/ | the trim logic, its d_cosim wrapper and its self-checking testbench |
+| benches/ | whole-circuit testbenches; benches/blocks/ holds the block testbenches |
+| scripts/ | measurement scripts, including the command benches for the replica and the loop |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest tests of the measurement scripts |
+| doc/ | the design review table and the record of design failures |

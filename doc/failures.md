@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while building Yersub, with its cause and the fix that was kept.
+
+## Bias and clock
+
+**The 100 to 20 nA nMOS mirror read 32% high.** A long lv nMOS in this PDK keeps a large output conductance even at 13 um, and the output sat far from the diode's voltage. The reference diodes are now stacked and the output has a cascode sized at one fifth, which gives 20.25 nA at tt.
+
+**Oscillator stuck at ss_cold.** Lengthening the bias diodes to 4 um for matching lowered vn, so the 2 um starve devices of the Schmitt stage carried too little current, and its 1 um feedback device (stronger in subthreshold here because of the reverse short-channel effect) held the stage. Every starve device is now as long as the diodes (2 um).
+
+**First ring ran at 1.57 MHz.** The ring's starve devices were scaled to 0.65 of the bias diodes, which puts code 1000 at 0.98 MHz at tt.
+
+**Trim sweep read non-monotonic at ff_hot.** The sweep started 3 us after the supply ramp, while the pMOS diode node (about 0.7 pF of gate load at 20 nA) was still settling. The block testbench now starts the sweep at 20 us.
+
+**Multi-finger junction perimeters smaller than the width.** The single-finger estimate had been used for devices with ng above 1. Those devices now carry the PDK's own multi-finger formulas.
+
+**Transient stopped with "Timestep too small".** With the squaring stages of the clock, ngspice failed where a Schmitt stage tripped, at reltol=1e-3 and also with the XSPICE trtol restored to 7. ngspice names the first node of its list, so the reported node (iref or vin) misled the search. The whole circuit converged only with reltol=1e-4, chgtol=1e-15 and abstol=1e-14, at about 4.7 CPU-seconds per simulated microsecond at tt.
+
+## Power stage
+
+**S2 and S3 too narrow.** At 12 to 16 um the output resistance at ss_cold and 20 uA was 1.36 to 1.74 kOhm, over the 1.25 kOhm budget. The near-threshold on-resistance of an nMOS with its source at V_LL is about 29 kOhm·um there. The width was taken from a sweep in the block testbench at ss_cold instead, which gave 24 um (987 Ohm).
+
+**Testbench run voided by a parameter in `.control`.** A `let` cannot read a `.param` (`iload`, `vdd`), so ngspice stopped with "RHS invalid". The values now reach the control script through `.csparam`.
+
+**Converter testbench started from an empty V_LL.** A precharge factor defaulted to zero. Only `vll` is now precharged with `.ic`, and no internal node is named, so the testbench also runs on an extracted netlist.
+
+**Driver current not reachable.** ngspice ignores `.probe i(...)` on devices inside subcircuits. The driver power is taken from the devices' own `ids` instead.
+
+## Regulator
+
+**Replica could not reach 0.38 V with 0.6 um² of gate or more.** Long lv nMOS in this PDK need only 0.05 to 0.17 V of gate to carry 10 nA, so one long device sat far below the target. The replica is now a series stack of 17 minimum-length devices, 1 um wide, which needs 0.38 V at typical and has a threshold sigma near 2.6 mV.
+
+**Replica current moved 3.8% between 1 and 20 uA.** The long nMOS sink of the error node lost about 2.5% per 100 mV of drain voltage as the pass gate moved. Self-cascoded sinks with a top device 100 times stronger brought that to 0.13% per 100 mV.
+
+**Still 3.6% at ff_hot.** Gate tunnelling current of the pass device (about 0.46 nA over its gate swing) loaded the 10 nA error node. The error stage now runs at 20 nA, which halves the error.
+
+**Uneven trim steps at ff_hot (1.4 to 3.7%).** Off-state leakage of short trim switches added to the mirror. The switches are now 0.3 um wide and 2 um long.
+
+**Second stable state.** A follower biased from the replica mirror could sit with the cascode off and no current anywhere, and one ss_cold draw stayed at 0.2 nA for 250 us. The follower is now biased from the reference.
+
+**Pull-down for load steps miswired.** A first undershoot detector had its current ratio inverted and stayed on in regulation. It was removed, because it did not help a 1 us step and start-up does not need it. The load-step undershoot is recorded and still open.
+
+**Operating points.** At ss_cold and 20 uA the operating point converged with V_OUT at −0.52 V, because the load sink drags the node down during the search, and an operating point per trim code found a false 26 nA solution. The block testbenches carry a `.nodeset`, and trim codes are judged from transients, never from operating points.
+
+**Zero-load wind-up.** With the standing sink mirrored from iref_reg (0.3 uA), a release from 20 uA to zero drove the pass gate to 1.19 V and V_OUT down to 0.05 V, and it took 286 us to recover. The sink is now 30 copies of the replica stack with their gates on vsense, so it grows with any overshoot. The same release now dips by 2 mV.
+
+## Trim logic
+
+**A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The logic testbench keeps these cases and reports them as misses (three of twenty). No fix is in place yet. Bounding the windows alternately by the rising and the falling edges of clk_ref would remove the overlap and give the bias half a reference period to settle, at the cost of a search about 1.5 times as long.
