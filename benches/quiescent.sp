@@ -5,7 +5,9 @@ Yersub quiescent power at zero load
 
 .control
 save v(vin) v(vout) i(vsupply) i(vreplica)
-tran 20n 250u
+* The 1 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
+* diverge to NaN, and ngspice then stops with "Timestep too small".
+tran 20n 250u 0 1n
 
 let input_power = -v(vin) * i(vsupply)
 meas tran pin avg input_power from=200u to=250u

@@ -5,7 +5,9 @@ Yersub steady state at 10 uA into 100 pF
 
 .control
 save v(vin) v(vll) v(vout) i(vsupply) i(vconverter) i(vload)
-tran 20n 250u
+* The 1 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
+* diverge to NaN, and ngspice then stops with "Timestep too small".
+tran 20n 250u 0 1n
 
 let input_power = -v(vin) * i(vsupply)
 let converter_power = v(vll) * i(vconverter)

@@ -26,7 +26,7 @@ XR5N r5 r4 r5n gnd sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.8
 XR5NS r5n vn gnd gnd sg13_lv_nmos w=0.65u l=2u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u
 
 * ring squaring
-* A plain inverter starved at four times the trimmed current, then a long-channel
+* Starved inverters at four and sixteen times the trimmed current, then a long-channel
 * limited inverter and the driver. We use no Schmitt feedback here, because its
 * regenerative trip made ngspice lose the solution at loose tolerances, and at low
 * current its feedback device could hold the stage.
@@ -36,29 +36,37 @@ XQ0PS q0p vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5
 XQ0P s0 r5 q0p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XQ0N s0 r5 q0n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XQ0NS q0n vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XT0PS t0p vp vin vin sg13_lv_pmos w=16u l=2u ng=8 as=2.9p ad=2.32p ps=22u pd=17.2u
+XT0P t0 s0 t0p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XT0N t0 s0 t0n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XT0NS t0n vn gnd gnd sg13_lv_nmos w=16u l=2u ng=8 as=2.9p ad=2.32p ps=22u pd=17.2u
 XL0PL l0p gnd vin vin sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XL0P x0 s0 l0p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XL0N x0 s0 l0n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XL0P x0 t0 l0p vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XL0N x0 t0 l0n gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XL0NL l0n vin gnd gnd sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XD0P osc x0 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XD0N osc x0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * dead-time delay
-* Starved at the trimmed current, so the fall or rise of yd to the next trip sets the
+* Starved at half the trimmed current, so the fall or rise of yd to the next trip sets the
 * dead time. The delayed copy is squared like the ring, so nothing downstream sees a
 * slow edge. We keep this path free of feedback: the cross-coupled NAND pair it
 * replaces formed a latch that ngspice could not solve in one long step.
-XYPS ydp vp vin vin sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYPS ydp vp vin vin sg13_lv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XYP yd osc ydp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XYN yd osc ydn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XYNS ydn vn gnd gnd sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYNS ydn vn gnd gnd sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XQDPS qdp vp vin vin sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XQDP sd yd qdp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XQDN sd yd qdn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XQDNS qdn vn gnd gnd sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XTDPS tdp vp vin vin sg13_lv_pmos w=16u l=2u ng=8 as=2.9p ad=2.32p ps=22u pd=17.2u
+XTDP td sd tdp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XTDN td sd tdn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XTDNS tdn vn gnd gnd sg13_lv_nmos w=16u l=2u ng=8 as=2.9p ad=2.32p ps=22u pd=17.2u
 XLDPL ldp gnd vin vin sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XLDP xd sd ldp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XLDN xd sd ldn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XLDP xd td ldp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XLDN xd td ldn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XLDNL ldn vin gnd gnd sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XDDP od xd vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XDDN od xd gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -66,17 +74,17 @@ XDDN od xd gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.
 * phase 1, osc and its delayed copy
 * NAND nmos doubled for the stack
 XN1PA n1 osc vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN1PB n1 od vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN1PB n1 xd vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XN1NA n1 osc n1m gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN1NB n1m od gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN1NB n1m xd gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XD1P phi1 n1 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XD1N phi1 n1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * phase 2, the inverted pair
 XN2PA n2 x0 vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN2PB n2 xd vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN2PB n2 od vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XN2NA n2 x0 n2m gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN2NB n2m xd gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN2NB n2m od gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XD2P phi2 n2 vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XD2N phi2 n2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
@@ -90,6 +98,8 @@ Cw_s0 s0 gnd 1f
 Cw_x0 x0 gnd 2f
 Cw_yd yd gnd 2f
 Cw_sd sd gnd 1f
+Cw_t0 t0 gnd 1f
+Cw_td td gnd 1f
 Cw_xd xd gnd 2f
 Cw_od od gnd 1f
 Cw_n1 n1 gnd 1f

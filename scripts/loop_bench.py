@@ -22,7 +22,7 @@ TRANSIENT = """\
 .param iload={iload}
 .control
 save v(vll)
-tran 20n {stop}
+tran 20n {stop} 0 1n
 meas tran vll_v avg v(vll) from={start} to={stop}
 echo "vll_level = $&vll_v"
 .endc

@@ -75,7 +75,7 @@ save v(vout) i(vreplica)
 let code = 8
 let window_end = {first_window}
 stop when time > $&window_end
-tran 20n {search_stop}
+tran 20n {search_stop} 0 1n
 let from = window_end - {average}
 meas tran current avg i(vreplica) from=$&from to=$&window_end
 echo "trim_window0 = $&code $&current"
@@ -135,7 +135,7 @@ alterparam supply = {vdd}
 reset
 option temp={temp}
 save v(vout) i(vreplica)
-tran 20n {stop}
+tran 20n {stop} 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata replica.txt v(vout) i(vreplica)
