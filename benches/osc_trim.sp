@@ -33,9 +33,9 @@ bconverter_load vll 0 i = {iload} * (1 - exp(-max(v(vll), 0) / 0.02))
 
 .control
 save v(vin) v(phi1) v(phi2) v(osc) v(done) v(osc_trim_3) v(osc_trim_2) v(osc_trim_1) v(osc_trim_0) i(vbias_meter) i(vclock_meter)
-* The 1 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
+* The 0.7 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
 * diverge to NaN, and ngspice then stops with "Timestep too small".
-tran 10n 200u 0 1n
+tran 10n 200u 0 0.7n
 let clock_power = v(vin) * i(vclock_meter)
 let bias_power = v(vin) * i(vbias_meter)
 set wr_singlescale

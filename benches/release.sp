@@ -8,9 +8,9 @@ brelease vout 0 i = {release_load} * min(1, max(0, (121u - time) / 1u)) * (1 - e
 
 .control
 save v(vout) i(vreplica)
-* The 1 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
+* The 0.7 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
 * diverge to NaN, and ngspice then stops with "Timestep too small".
-tran 20n 220u 0 1n
+tran 20n 220u 0 0.7n
 meas tran vout_before avg v(vout) from=100u to=120u
 meas tran vout_low min v(vout) from=120u to=220u
 meas tran vout_after avg v(vout) from=200u to=220u

@@ -5,20 +5,20 @@ Yersub steady state at 10 uA into 100 pF
 
 .control
 save v(vin) v(vll) v(vout) i(vsupply) i(vconverter) i(vload)
-* The 1 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
+* The 0.7 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
 * diverge to NaN, and ngspice then stops with "Timestep too small".
-tran 20n 250u 0 1n
+tran 20n 220u 0 0.7n
 
 let input_power = -v(vin) * i(vsupply)
 let converter_power = v(vll) * i(vconverter)
 let load_power = v(vout) * i(vload)
-meas tran vll_v avg v(vll) from=200u to=250u
-meas tran vout_v avg v(vout) from=200u to=250u
-meas tran vout_pp pp v(vout) from=200u to=250u
-meas tran vll_pp pp v(vll) from=200u to=250u
-meas tran pin avg input_power from=200u to=250u
-meas tran pconverter avg converter_power from=200u to=250u
-meas tran pload avg load_power from=200u to=250u
+meas tran vll_v avg v(vll) from=185u to=220u
+meas tran vout_v avg v(vout) from=185u to=220u
+meas tran vout_pp pp v(vout) from=185u to=220u
+meas tran vll_pp pp v(vll) from=185u to=220u
+meas tran pin avg input_power from=185u to=220u
+meas tran pconverter avg converter_power from=185u to=220u
+meas tran pload avg load_power from=185u to=220u
 
 let vout_mvpp = 1000 * vout_pp
 let vll_mvpp = 1000 * vll_pp

@@ -18,8 +18,10 @@ wind-up case (W1). The table gives each finding, the fix taken, and the testbenc
      - At tt and zero load a plain inverter on a starved ring node (about 120 ns edges) burns about 1 uW of
        crowbar current, which puts quiescent power at 3.7 to 4.9 uW and converter efficiency at 54 to 61%.
      - high
-     - Every gate on a starved node limits its own current, and a starved Schmitt stage squares each edge
-       before any plain gate.
+     - Every gate on a starved node limits its own current. Edges are squared by starved inverters at four
+       and sixteen times the trimmed current, then a long-channel limited inverter, before any plain gate.
+       The plan's starved Schmitt stage was built first and dropped, because its regenerative trip stopped
+       the simulator (see the record of design failures).
      - ``osc_trim`` edge times and clock power at every corner (rows ``clock_edges`` and ``clock_dead_time``),
        ``quiescent`` and ``steady``.
    * - R2

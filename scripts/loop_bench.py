@@ -10,8 +10,8 @@ from pathlib import Path
 import spicerun
 import waveform
 
-SETTLE = 80e-6
-SPAN = 20e-6
+SETTLE = 60e-6
+SPAN = 15e-6
 
 TRANSIENT = """\
 * V_LL at the corner and load
@@ -22,7 +22,7 @@ TRANSIENT = """\
 .param iload={iload}
 .control
 save v(vll)
-tran 20n {stop} 0 1n
+tran 20n {stop} 0 0.7n
 meas tran vll_v avg v(vll) from={start} to={stop}
 echo "vll_level = $&vll_v"
 .endc

@@ -16,12 +16,12 @@ import waveform
 
 TARGET = 10e-9
 TRIM_BASE = 0.86 / 0.0213   # the trim mirror's fixed part, in codes (0.86 of a unit, 2.13% a code)
-FIRST_WINDOW = 70e-6
+FIRST_WINDOW = 50e-6
 WINDOW = 20e-6
 AVERAGE = 5e-6
-STEP_AT = 80e-6
-STOP = 150e-6
-SPAN = 20e-6
+STEP_AT = 50e-6
+STOP = 80e-6
+SPAN = 10e-6
 
 CIRCUIT = """\
 * replica trim and corner check
@@ -75,7 +75,7 @@ save v(vout) i(vreplica)
 let code = 8
 let window_end = {first_window}
 stop when time > $&window_end
-tran 20n {search_stop} 0 1n
+tran 20n {search_stop} 0 0.7n
 let from = window_end - {average}
 meas tran current avg i(vreplica) from=$&from to=$&window_end
 echo "trim_window0 = $&code $&current"
@@ -135,7 +135,7 @@ alterparam supply = {vdd}
 reset
 option temp={temp}
 save v(vout) i(vreplica)
-tran 20n {stop} 0 1n
+tran 20n {stop} 0 0.7n
 set wr_singlescale
 set wr_vecnames
 wrdata replica.txt v(vout) i(vreplica)

@@ -53,8 +53,9 @@ Cw_osc osc 0 15f
 Coo oo 0 2f
 
 .control
-save v(osc) v(phi1) v(phi2) v(vdd_clk) i(vclk) i(vbias) v(vp) v(vn) v(xclock.s0) v(xclock.x0) v(xclock.r5)
-tran 20n 55u
+save v(osc) v(phi1) v(phi2) v(vdd_clk) i(vclk) i(vbias) v(vp) v(vn)
+* The 2 ns step cap keeps the PSP Newton iteration from diverging across clock edges.
+tran 20n 55u 0 2n
 meas tran vdd_v find v(vdd_clk) at=20u
 let vh = vdd_v/2
 let v10 = vdd_v*0.1
@@ -107,27 +108,6 @@ end
 let dead_ns = dead*1e3
 echo "dead_ns = $&dead_ns"
 
-* edges at 1000, 10 to 90%
-foreach node phi1 phi2 osc
-  meas tran ra when v($node)=$&v10 rise=1 td=16u
-  meas tran rb when v($node)=$&v90 rise=1 td=$&ra
-  meas tran fa when v($node)=$&v90 fall=1 td=16u
-  meas tran fb when v($node)=$&v10 fall=1 td=$&fa
-  let rise_ns = (rb-ra)*1e9
-  let fall_ns = (fb-fa)*1e9
-  echo "rise_{$node}_ns = $&rise_ns"
-  echo "fall_{$node}_ns = $&fall_ns"
-end
-
-* inner edges at 1000: ring node, Schmitt output, limited inverter output
-foreach node xclock.r5 xclock.s0 xclock.x0
-  meas tran ra when v($node)=$&v10 rise=1 td=16u
-  meas tran rb when v($node)=$&v90 rise=1 td=$&ra
-  meas tran fa when v($node)=$&v90 fall=1 td=16u
-  meas tran fb when v($node)=$&v10 fall=1 td=$&fa
-  let rise_ns = (rb-ra)*1e9
-  let fall_ns = (fb-fa)*1e9
-  echo "inner $node rise $&rise_ns fall $&fall_ns"
-end
+* Edge times are measured by the whole-circuit osc_trim testbench, on its own post-processing.
 .endc
 .end

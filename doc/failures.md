@@ -14,7 +14,13 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Multi-finger junction perimeters smaller than the width.** The single-finger estimate had been used for devices with ng above 1. Those devices now carry the PDK's own multi-finger formulas.
 
-**Transient stopped with "Timestep too small".** With the squaring stages of the clock, ngspice failed where a Schmitt stage tripped, at reltol=1e-3 and also with the XSPICE trtol restored to 7. ngspice names the first node of its list, so the reported node (iref or vin) misled the search. The whole circuit converged only with reltol=1e-4, chgtol=1e-15 and abstol=1e-14, at about 4.7 CPU-seconds per simulated microsecond at tt.
+**Transient stopped with "Timestep too small".** The first clock squared the ring with a starved Schmitt stage and made its non-overlap with a cross-coupled NAND pair. ngspice stopped wherever a squaring stage flipped and dragged the fast chain behind it within one long time step. With `set ngdebug` every stop began as NaN on every node: the PSP models loaded through OSDI are evaluated at the last Newton iterate, with no limiting, so one diverged step poisons every retry. ngspice names the first node of its list, so the reported node (iref or vin) misled the search. Raising itl4, other solvers, rshunt and gmin did not help. The whole circuit then converged only at reltol=1e-4, chgtol=1e-15 and abstol=1e-14, at about 4.7 CPU-seconds per simulated microsecond, and still stopped in some runs. The clock now squares with starved inverters at rising current and a long-channel limited inverter, with no regenerative feedback, and makes its dead time from a starved, squared delayed copy of osc gated with osc itself. Every whole-circuit testbench caps the time step at 1 ns. With reltol=1e-3, gear integration and an XSPICE trtol of 7, the whole circuit runs at about 2 to 3 CPU-seconds per simulated microsecond. Without the cap it still stops, at 2 ns it stops at ff_hot, and at 1.5 ns it ran at every corner.
+
+**Caps on the ring's starve nodes stopped the ring.** With 3 fF on those nodes the ring sat at its balance point, about 0.79 V, for the whole run. The caps were left out.
+
+**Dead time too short with the delay stage at the trimmed current.** It gave 20 to 25 ns. The delay stage now runs at half the trimmed current, which gives 35 to 62 ns in the clock testbench.
+
+**Mismatch draw stopped at code 0000.** One of four draws of the first clock stopped oscillating at the lowest code, most likely because a Schmitt feedback device beat its starved pull-down at low current. Five draws of the present clock oscillate at every code at tt (clock testbench with a 2 ns step cap).
 
 ## Power stage
 
