@@ -86,5 +86,5 @@ wind-up case (W1). The table gives each finding, the fix taken, and the testbenc
      - high
      - The standing sink is mirrored from the replica (30 copies of its stack), so it grows on any overshoot.
        In the block testbench the release now dips by 2 mV instead of falling to 0.05 V.
-     - ``quiescent.replica_na`` after a zero-load power-up (row ``zero_load_replica``); block testbench
-       ``regulator_step``. A whole-circuit release row is not built yet.
+     - ``quiescent.replica_na`` after a zero-load power-up (row ``zero_load_replica``), and the
+       ``release`` testbench at every corner (rows ``release_replica`` and ``release_undershoot``).

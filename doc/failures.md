@@ -14,7 +14,7 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Multi-finger junction perimeters smaller than the width.** The single-finger estimate had been used for devices with ng above 1. Those devices now carry the PDK's own multi-finger formulas.
 
-**Transient stopped with "Timestep too small".** The first clock squared the ring with a starved Schmitt stage and made its non-overlap with a cross-coupled NAND pair. ngspice stopped wherever a squaring stage flipped and dragged the fast chain behind it within one long time step. With `set ngdebug` every stop began as NaN on every node: the PSP models loaded through OSDI are evaluated at the last Newton iterate, with no limiting, so one diverged step poisons every retry. ngspice names the first node of its list, so the reported node (iref or vin) misled the search. Raising itl4, other solvers, rshunt and gmin did not help. The whole circuit then converged only at reltol=1e-4, chgtol=1e-15 and abstol=1e-14, at about 4.7 CPU-seconds per simulated microsecond, and still stopped in some runs. The clock now squares with starved inverters at rising current and a long-channel limited inverter, with no regenerative feedback, and makes its dead time from a starved, squared delayed copy of osc gated with osc itself. Every whole-circuit testbench caps the time step at 1 ns. With reltol=1e-3, gear integration and an XSPICE trtol of 7, the whole circuit runs at about 2 to 3 CPU-seconds per simulated microsecond. Without the cap it still stops, at 2 ns it stops at ff_hot, and at 1.5 ns it ran at every corner.
+**Transient stopped with "Timestep too small".** The first clock squared the ring with a starved Schmitt stage and made its non-overlap with a cross-coupled NAND pair. ngspice stopped wherever a squaring stage flipped and dragged the fast chain behind it within one long time step. With `set ngdebug` every stop began as NaN on every node: the PSP models loaded through OSDI are evaluated at the last Newton iterate, with no limiting, so one diverged step poisons every retry. ngspice names the first node of its list, so the reported node (iref or vin) misled the search. Raising itl4, other solvers, rshunt and gmin did not help. The whole circuit then converged only at reltol=1e-4, chgtol=1e-15 and abstol=1e-14, at about 4.7 CPU-seconds per simulated microsecond, and still stopped in some runs. The clock now squares with starved inverters at rising current and a long-channel limited inverter, with no regenerative feedback, and makes its dead time from a starved, squared delayed copy of osc gated with osc itself. Every whole-circuit testbench caps the time step at 1 ns. With reltol=1e-3, gear integration and an XSPICE trtol of 7, the whole circuit ran at about 3.6 CPU-seconds per simulated microsecond at a 1 ns cap with eight runs sharing the machine. Without the cap it still stops. At 2 ns it stopped at ff_hot, and at 1 ns the start-up testbench still stopped at ff_hot 14 us into the run, so the cap is 0.7 ns.
 
 **Caps on the ring's starve nodes stopped the ring.** With 3 fF on those nodes the ring sat at its balance point, about 0.79 V, for the whole run. The caps were left out.
 
@@ -53,3 +53,15 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 ## Trim logic
 
 **A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The logic testbench keeps these cases and reports them as misses (three of twenty). No fix is in place yet. Bounding the windows alternately by the rising and the falling edges of clk_ref would remove the overlap and give the bias half a reference period to settle, at the cost of a search about 1.5 times as long.
+
+## Testbenches
+
+**Replica trim read before the loop recovered.** The replica testbench switches the regulator's trim pins inside one transient. Switching the mirror's units disturbs the error node, and the loop slews back through the Miller capacitor, so 20 us after a switch from code 1000 to 0110 the replica current read 0.7 nA instead of about 9.5 nA. The search then chooses from wrong readings. The windows must be long enough for that recovery (about 60 us), which the CI time cannot afford at the present simulation speed, so the row stays open.
+
+**Whole-circuit runs far slower than planned.** The plan assumed 5 CPU-minutes for each simulated millisecond. The first whole-circuit runs took about 85 (tight tolerances, first clock) and then about 60 (0.7 to 1 ns step cap, present clock), so every whole-circuit testbench was shortened to the least time that still covers the trim search (about 165 us) and its measurement windows.
+
+**Oscillator testbench stopped at tt and ff_hot.** Even with the 0.7 ns cap, ngspice stopped at 112 us (tt) and 125 us (ff_hot) in the osc_trim testbench, with the same NaN divergence at a clock edge, so the trimmed frequency, edge and dead-time rows have no figure there. The run at ss_cold finished at 1.012 MHz with code 1000. No fix yet. The clock's fast chain needs a topology that Newton can cross in one step, or the cap must shrink further at a cost in CI time.
+
+**Loop sweep started above the dominant pole.** At ss_cold with 0 and 1 uA of load, the return ratio already reads −70 degrees at 10 Hz, where the sweep starts. The measurement refuses a loop gain that does not start near 0 degrees, so that it cannot mistake positive feedback for a margin, and those two runs give no figure. The sweep must start lower.
+
+**V_OUT dips 30 mV after a release at ss_cold.** After a 20 uA to zero release the replica-mirrored sink pulls V_OUT below its final value by 30.4 mV at ss_cold, against the 20 mV row (2.6 mV at tt, 1.9 mV at ff_hot). The sink turns down slowly there. The wind-up itself is gone: the replica current is back at 9.93 nA 100 us later.
