@@ -55,7 +55,7 @@ zero load is 77.2 degrees at tt and 77.5 at ff_hot. "Not measured" means the run
 measurement refused its data. Each open row and its reason is in `signoff/pending`.
 
 A whole-circuit run costs about 60 CPU-minutes for each simulated millisecond, because every testbench caps
-the time step at 0.7 ns (see `doc/failures.md`).
+the time step at 0.7 ns (the record of design failures, doc/, says why).
 
 ## Running it
 
