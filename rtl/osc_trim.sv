@@ -1,8 +1,9 @@
 // Oscillator bias trim: a 4-bit successive approximation that centres the ring on 1 MHz.
-// We count both edges of osc during one clk_ref period (61.04 edges at 1 MHz against 32.768 kHz)
-// and keep a trial bit when the count is 62 or fewer. The search waits for one window with at
-// least 16 edges before it starts (the first, partial window after reset counts), repeats any step
-// whose window was short, and gates its own clock off once done is asserted.
+// We count both edges of osc over one clk_ref period (61.04 edges at 1 MHz against 32.768 kHz) and
+// keep a trial bit when the count is 62 or fewer. After a code change the next window opens on the
+// other edge of clk_ref, half a period later, so every window holds edges of one code only and the
+// bias has settled. The search waits for one window with at least 16 edges (the partial window after
+// reset counts), repeats any step whose window was short, and gates its own clock off at done.
 `timescale 1ns / 1ps
 
 module osc_trim #(
@@ -21,10 +22,13 @@ module osc_trim #(
     logic       reset_sync_1, reset_sync_n;
     logic       enable_latch;
     logic       gated_clock;
+    logic       on_fall;
     logic [2:0] rise_ref, fall_ref;
     logic       rise_boundary, fall_boundary;
+    logic       opened;
     logic [1:0] settle;
     logic       evaluate;
+    logic       counted;
     logic [6:0] rise_count, rise_mark, rise_window;
     logic [6:0] fall_count, fall_mark, fall_window;
     logic [7:0] edges;
@@ -42,9 +46,9 @@ module osc_trim #(
 
     assign gated_clock = osc & enable_latch;
 
-    // Rising and falling edges are counted in windows of their own, each opened and closed by clk_ref
-    // synchronised on that edge. The two windows are offset by half a period, so their sum has the
-    // resolution of one edge rather than one period.
+    // Rising and falling edges of osc are counted by counters of their own, each marking every
+    // boundary of the window as it sees clk_ref. on_fall picks which edge of clk_ref bounds the
+    // windows; it changes two osc periods after a boundary, when both synchronisers are quiet.
     always_ff @(posedge gated_clock or negedge reset_sync_n)
         if (!reset_sync_n) begin
             rise_ref    <= '0;
@@ -75,17 +79,25 @@ module osc_trim #(
             end
         end
 
-    assign rise_boundary = rise_ref[1] & !rise_ref[2];
-    assign fall_boundary = fall_ref[1] & !fall_ref[2];
+    assign rise_boundary = (rise_ref[1] ^ on_fall) & !(rise_ref[2] ^ on_fall);
+    assign fall_boundary = (fall_ref[1] ^ on_fall) & !(fall_ref[2] ^ on_fall);
 
-    // The falling window closes within one and a half periods of the rising one, so the sum is read
-    // two rising edges after the rising boundary.
+    // A window is judged only if it opened on a boundary of the present kind. The falling-edge
+    // counter marks its boundary within one osc period of the rising one, so the sum is read two
+    // rising edges later.
     always_ff @(posedge gated_clock or negedge reset_sync_n)
-        if (!reset_sync_n) settle <= '0;
-        else               settle <= {settle[0], rise_boundary};
+        if (!reset_sync_n) begin
+            opened <= 1'b1;
+            settle <= '0;
+        end else begin
+            settle <= {settle[0], rise_boundary & opened};
+            if (evaluate && counted && state == STEP) opened <= 1'b0;
+            else if (rise_boundary)                   opened <= 1'b1;
+        end
 
     assign evaluate = settle[1];
     assign edges    = {1'b0, rise_window} + {1'b0, fall_window};
+    assign counted  = edges >= 8'(START_MIN);
 
     // search
     always_ff @(posedge gated_clock or negedge reset_sync_n)
@@ -94,23 +106,24 @@ module osc_trim #(
             bit_index <= 2'd3;
             code      <= 4'b1000;
             done      <= 1'b0;
-        end else if (evaluate) begin
+            on_fall   <= 1'b0;
+        end else if (evaluate && counted) begin
             case (state)
                 GUARD:
-                    if (edges >= 8'(START_MIN)) state <= STEP;
+                    state <= STEP;
 
-                STEP:
-                    if (edges >= 8'(START_MIN)) begin
-                        if (edges > 8'(KEEP_MAX)) code[bit_index] <= 1'b0;
+                STEP: begin
+                    if (edges > 8'(KEEP_MAX)) code[bit_index] <= 1'b0;
 
-                        if (bit_index == 2'd0) begin
-                            state <= FINISHED;
-                            done  <= 1'b1;
-                        end else begin
-                            bit_index              <= bit_index - 2'd1;
-                            code[bit_index - 2'd1] <= 1'b1;
-                        end
+                    if (bit_index == 2'd0) begin
+                        state <= FINISHED;
+                        done  <= 1'b1;
+                    end else begin
+                        bit_index              <= bit_index - 2'd1;
+                        code[bit_index - 2'd1] <= 1'b1;
+                        on_fall                <= !on_fall;
                     end
+                end
 
                 default: ;
             endcase

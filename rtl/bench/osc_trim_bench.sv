@@ -87,13 +87,20 @@ module osc_trim_bench;
         search_case("code 12 at 63.7 edges", 63.7 * 21.0 / 25.0);
         search_case("code 15 at 61.3 edges", 61.3 * 21.0 / 28.0);
         search_case("code 1 at 63.7 edges",  63.7 * 21.0 / 14.0);
+
+        // just above the threshold right after a fall of the code (1000 to 0100, 1100 to 1010)
+        search_case("code 4 at 63.3 edges after a fall",  63.3 * 21.0 / 17.0);
+        search_case("code 4 at 63.7 edges after a fall",  63.7 * 21.0 / 17.0);
+        search_case("code 10 at 63.3 edges after a fall", 63.3 * 21.0 / 23.0);
+        search_case("code 10 at 63.7 edges after a fall", 63.7 * 21.0 / 23.0);
         search_case("slow ring ends at 1111", 30.0);
         search_case("fast ring ends at 0000", 120.0);
 
-        // search time from reset release
+        // search time from reset release: a guard window, a window at 1000, and three more steps of
+        // one and a half periods each
         restart(61.0, 1'b1, 1'b1);
-        #(5.5 * REF_PERIOD_NS);
-        check("done within 5.5 periods of reset", 4'(expected_code()), 1'b1);
+        #(7.5 * REF_PERIOD_NS);
+        check("done within 7.5 periods of reset", 4'(expected_code()), 1'b1);
 
         // a ring that starts late is not read as slow
         restart(61.0, 1'b0, 1'b1);
