@@ -1,19 +1,23 @@
 Yersub quiescent power at zero load
 
-.param iload=0
+.param iload=0 load_later=0 load_change=1 supply={vdd} reg_code=8
+.param window_start=225u window_stop=250u step_cap=0.7n
+.csparam window_start={window_start}
+.csparam window_stop={window_stop}
+.csparam step_cap={step_cap}
+
 .include benches/lib/whole.sp
+.include benches/lib/chip.sp
 
 .control
-save v(vin) v(vout) i(vsupply) i(vreplica)
-* The 0.7 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
-* diverge to NaN, and ngspice then stops with "Timestep too small".
-tran 20n 220u 0 0.7n
+save v(vout) v(input_energy) i(vreplica)
+tran 20n $&window_stop 0 $&step_cap
 
-let input_power = -v(vin) * i(vsupply)
-meas tran pin avg input_power from=185u to=220u
-meas tran vout_v avg v(vout) from=200u to=220u
-meas tran ireplica avg i(vreplica) from=200u to=220u
-let power_uw = 1e6 * pin
+meas tran input_start find v(input_energy) at=$&window_start
+meas tran input_stop find v(input_energy) at=$&window_stop
+meas tran vout_v avg v(vout) from=$&window_start to=$&window_stop
+meas tran ireplica avg i(vreplica) from=$&window_start to=$&window_stop
+let power_uw = 1e6 * (input_stop - input_start) / (window_stop - window_start)
 let replica_na = 1e9 * ireplica
 echo "power_uw = $&power_uw"
 echo "replica_na = $&replica_na"

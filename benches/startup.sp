@@ -1,15 +1,19 @@
-Yersub start-up from a 10 us VIN ramp at 20 uA
+Yersub start-up from a 10 us VIN ramp at 20 uA, then a release to zero load
 
-.param iload=20u
+* timing: the trim search ends near 213 us, the load is released at 250 us and the run ends 100 us later
+.param iload=20u load_later=0 load_change=250u supply={vdd} reg_code=8
+.param stop=350u step_cap=0.7n
+.csparam stop={stop}
+.csparam step_cap={step_cap}
+
 .include benches/lib/whole.sp
+.include benches/lib/chip.sp
 
 .control
-save v(vll) v(vout)
-* The 0.7 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
-* diverge to NaN, and ngspice then stops with "Timestep too small".
-tran 20n 220u 0 0.7n
+save v(vll) v(vout) i(vload) i(vreplica)
+tran 20n $&stop 0 $&step_cap
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vll) v(vout)
+wrdata startup.txt v(vll) v(vout) i(vload) i(vreplica)
 .endc
 .end

@@ -1,30 +1,35 @@
 Yersub steady state at 10 uA into 100 pF
 
-.param iload=10u
+* timing: the trim search ends near 213 us, and the window follows it
+.param iload=10u load_later={iload} load_change=1 supply={vdd} reg_code=8
+.param window_start=225u window_stop=250u step_cap=0.7n
+.csparam window_start={window_start}
+.csparam window_stop={window_stop}
+.csparam step_cap={step_cap}
+
 .include benches/lib/whole.sp
+.include benches/lib/chip.sp
 
 .control
-save v(vin) v(vll) v(vout) i(vsupply) i(vconverter) i(vload)
-* The 0.7 ns step cap is a workaround: a longer step across a clock edge lets the PSP Newton iteration
-* diverge to NaN, and ngspice then stops with "Timestep too small".
-tran 20n 220u 0 0.7n
+save v(vll) v(vout) v(input_energy) v(converter_energy) v(load_energy)
+tran 20n $&window_stop 0 $&step_cap
 
-let input_power = -v(vin) * i(vsupply)
-let converter_power = v(vll) * i(vconverter)
-let load_power = v(vout) * i(vload)
-meas tran vll_v avg v(vll) from=185u to=220u
-meas tran vout_v avg v(vout) from=185u to=220u
-meas tran vout_pp pp v(vout) from=185u to=220u
-meas tran vll_pp pp v(vll) from=185u to=220u
-meas tran pin avg input_power from=185u to=220u
-meas tran pconverter avg converter_power from=185u to=220u
-meas tran pload avg load_power from=185u to=220u
+meas tran vll_v avg v(vll) from=$&window_start to=$&window_stop
+meas tran vout_v avg v(vout) from=$&window_start to=$&window_stop
+meas tran vout_pp pp v(vout) from=$&window_start to=$&window_stop
+meas tran vll_pp pp v(vll) from=$&window_start to=$&window_stop
+meas tran input_start find v(input_energy) at=$&window_start
+meas tran input_stop find v(input_energy) at=$&window_stop
+meas tran converter_start find v(converter_energy) at=$&window_start
+meas tran converter_stop find v(converter_energy) at=$&window_stop
+meas tran load_start find v(load_energy) at=$&window_start
+meas tran load_stop find v(load_energy) at=$&window_stop
 
+let input_uw = 1e6 * (input_stop - input_start) / (window_stop - window_start)
+let converter_pct = 100 * (converter_stop - converter_start) / (input_stop - input_start)
+let total_pct = 100 * (load_stop - load_start) / (input_stop - input_start)
 let vout_mvpp = 1000 * vout_pp
 let vll_mvpp = 1000 * vll_pp
-let input_uw = 1e6 * pin
-let converter_pct = 100 * pconverter / pin
-let total_pct = 100 * pload / pin
 echo "vout_mvpp = $&vout_mvpp"
 echo "vll_mvpp = $&vll_mvpp"
 echo "input_uw = $&input_uw"

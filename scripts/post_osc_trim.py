@@ -25,8 +25,8 @@ def figures(table, vdd):
         "freq_mhz": waveform.frequency(time, table["v(osc)"], vdd / 2, start, stop) / 1e6,
         "edge_ns": waveform.worst(edges) * 1e9,
         "dead_ns": waveform.dead_time(time, table["v(phi1)"], table["v(phi2)"], vdd / 2, start, stop) * 1e9,
-        "clock_uw": waveform.average(time, table["clock_power"], start, stop) * 1e6,
-        "bias_uw": waveform.average(time, table["bias_power"], start, stop) * 1e6,
+        "clock_uw": waveform.mean_power(time, table["v(clock_energy)"], start, stop) * 1e6,
+        "bias_uw": waveform.mean_power(time, table["v(bias_energy)"], start, stop) * 1e6,
         "done_us": finished[0] * 1e6,
         "code": code,
     }

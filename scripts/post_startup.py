@@ -1,4 +1,4 @@
-"""Start-up figures: V_OUT settling to 5% of its final value, and V_LL's clearance over V_OUT."""
+"""Start-up figures at 20 uA (V_OUT settling to 5% of final, V_LL's clearance over V_OUT), then a release to zero."""
 
 import os
 from pathlib import Path
@@ -8,16 +8,44 @@ import waveform
 SETTLE_BAND = 0.05
 FINAL_SPAN = 20e-6
 CLEARANCE_SPAN = 50e-6
+RELEASE_SPAN = 10e-6
+
+
+def release_time(time, load):
+    """Time at which the load current falls through half its starting level."""
+    falls = waveform.crossings(time, load, load[0] / 2, rising=False) if load[0] > 0 else []
+    if not len(falls):
+        raise waveform.MeasureError("the load is never released")
+    return float(falls[0])
 
 
 def figures(table):
     time, vll, vout = table["time"], table["v(vll)"], table["v(vout)"]
-    end = time[-1]
+    load, replica = table["i(vload)"], table["i(vreplica)"]
+    released = release_time(time, load)
+    before = time <= released - 1e-6
+    if time[before][-1] - time[0] < CLEARANCE_SPAN:
+        raise waveform.MeasureError(f"the load is released at {released * 1e6:.1f} us, before start-up can be judged")
+
+    end = time[before][-1]
     final = waveform.average(time, vout, end - FINAL_SPAN, end)
-    settle = waveform.settle_time(time, vout, final, SETTLE_BAND, 0.0)
-    inside = time >= end - CLEARANCE_SPAN
+    settle = waveform.settle_time(time[before], vout[before], final, SETTLE_BAND, 0.0)
+    inside = before & (time >= end - CLEARANCE_SPAN)
     clearance = float((vll[inside] - vout[inside]).min())
-    return {"settle_us": settle * 1e6, "clearance_mv": clearance * 1e3, "final_vout_v": final}
+
+    stop = time[-1]
+    if stop - released < 5 * RELEASE_SPAN:
+        raise waveform.MeasureError("the run ends too soon after the release")
+    after = time > released
+    settled = waveform.average(time, vout, stop - RELEASE_SPAN, stop)
+    return {
+        "settle_us": settle * 1e6,
+        "clearance_mv": clearance * 1e3,
+        "final_vout_v": final,
+        "release_undershoot_mv": (settled - float(vout[after].min())) * 1e3,
+        "release_replica_na": waveform.average(time, replica, stop - RELEASE_SPAN, stop) * 1e9,
+        "release_us": released * 1e6,
+    }
 
 
 def main():

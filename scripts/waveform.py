@@ -49,6 +49,12 @@ def average(time, values, start, stop):
     return float(np.trapezoid(sampled, grid) / (stop - start))
 
 
+def mean_power(time, energy, start, stop):
+    """Mean power over [start, stop] from an energy the simulator integrated, in joules."""
+    grid, sampled = _window(time, energy, start, stop)
+    return float((sampled[-1] - sampled[0]) / (stop - start))
+
+
 def peak_to_peak(time, values, start, stop):
     grid, sampled = _window(time, values, start, stop)
     return float(sampled.max() - sampled.min())

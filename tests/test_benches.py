@@ -13,22 +13,47 @@ import spicerun  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 
+def startup_table(vout, vll=None, release_at=250e-6, stop=350e-6, undershoot=0.0):
+    time = np.linspace(0, stop, 35001)
+    load = np.where(time < release_at, 20e-6, 0.0)
+    vout = np.array(vout(time), float)
+    dip = (time > release_at) & (time < release_at + 5e-6)
+    vout[dip] -= undershoot
+    replica = np.where(time < release_at, 10e-9, 9.5e-9)
+    vll = np.full_like(time, 0.58) if vll is None else vll(time)
+    return {"time": time, "v(vll)": vll, "v(vout)": vout, "i(vload)": load, "i(vreplica)": replica}
+
+
 def test_startup_figures():
-    time = np.linspace(0, 400e-6, 40001)
-    vout = 0.4 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 30e-6))
-    vll = np.full_like(time, 0.58)
-    result = post_startup.figures({"time": time, "v(vll)": vll, "v(vout)": vout})
+    def rise(time):
+        return 0.4 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 30e-6))
+
+    result = post_startup.figures(startup_table(rise, undershoot=0.012))
     assert result["settle_us"] == pytest.approx(20 + 30 * math.log(20), rel=0.01)
     assert result["clearance_mv"] == pytest.approx(180, abs=0.5)
-    result = post_startup.figures({"time": time, "v(vll)": vout - 0.01, "v(vout)": vout})
+    assert result["release_us"] == pytest.approx(250, abs=0.1)
+    assert result["release_undershoot_mv"] == pytest.approx(12, abs=0.3)
+    assert result["release_replica_na"] == pytest.approx(9.5, rel=1e-3)
+    result = post_startup.figures(startup_table(rise, vll=lambda time: rise(time) - 0.01))
     assert result["clearance_mv"] == pytest.approx(-10, abs=0.1)
 
 
 def test_startup_that_never_settles_fails():
-    time = np.linspace(0, 400e-6, 4001)
-    vout = 0.4 + 0.1 * np.sin(2 * math.pi * time / 30e-6)
+    def wobble(time):
+        return 0.4 + 0.1 * np.sin(2 * math.pi * time / 30e-6)
+
     with pytest.raises(MeasureError):
-        post_startup.figures({"time": time, "v(vll)": vout + 0.2, "v(vout)": vout})
+        post_startup.figures(startup_table(wobble, vll=lambda time: wobble(time) + 0.2))
+
+
+def test_startup_without_release_fails():
+    table = startup_table(lambda time: np.full_like(time, 0.4))
+    table["i(vload)"] = np.full_like(table["time"], 20e-6)
+    with pytest.raises(MeasureError):
+        post_startup.figures(table)
+    table = startup_table(lambda time: np.full_like(time, 0.4), release_at=340e-6)
+    with pytest.raises(MeasureError):
+        post_startup.figures(table)
 
 
 def clock_table(frequency=1e6, done_at=150e-6, vdd=1.2):
@@ -46,8 +71,8 @@ def clock_table(frequency=1e6, done_at=150e-6, vdd=1.2):
         "v(phi2)": pulse(0.5 * period, 0.45 * period),
         "v(osc)": pulse(0, 0.5 * period, 1e-9),
         "v(done)": vdd * (time > done_at),
-        "clock_power": np.full_like(time, 0.6e-6),
-        "bias_power": np.full_like(time, 0.2e-6),
+        "v(clock_energy)": 0.6e-6 * time,
+        "v(bias_energy)": 0.2e-6 * time,
     }
     for bit in range(4):
         table[f"v(osc_trim_{bit})"] = np.full_like(time, vdd * (bit in (0, 3)))
@@ -60,6 +85,7 @@ def test_osc_trim_figures():
     assert result["edge_ns"] == pytest.approx(1.6, rel=0.05)
     assert result["dead_ns"] == pytest.approx(50, abs=2)
     assert result["clock_uw"] == pytest.approx(0.6, rel=1e-3)
+    assert result["bias_uw"] == pytest.approx(0.2, rel=1e-3)
     assert result["code"] == 9
     assert result["done_us"] == pytest.approx(150, abs=0.01)
     result = post_osc_trim.figures(clock_table(frequency=0.5e6), 1.2)

@@ -127,3 +127,12 @@ def test_worst_in_both_orders():
         waveform.worst([])
     with pytest.raises(MeasureError):
         waveform.worst([1.0, math.nan])
+
+
+def test_mean_power_from_energy():
+    time = np.linspace(0, 10e-6, 1001)
+    energy = 2e-6 * time + 1e-6 * np.clip(time - 5e-6, 0, None)
+    assert waveform.mean_power(time, energy, 1e-6, 4e-6) == pytest.approx(2e-6, rel=1e-6)
+    assert waveform.mean_power(time, energy, 6e-6, 9e-6) == pytest.approx(3e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        waveform.mean_power(time, energy, 6e-6, 12e-6)

@@ -1,9 +1,11 @@
 * Load domain of the regulator: its logic current and 100 pF of decoupling
 
-.subckt load_domain vout gnd params: current=10u
+* The current moves from current to later in 1 us from the time change.
+.subckt load_domain vout gnd params: current=10u later=10u change=1
 
-* Logic current, falling off below 0.1 V as a gate load does, so the node is never driven negative
-bload vout gnd i = {current} * (1 - exp(-max(v(vout, gnd), 0) / 0.02))
+* logic current, falling off below 0.1 V as a gate load does, so the node is never driven negative
+bload vout gnd i = ({current} + ({later} - {current}) * min(1, max(0, (time - {change}) / 1u)))
++ * (1 - exp(-max(v(vout, gnd), 0) / 0.02))
 
 * 100 pF of MIM decoupling, twelve units of 75 x 75 um
 xdecap1 vout gnd cap_cmim w=75u l=75u
