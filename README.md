@@ -26,36 +26,25 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 | `yersub` | circuits/yersub.sp | top level; ties vsense to vout |
 | `osc_trim` | rtl/osc_trim.sv | 4-bit successive approximation of the oscillator bias against clk_ref |
 
+## Pins of `yersub`
+
+| pin | direction | level or range | connects to |
+|---|---|---|---|
+| vin | supply | 1.1 to 1.3 V | the 1.2 V rail |
+| gnd | ground | 0 V | chip ground |
+| iref | input, current | 100 nA sunk, diode near 0.35 V below vin | the chip's reference current |
+| osc_trim_3 to osc_trim_0 | input | 0 or vin | the code of the osc_trim logic |
+| reg_trim_3 to reg_trim_0 | input, static | 0 or vin | fuses or a register, code chosen at 27 C and 1.2 V |
+| osc | output | 0 to vin, 1 MHz after trim | the osc_trim logic's clock |
+| vll | output | 0.54 to 0.66 V, 0 to 20 uA | the converter's output, tied to vll_reg in metal |
+| vll_reg | supply of the regulator | equal to vll | vll |
+| vout | output | about 0.38 V at typical, 0 to 20 uA, 100 pF | the subthreshold domain |
+| mon | output, current | 10 nA | ground; the replica's source, brought out so a testbench can read its current |
+
 ## Results
 
-All figures below come from one CI run (`bash .ci/run` in a fresh clone of commit 6a1980a, `signoff run
-signoff/yersub.toml`, signoff 1.6c, 72 minutes on 8 cores), on the schematic with estimated wire loads. No
-layout is drawn yet. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C) and ff_hot (1.3 V, 70 C).
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| V_LL at 10 uA | 0.54 to 0.66 V | 0.592 V | 0.538 V | 0.642 V | met at tt |
-| V_OUT at 10 uA | 0.36 to 0.44 V | 0.378 V | 0.466 V | 0.279 V | met at tt |
-| converter efficiency at 10 uA | at least 65% | 80.3% | 81.5% | 75.9% | met (schematic, not yet extracted) |
-| V_OUT ripple at 10 uA | at most 10 mVpp | 1.39 | 0.80 | 1.63 | met |
-| start-up, V_OUT within 5% | at most 300 us | 38.6 us | 122.6 us | 22.7 us | met |
-| headroom, V_LL minus V_OUT at 20 uA | at least 0 | 200 mV | 57 mV | 349 mV | met |
-| quiescent power | at most 3 uW | 1.60 uW | | | met |
-| phase margin at 1 and 20 uA | at least 45 degrees | 76.4 / 78.6 | not measured / 82.7 | 75.2 / 77.2 | open |
-| oscillator frequency after trim | 0.92 to 1.08 MHz | not measured | 1.012 MHz | not measured | open |
-| replica current after trim | within 6% | 73 to 80% | 99% | 72 to 75% | open |
-| logic testbench failures | 0 | 3 of 20 | | | open |
-| stretch: converter efficiency | at least 80% | 80.3% | | | met |
-| stretch: total efficiency | at least 60% | 49.8% | | | missed |
-
-The project's own rows from the same run: the replica current after a zero-load start-up is 10.17 nA at tt,
-and 100 us after a 20 uA to zero release it is 10.14, 9.93 and 11.09 nA at tt, ss_cold and ff_hot, so V_OUT
-holds its level. The V_OUT dip after that release is 2.6, 30.4 and 1.9 mV, against 20 mV. The phase margin at
-zero load is 77.2 degrees at tt and 77.5 at ff_hot. "Not measured" means the run stopped in ngspice or the
-measurement refused its data. Each open row and its reason is in `signoff/pending`.
-
-A whole-circuit run costs about 60 CPU-minutes for each simulated millisecond, because every testbench caps
-the time step at 0.7 ns (the record of design failures, doc/, says why).
+<!-- results: written by scripts/results_table.py -->
+<!-- end of results -->
 
 ## Running it
 
