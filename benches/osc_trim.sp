@@ -2,12 +2,12 @@ Yersub oscillator trim: bias, clock, the power stage as its load, and the trim l
 
 * timing: the trim search ends near 213 us, and post_osc_trim.py measures from 5 us after done
 .param iload=10u supply={vdd} reg_code=8
-.param stop=235u step_cap=0.7n
+.param stop=235u
 .csparam stop={stop}
-.csparam step_cap={step_cap}
 
 .include benches/lib/whole.sp
 .include benches/lib/logic.sp
+.csparam step_cap={step_cap}
 
 * bias and clock on ammeters of their own
 vbias_meter vin vin_bias 0

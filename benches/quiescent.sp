@@ -1,13 +1,13 @@
 Yersub quiescent power at zero load
 
 .param iload=0 load_later=0 load_change=1 supply={vdd} reg_code=8
-.param window_start=225u window_stop=250u step_cap=0.7n
+.param window_start=225u window_stop=250u
 .csparam window_start={window_start}
 .csparam window_stop={window_stop}
-.csparam step_cap={step_cap}
 
 .include benches/lib/whole.sp
 .include benches/lib/chip.sp
+.csparam step_cap={step_cap}
 
 .control
 save v(vout) v(input_energy) i(vreplica)

@@ -2,12 +2,12 @@ Yersub start-up from a 10 us VIN ramp at 20 uA, then a release to zero load
 
 * timing: the trim search ends near 213 us, the load is released at 250 us and the run ends 100 us later
 .param iload=20u load_later=0 load_change=250u supply={vdd} reg_code=8
-.param stop=350u step_cap=0.7n
+.param stop=350u
 .csparam stop={stop}
-.csparam step_cap={step_cap}
 
 .include benches/lib/whole.sp
 .include benches/lib/chip.sp
+.csparam step_cap={step_cap}
 
 .control
 save v(vll) v(vout) i(vload) i(vreplica)

@@ -2,13 +2,13 @@ Yersub steady state at 10 uA into 100 pF
 
 * timing: the trim search ends near 213 us, and the window follows it
 .param iload=10u load_later={iload} load_change=1 supply={vdd} reg_code=8
-.param window_start=225u window_stop=250u step_cap=0.7n
+.param window_start=225u window_stop=250u
 .csparam window_start={window_start}
 .csparam window_stop={window_stop}
-.csparam step_cap={step_cap}
 
 .include benches/lib/whole.sp
 .include benches/lib/chip.sp
+.csparam step_cap={step_cap}
 
 .control
 save v(vll) v(vout) v(input_energy) v(converter_energy) v(load_energy)

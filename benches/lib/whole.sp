@@ -1,6 +1,10 @@
 * Bench harness: supply, bench reference, clk_ref, reset and the regulator's trim pins.
 * The deck sets .param supply and reg_code before it includes this file.
 
+* Whole-circuit runs cap the time step here. A longer step across an osc edge lets Newton diverge in
+* the kit's PSP models, and ngspice 45 then stops with 'Timestep too small'.
+.param step_cap=0.7n
+
 * supply, 10 us ramp through the package resistance
 vsupply supply_source 0 PWL(0 0 10u {supply})
 rsupply supply_source vin 0.5
