@@ -8,7 +8,7 @@ PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench clean
+.PHONY: all build lock typ test pytest signoff logic_bench block clean
 
 all: build
 
@@ -46,3 +46,9 @@ test: build pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# One block testbench at one corner, for example: make block BENCH=regulator_loop CORNER=ss_cold
+BENCH  ?= bias
+CORNER ?= tt
+block: build
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
