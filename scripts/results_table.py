@@ -1,7 +1,7 @@
 """Writes the README's results table from a signoff run's report.json and spec/values.csv.
 
-Usage: python3 scripts/results_table.py RUN_FOLDER "run description" [README]
-The table goes between the README's two results markers and says that this script wrote it.
+Usage: python3 scripts/results_table.py CONFIG RUN_FOLDER "run description" DOCUMENT
+The table goes between the document's two results markers and says that this script wrote it.
 """
 
 import csv
@@ -10,7 +10,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
 NETLISTS = {"schematic": "schematic", "configured": "schematic", "layout": "extracted"}
@@ -20,14 +19,16 @@ class TableError(RuntimeError):
     """A run folder that cannot give the table."""
 
 
-def rows_of(config):
-    """The [[spec]] rows of a configuration and the files it includes, in order."""
+def entries_of(config, key):
+    """The entries under key ([[spec]] or [[corner]]) of a configuration and the files it includes, in order."""
     config = Path(config)
+    if not config.is_file():
+        raise TableError(f"{config}: missing")
     data = tomllib.loads(config.read_text())
-    rows = []
+    entries = []
     if "include" in data:
-        rows += rows_of(Path(data["include"]))
-    return rows + data.get("spec", [])
+        entries += entries_of(Path(data["include"]), key)
+    return entries + data.get(key, [])
 
 
 def limit_text(row):
@@ -54,7 +55,7 @@ def worst(row, values):
     return min(margins)[1]
 
 
-def table(run_folder, rows):
+def table(run_folder, rows, corners):
     run_folder = Path(run_folder)
     report_path, values_path = run_folder / "report.json", run_folder / "spec" / "values.csv"
     for path in (report_path, values_path):
@@ -75,11 +76,11 @@ def table(run_folder, rows):
             corner = record["where"].split()[0]
             found.setdefault(record["row"], {}).setdefault(corner, []).append((value, NETLISTS.get(record["netlist"], record["netlist"])))
 
-    lines = ["| row | limit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(corners) + " | netlist | status |", "|---" * (len(corners) + 4) + "|"]
     for row in rows:
         by_corner = found.get(row["name"], {})
         cells, netlists = [], set()
-        for corner in CORNERS:
+        for corner in corners:
             values = [value for value, _ in by_corner.get(corner, [])]
             netlists |= {netlist for _, netlist in by_corner.get(corner, [])}
             cells.append(f"{worst(row, values):.4g}" if values else "")
@@ -96,14 +97,15 @@ def table(run_folder, rows):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
-    run_folder, description = sys.argv[1], sys.argv[2]
-    readme = Path(sys.argv[3] if len(sys.argv) == 4 else "README.md")
+    config, run_folder, description, document = sys.argv[1:]
+    readme = Path(document)
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         raise TableError(f"{readme}: no results markers")
-    body = table(run_folder, rows_of("signoff/yersub.toml"))
+    corners = [corner["name"] for corner in entries_of(config, "corner")]
+    body = table(run_folder, entries_of(config, "spec"), corners)
     block = f"{BEGIN}\n{description} Each figure is the worst over the corner's loads and mismatch draws.\n\n{body}\n{END}"
     readme.write_text(text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):])
 

@@ -16,7 +16,7 @@ ROWS = [
 
 
 def test_table_takes_the_worst_at_each_corner():
-    lines = results_table.table(CASE, ROWS).splitlines()
+    lines = results_table.table(CASE, ROWS, ["tt", "ss_cold", "ff_hot"]).splitlines()
     assert lines[2] == "| vout_typical | at least 0.36 and at most 0.44 V | 0.378 |  |  | schematic | met |"
     assert lines[3] == "| replica_current | at most 6 % | 4.5 | 5.5 |  | schematic | met |"
     assert lines[4] == "| phase_margin | at least 45 deg | 76.4 | 41 | 75.2 | schematic | open (pending) |"
@@ -32,9 +32,9 @@ def test_worst_in_both_orders():
 
 def test_missing_or_garbled_run_fails(tmp_path):
     with pytest.raises(results_table.TableError):
-        results_table.table(tmp_path, ROWS)
+        results_table.table(tmp_path, ROWS, ["tt"])
     shutil.copytree(CASE, tmp_path / "run")
     values = tmp_path / "run" / "spec" / "values.csv"
     values.write_text(values.read_text() + "vout_typical,tt,abc,V,configured\n")
     with pytest.raises(results_table.TableError):
-        results_table.table(tmp_path / "run", ROWS)
+        results_table.table(tmp_path / "run", ROWS, ["tt"])
