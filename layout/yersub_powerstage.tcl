@@ -1,0 +1,265 @@
+# Yersub power stage layout, drawn from the PDK's Magic device generators.
+# Run with: magic -dnull -noconsole -rcfile <ihp-sg13g2.magicrc> layout/yersub_powerstage.tcl <outdir>
+
+set outdir [lindex $argv end]
+namespace path ::tcl::mathop
+
+# Horizontal wires are Metal3 tracks, vertical wires Metal4 risers, and each
+# device terminal is a Metal2 strap that ends in a pin stack. Every pin has its
+# own x, so a riser never meets a wire of another net.
+
+proc snap {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Metal2 pad up to a Metal4 pad, centred on (x, y)
+proc pin_stack {x y} {
+    rect m2 [- $x 0.4] [- $y 0.4] [+ $x 0.4] [+ $y 0.4]
+    rect m3 [- $x 0.4] [- $y 0.4] [+ $x 0.4] [+ $y 0.4]
+    rect m4 [- $x 0.4] [- $y 0.4] [+ $x 0.4] [+ $y 0.4]
+    rect via2 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
+    rect via3 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
+}
+
+# The generator redraws into an existing cell of the same parameters, so
+# each parameter set is made once.
+set made [dict create]
+proc make_cell {device params} {
+    global made
+    set key [list $device {*}$params]
+    if {![dict exists $made $key]} {
+        dict set made $key [magic::gencell_makecell sg13g2::$device {*}$params]
+    }
+    return [dict get $made $key]
+}
+
+proc add_pin {net x y} {
+    global pins
+    dict lappend pins $net [list $x $y]
+    pin_stack $x $y
+}
+
+# One MOS from the generator, with its drain strap to dpin (left), its
+# source strap to spin (right) and its gate to a pin above the guard ring.
+# tie: "source" ties the guard ring to the source strap, or the x offset of
+# a ring pin on the ring's lower side.
+proc mos {dev w nf x y dpin spin dnet snet gnet tie {tienet gnd}} {
+    set small [expr {$w < 0.75}]
+    if {$small} {
+        # A 0.5 um finger leaves no room between the generator's gate via
+        # and its drain and source vias, so its gate via is drawn here.
+        set params [list w $w l 0.13 nf $nf guard 1 conn_gates 1 topc 1 botc 0 \
+            viagate 0 viadrn +10 viasrc +10 set_y_to_guard 0.9]
+        set ring [+ [/ $w 2.0] 1.325]
+    } elseif {$nf > 1} {
+        set params [list w $w l 0.13 nf $nf guard 1 conn_gates 1 topc 1 botc 0 \
+            viagate 100 viadrn -40 viasrc +40 set_y_to_guard 0.45]
+        set ring [+ [/ $w 2.0] 0.875]
+    } else {
+        set params [list w $w l 0.13 nf $nf guard 1 conn_gates 1 topc 1 botc 0 \
+            viagate 100 viadrn 100 viasrc 100 set_y_to_guard 0.45]
+        set ring [+ [/ $w 2.0] 0.875]
+    }
+    # The guard ring needs 0.45 um more than the generator's default to keep
+    # the tap implant 0.3 um from the gate (pSD.i, pSD.j).
+    set cell [make_cell $dev $params]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+
+    set half [expr {$nf * 0.255}]
+    set ringx [expr {$half + 0.59}]
+    if {$small} {
+        set dlo -0.215; set dhi 0.075; set slo -0.215; set shi 0.075
+    } elseif {$nf > 1} {
+        set dlo [expr {0.1 * $w - 0.275}]; set dhi [expr {$w / 2.0 - 0.33}]
+        set slo [expr {0.14 - $w / 2.0}];  set shi [expr {0.085 - 0.1 * $w}]
+    } else {
+        set dlo [expr {0.04 - $w / 2.0}]; set dhi [expr {$w / 2.0 - 0.23}]
+        set slo $dlo; set shi $dhi
+    }
+
+    # drain and source straps
+    if {$nf > 1} {
+        set dright [+ $half 0.1]
+        set sleft [- -$half 0.1]
+    } else {
+        set dright -0.155
+        set sleft 0.155
+    }
+    rect m2 [- $dpin 0.4] [+ $y $dlo] [+ $x $dright] [+ $y $dhi]
+    rect m2 [+ $x $sleft] [+ $y $slo] [+ $spin 0.4] [+ $y $shi]
+    add_pin $dnet $dpin [+ $y [expr {($dlo + $dhi) / 2.0}]]
+    add_pin $snet $spin [+ $y [expr {($slo + $shi) / 2.0}]]
+
+    # gate
+    set gpin [+ $y [+ $ring 1.0]]
+    if {$small} {
+        rect m1 [- $x 0.15] [+ $y 0.3] [+ $x 0.15] [+ $y 1.0]
+        rect via1 [- $x 0.13] [+ $y 0.72] [+ $x 0.13] [+ $y 1.0]
+        rect m2 [- $x 0.2] [+ $y 0.72] [+ $x 0.2] $gpin
+    } else {
+        rect m2 [- $x 0.2] [+ $y [/ $w 2.0]] [+ $x 0.2] $gpin
+    }
+    add_pin $gnet $x $gpin
+
+    # guard ring tie
+    set ringc [- $ringx 0.08]
+    if {$tie eq "source"} {
+        rect via1 [+ $x [- $ringc 0.13]] [+ $y $slo] [+ $x [+ $ringc 0.13]] [+ $y $shi]
+    } else {
+        set tx [+ $x $tie]
+        set ty [- $y [- $ring 0.15]]
+        # Metal1 runs on into the ring's corner so that no notch is left.
+        rect m1 [- $tx 0.3] [- $ty 0.13] [+ $x $ringx] [+ $ty 0.13]
+        rect via1 [- $tx 0.13] [- $ty 0.13] [+ $tx 0.13] [+ $ty 0.13]
+        rect m2 [- $tx 0.2] [- $y [+ $ring 1.0]] [+ $tx 0.2] [+ $ty 0.13]
+        add_pin $tienet $tx [- $y [+ $ring 1.0]]
+    }
+}
+
+# Plate buses under the arrays: Metal5 bus at y -5 to 0.5, TopMetal1 bus at -16 to -9
+proc riser {x ylo yhi} {
+    rect m4 [- $x 0.4] [- $ylo 0.4] [+ $x 0.4] $yhi
+}
+proc to_m5_bus {x} {
+    rect via4 [- $x 0.4] -4.5 [+ $x 0.4] -1.0
+}
+proc to_m6_bus {x} {
+    rect m5 [- $x 1.0] -15.5 [+ $x 1.0] -9.5
+    rect via4 [- $x 0.4] -15.0 [+ $x 0.4] -10.0
+    rect via5 [- $x 0.8] -15.2 [+ $x 0.8] -9.8
+}
+
+# One 18-unit MIM array, 3 columns of 6, with its Metal5 bottom plates at
+# y = 0 and its buses below
+proc mim_array {cx} {
+    set cell [make_cell cap_cmim {w 75 l 75 wmax 75 lmax 75 nx 3 ny 6 bconnect 1 tconnect 1}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $cx]um 230.1um
+    rect m5 [- $cx 114.9] -5.0 [+ $cx 114.9] 0.5
+    rect m6 [- $cx 114.9] -16.0 [+ $cx 114.9] -9.0
+    foreach column {-76.8 0 76.8} {
+        rect m6 [+ $cx [- $column 10]] -9.5 [+ $cx [+ $column 10]] 2.0
+    }
+}
+
+# ---------------------------------------------------------------- divider
+cellname create yersub_powerstage_divider
+load yersub_powerstage_divider
+set pins [dict create]
+
+# output array (vll over gnd) and flying array (top over bottom)
+mim_array 115.0
+mim_array 364.8
+
+# switches
+mos sg13_lv_nmos 6 4 238 -45 220 256 vll bottom series_p 1.3
+mos sg13_lv_nmos 4 1 280 -45 268 292 bottom gnd parallel_p source
+mos sg13_lv_nmos 6 4 242 -60 224 260 vll top parallel_p 1.3
+mos sg13_lv_pmos 4 2 300 -60 272 310 top vin series_n source
+
+# drivers: nMOS row above the pMOS row, one inverter every 20 um
+set inverters {
+    0.5 1 series series_n
+    1   2 series_n series_p
+    0.5 1 parallel parallel_n
+    1   2 parallel_n parallel_p
+}
+set x 330
+foreach {wn wp in out} $inverters {
+    mos sg13_lv_nmos $wn 1 $x -75 [- $x 5] [+ $x 5] $out gnd $in source
+    mos sg13_lv_pmos $wp 1 [+ $x 2] -85 [- $x 3] [+ $x 7] $out vin $in source
+    set x [+ $x 20]
+}
+
+# Metal3 tracks (bottom, top, width); shared nets run on to the mirror axis at 490
+set tracks {
+    gnd        -21.5 -19.5
+    vin        -24.5 -22.5
+    vll        -27.5 -25.5
+    series_n   -29.3 -28.5
+    series_p   -30.9 -30.1
+    parallel_n -32.5 -31.7
+    parallel_p -34.1 -33.3
+    series     -35.7 -34.9
+    parallel   -37.3 -36.5
+}
+set axis 490.0
+
+# phase inputs drop to the top cell's phase rails at y -100 to -94
+dict lappend pins series [list 430 -101]
+dict lappend pins parallel [list 436 -101]
+# gnd track up to the output array's Metal5 bus
+dict lappend pins gnd [list 100 -20.5]
+
+foreach {net lo hi} $tracks {
+    set xs {}
+    foreach p [dict get $pins $net] {
+        lassign $p px py
+        lappend xs $px
+        if {$py < $lo} {
+            riser $px $py $hi
+        }
+        rect via3 [- $px 0.3] [+ $lo 0.1] [+ $px 0.3] [- $hi 0.1]
+    }
+    set left [- [tcl::mathfunc::min {*}$xs] 0.4]
+    set right [+ [tcl::mathfunc::max {*}$xs] 0.4]
+    if {$net in {gnd vin vll}} {set right $axis}
+    rect m3 $left $lo $right $hi
+}
+# the gnd track's riser to the Metal5 bus of the output array
+riser 100 -20.5 -1.0
+to_m5_bus 100
+
+# risers of the plate nets
+foreach p [dict get $pins vll] {
+    lassign $p px py
+    riser $px $py -9.5
+    to_m6_bus $px
+}
+foreach p [dict get $pins top] {
+    lassign $p px py
+    riser $px $py -9.5
+    to_m6_bus $px
+}
+foreach p [dict get $pins bottom] {
+    lassign $p px py
+    riser $px $py -1.0
+    to_m5_bus $px
+}
+
+# ---------------------------------------------------------------- top
+cellname create yersub_powerstage
+load yersub_powerstage
+box values 0 0 0 0
+getcell yersub_powerstage_divider child 0 0 parent 0 0
+identify xa
+box values 0 0 0 0
+getcell yersub_powerstage_divider h child 0 0 parent [expr {2 * $axis}]um 0
+identify xb
+
+# phase rails: phi1 drives series of xa and parallel of xb
+set mirror [expr {2 * $axis}]
+rect m3 429.6 -96.0 [- $mirror 435.6] -94.0
+rect m3 435.6 -100.0 [- $mirror 429.6] -98.0
+foreach {x lo hi} [list 430 -96 -94 [- $mirror 436] -96 -94 436 -100 -98 [- $mirror 430] -100 -98] {
+    rect via3 [- $x 0.3] [+ $lo 0.1] [+ $x 0.3] [- $hi 0.1]
+}
+
+# port labels on Metal3 at the axis
+foreach {net lo hi} {gnd -21.5 -19.5 vin -24.5 -22.5 vll -27.5 -25.5 phi1 -96.0 -94.0 phi2 -100.0 -98.0} {
+    rect m3 [- $axis 2] $lo [+ $axis 2] $hi
+    box values [snap [- $axis 1]]um [snap [+ $lo 0.2]]um [snap [+ $axis 1]]um [snap [- $hi 0.2]]um
+    label $net c m3
+    port make
+}
+
+select top cell
+gds write $outdir/yersub_powerstage.gds
+puts "AREA [box values]"
+quit -noprompt
