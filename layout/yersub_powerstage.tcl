@@ -17,13 +17,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Metal2 pad up to a Metal4 pad, centred on (x, y)
-proc pin_stack {x y} {
-    rect m2 [- $x 0.4] [- $y 0.4] [+ $x 0.4] [+ $y 0.4]
-    rect m3 [- $x 0.4] [- $y 0.4] [+ $x 0.4] [+ $y 0.4]
-    rect m4 [- $x 0.4] [- $y 0.4] [+ $x 0.4] [+ $y 0.4]
-    rect via2 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
-    rect via3 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
+# Metal2 pad up to a Metal4 pad, centred on (x, y), half as wide as its riser
+proc pin_stack {x y half} {
+    foreach layer {m2 m3 m4} {
+        rect $layer [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+    }
+    set cut [- $half 0.1]
+    foreach layer {via2 via3} {
+        rect $layer [- $x $cut] [- $y $cut] [+ $x $cut] [+ $y $cut]
+    }
 }
 
 # The generator redraws into an existing cell of the same parameters, so
@@ -38,17 +40,18 @@ proc make_cell {device params} {
     return [dict get $made $key]
 }
 
-proc add_pin {net x y} {
+proc add_pin {net x y {half 0.4}} {
     global pins
-    dict lappend pins $net [list $x $y]
-    pin_stack $x $y
+    dict lappend pins $net [list $x $y $half]
+    pin_stack $x $y $half
 }
 
 # One MOS from the generator, with its drain strap to dpin (left), its
 # source strap to spin (right) and its gate to a pin above the guard ring.
 # tie: "source" ties the guard ring to the source strap, or the x offset of
-# a ring pin on the ring's lower side.
-proc mos {dev w nf x y dpin spin dnet snet gnet tie {tienet gnd}} {
+# a ring pin on the ring's lower side. half: half width of the drain and
+# source pins and their risers.
+proc mos {dev w nf x y dpin spin dnet snet gnet tie {half 0.4}} {
     set small [expr {$w < 0.75}]
     if {$small} {
         # A 0.5 um finger leaves no room between the generator's gate via
@@ -93,8 +96,8 @@ proc mos {dev w nf x y dpin spin dnet snet gnet tie {tienet gnd}} {
     }
     rect m2 [- $dpin 0.4] [+ $y $dlo] [+ $x $dright] [+ $y $dhi]
     rect m2 [+ $x $sleft] [+ $y $slo] [+ $spin 0.4] [+ $y $shi]
-    add_pin $dnet $dpin [+ $y [expr {($dlo + $dhi) / 2.0}]]
-    add_pin $snet $spin [+ $y [expr {($slo + $shi) / 2.0}]]
+    add_pin $dnet $dpin [+ $y [expr {($dlo + $dhi) / 2.0}]] $half
+    add_pin $snet $spin [+ $y [expr {($slo + $shi) / 2.0}]] $half
 
     # gate
     set gpin [+ $y [+ $ring 1.0]]
@@ -118,21 +121,22 @@ proc mos {dev w nf x y dpin spin dnet snet gnet tie {tienet gnd}} {
         rect m1 [- $tx 0.3] [- $ty 0.13] [+ $x $ringx] [+ $ty 0.13]
         rect via1 [- $tx 0.13] [- $ty 0.13] [+ $tx 0.13] [+ $ty 0.13]
         rect m2 [- $tx 0.2] [- $y [+ $ring 1.0]] [+ $tx 0.2] [+ $ty 0.13]
-        add_pin $tienet $tx [- $y [+ $ring 1.0]]
+        add_pin gnd $tx [- $y [+ $ring 1.0]]
     }
 }
 
 # Plate buses under the arrays: Metal5 bus at y -5 to 0.5, TopMetal1 bus at -16 to -9
-proc riser {x ylo yhi} {
-    rect m4 [- $x 0.4] [- $ylo 0.4] [+ $x 0.4] $yhi
+proc riser {x ylo yhi half} {
+    rect m4 [- $x $half] [- $ylo $half] [+ $x $half] $yhi
 }
-proc to_m5_bus {x} {
-    rect via4 [- $x 0.4] -4.5 [+ $x 0.4] -1.0
+proc to_m5_bus {x half} {
+    rect via4 [- $x [- $half 0.1]] -4.5 [+ $x [- $half 0.1]] -1.0
 }
-proc to_m6_bus {x} {
-    rect m5 [- $x 1.0] -15.5 [+ $x 1.0] -9.5
-    rect via4 [- $x 0.4] -15.0 [+ $x 0.4] -10.0
-    rect via5 [- $x 0.8] -15.2 [+ $x 0.8] -9.8
+proc to_m6_bus {x half} {
+    set island [+ $half 0.6]
+    rect m5 [- $x $island] -15.5 [+ $x $island] -9.5
+    rect via4 [- $x [- $half 0.1]] -15.0 [+ $x [- $half 0.1]] -10.0
+    rect via5 [- $x [- $island 0.2]] -15.2 [+ $x [- $island 0.2]] -9.8
 }
 
 # One 18-unit MIM array, 3 columns of 6, with its Metal5 bottom plates at
@@ -155,13 +159,13 @@ set pins [dict create]
 
 # output array (vll over gnd) and flying array (top over bottom)
 mim_array 115.0
-mim_array 364.8
+mim_array 354.8
 
-# switches
-mos sg13_lv_nmos 6 4 238 -45 220 256 vll bottom series_p 1.3
-mos sg13_lv_nmos 4 1 280 -45 268 292 bottom gnd parallel_p source
-mos sg13_lv_nmos 6 4 242 -60 224 260 vll top parallel_p 1.3
-mos sg13_lv_pmos 4 2 300 -60 272 310 top vin series_n source
+# switches, in two rows between the arrays, with 2 um pins and risers
+mos sg13_lv_nmos 6 4 235 -45 227 244 vll bottom series_p 1.3 1.0
+mos sg13_lv_nmos 4 1 262 -45 254 268 bottom gnd parallel_p source 1.0
+mos sg13_lv_nmos 6 4 239 -60 223 248 vll top parallel_p 1.3 1.0
+mos sg13_lv_pmos 4 2 266 -60 258 274 top vin series_n source 1.0
 
 # drivers: nMOS row above the pMOS row, one inverter every 20 um
 set inverters {
@@ -170,14 +174,14 @@ set inverters {
     0.5 1 parallel parallel_n
     1   2 parallel_n parallel_p
 }
-set x 330
+set x 300
 foreach {wn wp in out} $inverters {
     mos sg13_lv_nmos $wn 1 $x -75 [- $x 5] [+ $x 5] $out gnd $in source
     mos sg13_lv_pmos $wp 1 [+ $x 2] -85 [- $x 3] [+ $x 7] $out vin $in source
     set x [+ $x 20]
 }
 
-# Metal3 tracks (bottom, top, width); shared nets run on to the mirror axis at 490
+# Metal3 tracks (bottom, top); shared nets run on to the mirror axis at 480
 set tracks {
     gnd        -21.5 -19.5
     vin        -24.5 -22.5
@@ -189,23 +193,24 @@ set tracks {
     series     -35.7 -34.9
     parallel   -37.3 -36.5
 }
-set axis 490.0
+set axis 480.0
 
 # phase inputs drop to the top cell's phase rails at y -100 to -94
-dict lappend pins series [list 430 -101]
-dict lappend pins parallel [list 436 -101]
+dict lappend pins series [list 400 -101 0.4]
+dict lappend pins parallel [list 406 -101 0.4]
 # gnd track up to the output array's Metal5 bus
-dict lappend pins gnd [list 100 -20.5]
+dict lappend pins gnd [list 100 -20.5 1.0]
 
 foreach {net lo hi} $tracks {
     set xs {}
     foreach p [dict get $pins $net] {
-        lassign $p px py
+        lassign $p px py half
         lappend xs $px
         if {$py < $lo} {
-            riser $px $py $hi
+            riser $px $py $hi $half
         }
-        rect via3 [- $px 0.3] [+ $lo 0.1] [+ $px 0.3] [- $hi 0.1]
+        set cut [- $half 0.1]
+        rect via3 [- $px $cut] [+ $lo 0.1] [+ $px $cut] [- $hi 0.1]
     }
     set left [- [tcl::mathfunc::min {*}$xs] 0.4]
     set right [+ [tcl::mathfunc::max {*}$xs] 0.4]
@@ -213,24 +218,21 @@ foreach {net lo hi} $tracks {
     rect m3 $left $lo $right $hi
 }
 # the gnd track's riser to the Metal5 bus of the output array
-riser 100 -20.5 -1.0
-to_m5_bus 100
+riser 100 -20.5 -1.0 1.0
+to_m5_bus 100 1.0
 
 # risers of the plate nets
-foreach p [dict get $pins vll] {
-    lassign $p px py
-    riser $px $py -9.5
-    to_m6_bus $px
-}
-foreach p [dict get $pins top] {
-    lassign $p px py
-    riser $px $py -9.5
-    to_m6_bus $px
+foreach net {vll top} {
+    foreach p [dict get $pins $net] {
+        lassign $p px py half
+        riser $px $py -9.5 $half
+        to_m6_bus $px $half
+    }
 }
 foreach p [dict get $pins bottom] {
-    lassign $p px py
-    riser $px $py -1.0
-    to_m5_bus $px
+    lassign $p px py half
+    riser $px $py -1.0 $half
+    to_m5_bus $px $half
 }
 
 # ---------------------------------------------------------------- top
@@ -245,9 +247,9 @@ identify xb
 
 # phase rails: phi1 drives series of xa and parallel of xb
 set mirror [expr {2 * $axis}]
-rect m3 429.6 -96.0 [- $mirror 435.6] -94.0
-rect m3 435.6 -100.0 [- $mirror 429.6] -98.0
-foreach {x lo hi} [list 430 -96 -94 [- $mirror 436] -96 -94 436 -100 -98 [- $mirror 430] -100 -98] {
+rect m3 399.6 -96.0 [- $mirror 405.6] -94.0
+rect m3 405.6 -100.0 [- $mirror 399.6] -98.0
+foreach {x lo hi} [list 400 -96 -94 [- $mirror 406] -96 -94 406 -100 -98 [- $mirror 400] -100 -98] {
     rect via3 [- $x 0.3] [+ $lo 0.1] [+ $x 0.3] [- $hi 0.1]
 }
 
