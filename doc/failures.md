@@ -32,6 +32,14 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Driver current not reachable.** ngspice ignores `.probe i(...)` on devices inside subcircuits. The driver power is taken from the devices' own `ids` instead.
 
+**Guard rings too close to the gates.** With the gate contacted at the top only, the generator's guard ring left the tap implant under 0.3 um from the gate ends, and the KLayout deck flagged pSD.i and pSD.j on every device. The layout script now hands the generator `set_y_to_guard 0.45`, which moves the ring out by about 0.2 um.
+
+**Gate via of the 0.5 um drivers.** On the 0.5 um nMOS of the first driver stages the generator's gate via lands 0.155 um from the drain and source vias (M2.b), and its short Metal2 pieces fall under the minimum area (M2.d). These two devices now have no generator gate via. The script extends the gate contact upward in Metal1 and places its own via there, with the guard ring moved out by `set_y_to_guard 0.9`, and every drain and source piece is joined to a strap.
+
+**Notch at the guard ring tie of S2 and S3.** The Metal1 patch under the tie via stopped 0.02 um short of the ring's corner, which the deck read as a notch (M1.b) and as a via without an end-cap enclosure (V1.c1). The patch now runs on into the corner.
+
+**MIM area above the PDK's recommended limit.** The four arrays hold 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). No layout change can meet this while the schematic keeps 152 pF in each array. The capacitor sizing of the converter is still open.
+
 ## Regulator
 
 **Replica could not reach 0.38 V with 0.6 um² of gate or more.** Long lv nMOS in this PDK need only 0.05 to 0.17 V of gate to carry 10 nA, so one long device sat far below the target. The replica is now a series stack of 17 minimum-length devices, 1 um wide, which needs 0.38 V at typical and has a threshold sigma near 2.6 mV.
