@@ -52,6 +52,8 @@ proc add_pin {net x y {half 0.4}} {
 # a ring pin on the ring's lower side. half: half width of the drain and
 # source pins and their risers.
 proc mos {dev w nf x y dpin spin dnet snet gnet tie {half 0.4}} {
+    # The guard ring needs 0.45 um more than the generator's default to keep
+    # the tap implant 0.3 um from the gate (pSD.i, pSD.j).
     set small [expr {$w < 0.75}]
     if {$small} {
         # A 0.5 um finger leaves no room between the generator's gate via
@@ -68,14 +70,12 @@ proc mos {dev w nf x y dpin spin dnet snet gnet tie {half 0.4}} {
             viagate 100 viadrn 100 viasrc 100 set_y_to_guard 0.45]
         set ring [+ [/ $w 2.0] 0.875]
     }
-    # The guard ring needs 0.45 um more than the generator's default to keep
-    # the tap implant 0.3 um from the gate (pSD.i, pSD.j).
     set cell [make_cell $dev $params]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
 
-    set half [expr {$nf * 0.255}]
-    set ringx [expr {$half + 0.59}]
+    set span [expr {$nf * 0.255}]
+    set ringx [expr {$span + 0.59}]
     if {$small} {
         set dlo -0.215; set dhi 0.075; set slo -0.215; set shi 0.075
     } elseif {$nf > 1} {
@@ -88,8 +88,8 @@ proc mos {dev w nf x y dpin spin dnet snet gnet tie {half 0.4}} {
 
     # drain and source straps
     if {$nf > 1} {
-        set dright [+ $half 0.1]
-        set sleft [- -$half 0.1]
+        set dright [+ $span 0.1]
+        set sleft [- -$span 0.1]
     } else {
         set dright -0.155
         set sleft 0.155
