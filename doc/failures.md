@@ -38,7 +38,7 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Notch at the guard ring tie of S2 and S3.** The Metal1 patch under the tie via stopped 0.02 um short of the ring's corner, which the deck read as a notch (M1.b) and as a via without an end-cap enclosure (V1.c1). The patch now runs on into the corner.
 
-**MIM area above the PDK's recommended limit.** The four arrays hold 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). No layout change can meet this while the schematic keeps 152 pF in each array. The capacitor sizing of the converter is still open.
+**MIM area above the PDK's recommended limit.** The four arrays hold 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). No layout change can meet this while the schematic keeps 152 pF in each array. Cutting each array to 7 units (157,500 um²) is not enough on its own, because the output resistance testbench then reads 1530 Ohm at ss_cold and 20 uA on the schematic, against 957 Ohm with 18 units and the 1250 Ohm budget (`signoff sim` of that testbench on a copy of the schematic). The capacitor sizing of the converter is still open.
 
 ## Regulator
 
