@@ -35,11 +35,15 @@ tran 0.5n $&tstop 0 2n
 meas tran vll_v avg v(vll) from=$&tmid to=$&tstop
 meas tran vll_earlier avg v(vll) from=$&tfirst to=$&tmid
 meas tran vin_v avg v(vin) from=$&tmid to=$&tstop
+meas tran vll_max max v(vll) from=$&tmid to=$&tstop
+meas tran vll_min min v(vll) from=$&tmid to=$&tstop
 
 let vll_drift_mv = (vll_v - vll_earlier)*1e3
 let r_out_ohm = (vin_v/2 - vll_v)/iload
+let vll_mvpp = (vll_max - vll_min)*1e3
 echo "vll_v = $&vll_v"
 echo "vll_drift_mv = $&vll_drift_mv"
 echo "r_out_ohm = $&r_out_ohm"
+echo "vll_mvpp = $&vll_mvpp"
 .endc
 .end

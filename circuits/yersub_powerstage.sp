@@ -1,7 +1,9 @@
 * Yersub power stage: two 2:1 series-parallel dividers in antiphase
 
-* 18 MIM units of 75 x 75 um (rule MIM.g caps one device), 152 pF at typical
-.subckt yersub_powerstage_mim18 plus minus
+* 15 MIM units of 75 x 75 um, 127 pF at typical (139 pF at ss_cold, 114 pF at
+* ff_hot). Both flying arrays together hold 168,750 um2 of MIM, under the
+* 174,800 um2 that rule MIM.gR recommends for a whole chip.
+.subckt yersub_powerstage_flying plus minus
 XC1 plus minus cap_cmim w=75u l=75u
 XC2 plus minus cap_cmim w=75u l=75u
 XC3 plus minus cap_cmim w=75u l=75u
@@ -17,10 +19,32 @@ XC12 plus minus cap_cmim w=75u l=75u
 XC13 plus minus cap_cmim w=75u l=75u
 XC14 plus minus cap_cmim w=75u l=75u
 XC15 plus minus cap_cmim w=75u l=75u
-XC16 plus minus cap_cmim w=75u l=75u
-XC17 plus minus cap_cmim w=75u l=75u
-XC18 plus minus cap_cmim w=75u l=75u
-.ends yersub_powerstage_mim18
+.ends yersub_powerstage_flying
+
+* pMOS accumulation capacitors under the flying array, gate on vll, source,
+* drain and n-well on gnd. At VIN/2 the 16 devices hold 193 pF at ss_cold,
+* 215 pF at tt and 255 pF at ff_hot, so the output capacitor stays above the
+* flying array at every corner. An lv nMOS in inversion would leak about 200
+* times more gate current. Gates of 38 um keep every point within 20 um of
+* the n-well ring (LU.a).
+.subckt yersub_powerstage_output plus minus
+XM1 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM2 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM3 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM4 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM5 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM6 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM7 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM8 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM9 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM10 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM11 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM12 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM13 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM14 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM15 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XM16 minus plus minus minus sg13_lv_pmos w=80u l=38u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+.ends yersub_powerstage_output
 
 * One divider. The flying capacitor sits in series with the output capacitor
 * while series is high and across it while parallel is high.
@@ -49,27 +73,12 @@ XS3 vll parallel_p top gnd sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=
 XS4 bottom parallel_p gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * flying and output capacitors
-* Equal arrays let V_LL reach VIN/2 within one cycle from any start. The output
-* array keeps its bottom plate on gnd, so its Metal5 costs no switching loss.
-XCF top bottom yersub_powerstage_mim18
-XCO vll gnd yersub_powerstage_mim18
-
-* wire, bottom plate of the flying array (7.1 aF/um2 of Metal5 over 101250 um2)
-CBP bottom gnd 0.72p
-
-* wire
-CW1 top gnd 30f
-CW2 bottom gnd 30f
-CW3 series_n gnd 3f
-CW4 series_p gnd 3f
-CW5 parallel_n gnd 3f
-CW6 parallel_p gnd 3f
+* The flying array keeps its Metal5 plate on bottom, which swings by V_LL.
+XCF top bottom yersub_powerstage_flying
+XCO vll gnd yersub_powerstage_output
 .ends yersub_powerstage_divider
 
 .subckt yersub_powerstage vin gnd vll phi1 phi2
 XA vin gnd vll phi1 phi2 yersub_powerstage_divider
 XB vin gnd vll phi2 phi1 yersub_powerstage_divider
-
-* wire
-CW1 vll gnd 60f
 .ends yersub_powerstage
