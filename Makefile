@@ -8,7 +8,7 @@ PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench layout clean
+.PHONY: all build lock typ test pytest signoff logic_bench layout layout-gds clean
 
 all: build
 
@@ -30,16 +30,17 @@ logic_bench: $(LOGIC)/osc_trim_bench
 	vvp -n $<
 
 # Drawn power stage: GDS from the Magic script, then its own sign-off and the
-# extracted netlist. The schematic copy leaves out the estimated wire loads.
+# extracted netlist
 PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout
 
-layout:
+layout-gds:
 	mkdir -p $(LAYOUT)
-	grep -v -E '^C(W[0-9]+|BP) ' circuits/yersub_powerstage.sp > $(LAYOUT)/yersub_powerstage.sp
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/yersub_powerstage.tcl . < /dev/null > magic.log 2>&1
 	test -s $(LAYOUT)/yersub_powerstage.gds
+
+layout: layout-gds
 	$(PYTHON_EXE) layout/powerstage_png.py $(LAYOUT)/yersub_powerstage.gds doc/powerstage_layout
 	status=0; $(SIGNOFF) run signoff/yersub_powerstage.toml || status=$$?; \
 	$(SIGNOFF) extract signoff/yersub_powerstage.toml && exit $$status

@@ -8,11 +8,18 @@ gds, out = sys.argv[1], sys.argv[2]
 props = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
-def plot(path, window, size, rulers):
+def plot(path, window, size, rulers, hidden=()):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(props)
     view.max_hier()
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current().dup()
+        if node.source_layer in hidden:
+            node.visible = False
+            view.set_layer_properties(layers, node)
+        layers.next()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
@@ -38,4 +45,9 @@ plot(f"{out}.png", box.enlarged(db.DVector(30, 50)), (900, 600), [
 
 # switches, drivers and tracks of one divider
 plot(f"{out}_switches.png", db.DBox(210, -105, 420, 5), (900, 470), [])
+
+# corner of one output capacitor with its straps, Metal4 and up hidden
+# (Via3, Metal4, Via4, Metal5, MIM, TopVia1, TopMetal1, Vmim)
+upper = (49, 50, 66, 67, 36, 125, 126, 129)
+plot(f"{out}_output.png", db.DBox(400, -32, 476, 56), (780, 900), [], upper)
 print(label)

@@ -139,12 +139,12 @@ proc to_m6_bus {x half} {
     rect via5 [- $x [- $island 0.2]] -15.2 [+ $x [- $island 0.2]] -9.8
 }
 
-# One 18-unit MIM array, 3 columns of 6, with its Metal5 bottom plates at
+# One 15-unit MIM array, 3 columns of 5, with its Metal5 bottom plates at
 # y = 0 and its buses below
 proc mim_array {cx} {
-    set cell [make_cell cap_cmim {w 75 l 75 wmax 75 lmax 75 nx 3 ny 6 bconnect 1 tconnect 1}]
+    set cell [make_cell cap_cmim {w 75 l 75 wmax 75 lmax 75 nx 3 ny 5 bconnect 1 tconnect 1}]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $cx]um 230.1um
+    getcell $cell child 0 0 parent [snap $cx]um 191.7um
     rect m5 [- $cx 114.9] -5.0 [+ $cx 114.9] 0.5
     rect m6 [- $cx 114.9] -16.0 [+ $cx 114.9] -9.0
     foreach column {-76.8 0 76.8} {
@@ -152,14 +152,58 @@ proc mim_array {cx} {
     }
 }
 
+# Output capacitor: 4 x 4 pMOS of 80 x 38 um under the flying array, gate on
+# vll and source, drain and n-well ring on gnd. Only Metal1 and Metal2 run
+# under the array, to keep the swinging Metal5 plate far from them. The
+# length keeps the middle of each gate within 20 um of its ring (LU.a).
+set cap_columns {-86.25 -28.75 28.75 86.25}
+set cap_rows {50 145 240 335}
+
+proc cap_device {x y} {
+    set cell [make_cell sg13_lv_pmos {w 80 l 38 nf 1 guard 1 conn_gates 1 topc 1 botc 0 \
+        viagate 100 viadrn 0 viasrc 0 set_y_to_guard 0.45}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+
+    # drain and source onto the ring, ring onto the row's gnd bus
+    rect m1 [- $x 19.78] [- $y 40.805] [- $x 19.06] [+ $y 39.835]
+    rect m1 [+ $x 19.06] [- $y 40.805] [+ $x 19.78] [+ $y 39.835]
+    rect m1 [- $x 19.78] [- $y 43.5] [+ $x 19.78] [- $y 40.645]
+
+    # gate up to the row's vll bus
+    rect m2 [- $x 10] [+ $y 39.98] [+ $x 10] [+ $y 45.5]
+}
+
+proc output_array {cx} {
+    global cap_columns cap_rows
+    set left [+ $cx -106.1]
+    foreach y $cap_rows {
+        foreach column $cap_columns {
+            cap_device [+ $cx $column] $y
+        }
+        rect m1 $left [- $y 43.5] [+ $cx 111.2] [- $y 41.5]
+        rect m2 $left [+ $y 43.5] [+ $cx 115.2] [+ $y 45.5]
+    }
+
+    # gnd and vll straps at the right edge, down to their Metal3 tracks
+    set top [lindex $cap_rows end]
+    set bottom [lindex $cap_rows 0]
+    rect m1 [+ $cx 109.2] [- $bottom 43.5] [+ $cx 111.2] [- $top 41.5]
+    rect via1 [+ $cx 109.3] [- $bottom 43.4] [+ $cx 111.1] [- $bottom 41.6]
+    rect m2 [+ $cx 109.2] -21.5 [+ $cx 111.2] [- $bottom 41.5]
+    rect via2 [+ $cx 109.3] -21.3 [+ $cx 111.1] -19.7
+    rect m2 [+ $cx 113.2] -27.5 [+ $cx 115.2] [+ $top 45.5]
+    rect via2 [+ $cx 113.3] -27.3 [+ $cx 115.1] -25.7
+}
+
 # ---------------------------------------------------------------- divider
 cellname create yersub_powerstage_divider
 load yersub_powerstage_divider
 set pins [dict create]
 
-# output array (vll over gnd) and flying array (top over bottom)
-mim_array 115.0
+# flying array (top over bottom) with the output capacitor under it
 mim_array 354.8
+output_array 354.8
 
 # switches, in two rows between the arrays, with 2 um pins and risers
 mos sg13_lv_nmos 6 4 235 -45 227 244 vll bottom series_p 1.3 1.0
@@ -198,8 +242,6 @@ set axis 480.0
 # phase inputs drop to the top cell's phase rails at y -100 to -94
 dict lappend pins series [list 400 -101 0.4]
 dict lappend pins parallel [list 406 -101 0.4]
-# gnd track up to the output array's Metal5 bus
-dict lappend pins gnd [list 100 -20.5 1.0]
 
 foreach {net lo hi} $tracks {
     set xs {}
@@ -217,17 +259,11 @@ foreach {net lo hi} $tracks {
     if {$net in {gnd vin vll}} {set right $axis}
     rect m3 $left $lo $right $hi
 }
-# the gnd track's riser to the Metal5 bus of the output array
-riser 100 -20.5 -1.0 1.0
-to_m5_bus 100 1.0
-
 # risers of the plate nets
-foreach net {vll top} {
-    foreach p [dict get $pins $net] {
-        lassign $p px py half
-        riser $px $py -9.5 $half
-        to_m6_bus $px $half
-    }
+foreach p [dict get $pins top] {
+    lassign $p px py half
+    riser $px $py -9.5 $half
+    to_m6_bus $px $half
 }
 foreach p [dict get $pins bottom] {
     lassign $p px py half
