@@ -14,14 +14,14 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
   iref ┴► bias ──vp/vn──► clock ──phi1/phi2──► powerstage ──vll──► regulator ──► vout (load, 100 pF)
         osc_trim[3:0] ▲      │ osc             (2 dividers,       ▲ iref_reg    │ mon (replica source)
                       │      ▼                  8 switches,       │ reg_trim[3:0] (static pins)
-                      └── osc_trim logic ◄── clk_ref 32.768 kHz   4 MIM arrays)
+                      └── osc_trim logic ◄── clk_ref 32.768 kHz   2 MIM arrays)
 ```
 
 | block | file | job |
 |---|---|---|
 | `yersub_bias` | circuits/yersub_bias.sp | 100 nA bench reference into a diode, starving biases for the clock through a 4-bit trim mirror, 20 nA for the regulator |
 | `yersub_clock` | circuits/yersub_clock.sp | five-stage current-starved ring, squaring and a non-overlapping two-phase generator |
-| `yersub_powerstage` | circuits/yersub_powerstage.sp | two 2:1 series-parallel dividers in antiphase, 150 pF flying and output MIM arrays |
+| `yersub_powerstage` | circuits/yersub_powerstage.sp | two 2:1 series-parallel dividers in antiphase, 127 pF flying MIM arrays over pMOS output capacitors |
 | `yersub_regulator` | circuits/yersub_regulator.sp | 800 um pMOS pass device, replica stack, 4-bit reference trim, replica-mirrored standing sink |
 | `yersub` | circuits/yersub.sp | top level; ties vsense to vout |
 | `osc_trim` | rtl/osc_trim.sv | 4-bit successive approximation of the oscillator bias against clk_ref |

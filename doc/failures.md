@@ -38,7 +38,21 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Notch at the guard ring tie of S2 and S3.** The Metal1 patch under the tie via stopped 0.02 um short of the ring's corner, which the deck read as a notch (M1.b) and as a via without an end-cap enclosure (V1.c1). The patch now runs on into the corner.
 
-**MIM area above the PDK's recommended limit.** The four arrays hold 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). No layout change can meet this while the schematic keeps 152 pF in each array. Cutting each array to 7 units (157,500 um²) is not enough on its own, because the output resistance testbench then reads 1530 Ohm at ss_cold and 20 uA on the schematic, against 957 Ohm with 18 units and the 1250 Ohm budget (`signoff sim` of that testbench on a copy of the schematic). The capacitor sizing of the converter is still open.
+**MIM area above the PDK's recommended limit.** The four arrays held 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). Cutting every array to 7 units was not enough on its own, because the output resistance testbench then read 1530 Ohm at ss_cold and 20 uA on the schematic, against the 1250 Ohm budget. The output capacitors are now pMOS accumulation capacitors in the front end under the flying arrays, 16 sg13_lv_pmos of 80 x 38 um for each divider with the gate on vll and source, drain and n-well on gnd. The flying arrays keep 15 units each, 168,750 um² in all. An lv nMOS in inversion would give more capacitance but leaks about 200 times more gate current. The capacitor testbench (powerstage_outcap, plain ngspice on the schematic with each corner's model sections) reads at VIN/2:
+
+| corner | output capacitor | flying array | gate leakage of the output capacitor |
+|---|---|---|---|
+| ss_cold | 193 pF | 139 pF | 0.11 nA |
+| tt | 215 pF | 127 pF | 0.60 nA |
+| ff_hot | 255 pF | 114 pF | 3.8 nA |
+
+S2 and S3 stay at 24 um. The output resistance testbench, run the same way on the schematic, reads 1030 Ohm at ss_cold and 809 Ohm at tt at 20 uA, and 5.4 mVpp of V_LL ripple at 10 uA and tt. `make layout` reads 1065 Ohm at ss_cold on the extraction, and the same testbench on that extracted netlist reads 849 Ohm at tt and 5.9 mVpp at 10 uA.
+
+**Capacitor gates too far from their ring.** Drawn 40 um long, the middle of each output capacitor's gate sat 20.55 um from its n-well ring, and the deck allows 20 um from any P+ Activ in an n-well to an n-well tie (LU.a). The gates are now 38 um long, which costs 5% of the capacitance.
+
+**Operating point of the extracted power stage.** Both phases are low when the output resistance testbench starts, so every switch is off and the flying plates are held only by leakage. On the extracted netlist ngspice's gmin and source stepping then fail and the operating point comes from the transient fallback, which signoff notes. The schematic converges without it. The figure is read over cycles 20 to 30, and V_LL there differs from cycles 10 to 20 by less than 0.1 mV, so the start point does not reach it. No fix yet.
+
+**Leakage lost after the small-signal run.** In the capacitor testbench the leakage vector made after `op` belongs to the operating point's plot, and `ac` made a new plot current before it was printed, so it printed empty. It is now printed before the `ac` run.
 
 ## Regulator
 
