@@ -8,11 +8,11 @@ PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench block clean
+.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds clean
 
 all: build
 
-build: $(COSIM) $(LOGIC)/osc_trim_bench
+build: $(COSIM) $(LOGIC)/osc_trim_bench layout-gds
 
 # d_cosim model of the trim logic
 $(COSIM): $(RTL) rtl/osc_trim_cosim.v
@@ -29,6 +29,22 @@ $(LOGIC)/osc_trim_bench: $(RTL) rtl/bench/osc_trim_bench.sv
 logic_bench: $(LOGIC)/osc_trim_bench
 	vvp -n $<
 
+# Drawn power stage: GDS from the Magic script, then its own sign-off and the
+# extracted netlist
+PYTHON_EXE ?= python3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := $(BUILD)/layout
+
+layout-gds:
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/yersub_powerstage.tcl . < /dev/null > magic.log 2>&1
+	test -s $(LAYOUT)/yersub_powerstage.gds
+
+layout: layout-gds
+	$(PYTHON_EXE) layout/powerstage_png.py $(LAYOUT)/yersub_powerstage.gds doc/powerstage_layout
+	status=0; $(SIGNOFF) run signoff/yersub_powerstage.toml || status=$$?; \
+	$(SIGNOFF) extract signoff/yersub_powerstage.toml && exit $$status
+
 # Copy of the locked limits; CI compares it with `signoff run` and never runs this target.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -39,8 +55,10 @@ typ: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole; each must pass
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: build pytest signoff
 
