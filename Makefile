@@ -8,7 +8,7 @@ PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds clean
+.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds crossings clean
 
 all: build
 
@@ -70,3 +70,9 @@ BENCH  ?= bias
 CORNER ?= tt
 block: build
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# The shortest bench of each block at the crossings, outside CI; the table goes into doc/crossings.md
+crossings: build
+	status=0; $(SIGNOFF) run crossings/yersub_crossings.toml || status=$$?; \
+	$(PYTHON) scripts/results_table.py crossings/yersub_crossings.toml build/signoff/yersub_crossings \
+	  "From \`make crossings\` at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)." doc/crossings.md; exit $$status
