@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through it by hand and reported faults they could show. A second reading of the plan added the zero-load
-wind-up case (W1). The table gives each finding, the fix taken, and the testbench or run that covers it.
+wind-up case (W1). The first cut was then read in the same way, with every row's figure from its CI run,
+and its findings are F1 onwards. The table gives each finding, the fix taken, and the testbench or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +75,8 @@ wind-up case (W1). The table gives each finding, the fix taken, and the testbenc
    * - R10
      - A 1 to 20 uA step in 1 us dips V_OUT by about 130 mV for 6 to 25 us.
      - medium
-     - None yet. The planned fast pull-down path comes when the corners close.
-     - ``replica.step_undershoot_mv`` records the dip.
+     - See F6.
+     - ``replica.step_dip_mv`` at every corner (row ``load_step_dip``).
    * - R11
      - A circuit fault on the replica row reruns 30 runs and takes CI to about 40 minutes.
      - medium
@@ -88,3 +90,100 @@ wind-up case (W1). The table gives each finding, the fix taken, and the testbenc
        In the block testbench the release now dips by 2 mV instead of falling to 0.05 V.
      - ``quiescent.replica_na`` after a zero-load power-up (row ``zero_load_replica``), and the
        ``release`` testbench at every corner (rows ``release_replica`` and ``release_undershoot``).
+   * - F1
+     - Without a 0.7 ns step cap every whole-circuit run stopped 18 to 25 us in, and with it osc_trim still
+       stopped at 112 us (tt) and 125 us (ff_hot). Newton overshoots along a chain of high-gain stages that
+       flip in one step, the kit's PSP has no voltage limiting, and ngspice 45 retries from the NaN iterate.
+     - high
+     - The clock's fast path is one starved stage a ring tap, then long-channel and plain gates, with the
+       dead time taken from the ring itself. The harness caps the step at the largest value that ended every
+       whole-circuit bench at every corner, and whole-circuit time in CI is cut to about 2.8 ms.
+     - Every whole-circuit bench at tt, ss_cold and ff_hot in CI; the failed steps per osc edge of the clock
+       block bench before and after.
+   * - F2
+     - The replica trim search read codes 20 us after switching them, before the loop recovered, and read
+       20 uA inside the step's dip (73 to 99% error).
+     - high
+     - The replica bench waits the recovery measured at ss_cold, with margin, before each reading, and reads
+       20 uA after the dip has settled.
+     - ``replica_current`` at three corners, ten draws.
+   * - F3
+     - Regulator trim units 27.4 um long beside a 5 um diode drift with temperature and process.
+     - medium
+     - Trim units of the diode's own length and finger, the ratio set by count alone.
+     - ``replica_current`` at ss_cold (0 C) and ff_hot (70 C) after a trim at 27 C.
+   * - F4
+     - A trim-logic window held about four edges of the previous trial code, so a ring 0.3 to 0.7 edges above
+       63 kept its bit (3 of 20 cases missed).
+     - medium
+     - Windows are bounded alternately by the rising and the falling edges of clk_ref, so every window holds
+       one code only, after half a period of settling. The search ends near 213 us instead of 165 us.
+     - ``logic_bench``, with cases 0.3 and 0.7 edges above 63 right after a rise and a fall of the code;
+       the planted fault ``fault_logic``.
+   * - F5
+     - At ss_cold with 0 and 1 uA the loop sweep started above the dominant pole, so no margin was read.
+     - medium
+     - The sweep starts a decade below the lowest pole found at ss_cold and zero load.
+     - ``phase_margin`` and ``phase_margin_zero_load`` at ss_cold.
+   * - F6
+     - A 20 uA to zero release dipped 30.4 mV at ss_cold, and a 1 to 20 uA step dipped about 120 mV.
+     - medium
+     - A fast pull-down of the pass gate on a fall of vout, and a faster turn-down of the sink.
+     - ``release_undershoot`` at every corner and ``load_step_dip`` (at most 40 mV) at every corner.
+   * - F7
+     - The harness was written three times, two command benches held SPICE in Python strings, and the block
+       testbenches had no entry point.
+     - low
+     - One harness, ``benches/lib/whole.sp``, that every whole-circuit and command-bench deck includes;
+       command-bench decks are plain files with parameters; ``make block BENCH=... CORNER=...`` runs any block
+       testbench through signoff.
+     - Every bench including the harness; the make target.
+   * - F8
+     - The README's results were typed by hand from a run of an earlier commit.
+     - low
+     - ``scripts/results_table.py`` writes the table from the run's report and names the run.
+     - The README's results and the final CI run.
+   * - F9
+     - Power read by ``meas avg`` of v·i depends on the solver's time points (78.4% sampled against 77.4% by
+       charge on the same 35 us).
+     - medium
+     - Every power figure is energy integrated by the simulator: a behavioural current of 1e-6 of the power
+       into 1 uF, read at the window's ends.
+     - ``steady`` and ``quiescent`` at three corners; ``osc_trim`` clock and bias power; steady at tt at two
+       step caps.
+   * - F10
+     - Thirty whole-circuit replica draws cannot fit CI.
+     - high
+     - The replica bench runs the bias and the regulator on transistors, with V_LL from VIN/2 behind
+       1.25 kOhm and the power stage itself on vll with its phases held low, and says so in its output.
+     - The CI wall time; one nominal comparison of the block bench with the whole circuit.
+   * - F11
+     - The headroom row cannot fail, because a pMOS pass device keeps V_LL above V_OUT even in dropout.
+     - medium
+     - Rows of the project's own of at least 15 mV of clearance at 20 uA.
+     - ``startup_clearance`` at every corner and ``replica_clearance`` per draw.
+   * - F12
+     - The crossings ran only steady and start-up.
+     - medium
+     - ``make crossings`` runs osc_trim, loop, start-up and three replica draws at three crossings from a
+       configuration outside signoff/.
+     - doc/crossings.md.
+   * - F13
+     - A model fault on a drawn block moves no simulated figure, and a model bench at tt alone makes no
+       parameters at the other corners.
+     - medium
+     - Not built yet: the model and its parameter bench are listed in signoff/pending.
+     - None yet.
+   * - F14
+     - A slower machine of the same kind passed signoff's 30-minute run time-out on steady and startup.
+     - high
+     - Every bench carries a ``minutes`` time-out of at least three times its measured run, and the CI
+       estimate allows for a machine two and a half times slower.
+     - The CI estimate in the README and the final run's wall time.
+   * - L1
+     - The four MIM arrays of 18 units held 405,000 um² of MIM against the kit's recommended 174,800 um² a
+       chip (rule MIM.gR).
+     - high
+     - The flying arrays have 15 units, and the output capacitors are sg13_lv_pmos accumulation devices
+       under the MIM arrays.
+     - DRC of ``signoff/yersub_powerstage.toml``; ``output_resistance`` at ss_cold.
