@@ -46,16 +46,27 @@ Co1b o1b 0 5f
 Co2a o2a 0 5f
 Co2b o2b 0 5f
 
-* osc load: the logic's first clock gate and wire
-XLoP oo osc vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XLoN oo osc 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* osc load: the logic's clock gate, enabled, its gated net and the bridge wire
+* The kit's standard cells come with the blocks, as in the sign-off netlist.
+Xenable enable 0 vdd_load 0 sg13g2_inv_1
+Xgate gated osc enable vdd_load 0 sg13g2_lgcp_1
+Cgated gated 0 40f
 Cw_osc osc 0 15f
-Coo oo 0 2f
+
+* clock and bias charge, 1 V per coulomb
+* The scale keeps these integrators from steering the time step; the resistors only give them a DC path.
+Bqclk 0 qclk i = -1e-6 * i(vclk)
+Cqclk qclk 0 1u
+Rqclk qclk 0 1e12
+Bqbias 0 qbias i = -1e-6 * i(vbias)
+Cqbias qbias 0 1u
+Rqbias qbias 0 1e12
 
 .control
-save v(osc) v(phi1) v(phi2) v(vdd_clk) i(vclk) i(vbias) v(vp) v(vn)
-* The 2 ns step cap keeps the PSP Newton iteration from diverging across clock edges.
+save v(osc) v(phi1) v(phi2) v(vdd_clk) v(qclk) v(qbias)
+* The 2 ns cap keeps edge times and charge resolved; without it the step crosses whole edges.
 tran 20n 55u 0 2n
+rusage all
 meas tran vdd_v find v(vdd_clk) at=20u
 let vh = vdd_v/2
 let v10 = vdd_v*0.1
@@ -80,21 +91,23 @@ echo "freq_mhz_0 = $&freq_mhz_0"
 echo "freq_mhz_8 = $&freq_mhz_8"
 echo "freq_mhz_15 = $&freq_mhz_15"
 
-* power at 1000 over whole periods
-meas tran iclk avg i(vclk) from=$&ta8 to=$&tb8
-meas tran ibias avg i(vbias) from=$&ta8 to=$&tb8
-let clock_uw = -iclk*vdd_v*1e6
-let bias_uw = -ibias*vdd_v*1e6
+* power at 1000 over whole periods, from charge
+meas tran qclk_a find v(qclk) at=$&ta8
+meas tran qclk_b find v(qclk) at=$&tb8
+meas tran qbias_a find v(qbias) at=$&ta8
+meas tran qbias_b find v(qbias) at=$&tb8
+let clock_uw = vdd_v*(qclk_b-qclk_a)/(tb8-ta8)*1e6
+let bias_uw = vdd_v*(qbias_b-qbias_a)/(tb8-ta8)*1e6
 echo "clock_uw = $&clock_uw"
 echo "bias_uw = $&bias_uw"
 
-* dead times at 10% of vin, at each code
+* dead time with both phases below vin/2, at each code
 let dead = 1
 foreach tw 16u 31u 46u
-  meas tran tf1 when v(phi1)=$&v10 fall=1 td=$tw
-  meas tran tr2 when v(phi2)=$&v10 rise=1 td=$&tf1
-  meas tran tf2 when v(phi2)=$&v10 fall=1 td=$tw
-  meas tran tr1 when v(phi1)=$&v10 rise=1 td=$&tf2
+  meas tran tf1 when v(phi1)=$&vh fall=1 td=$tw
+  meas tran tr2 when v(phi2)=$&vh rise=1 td=$&tf1
+  meas tran tf2 when v(phi2)=$&vh fall=1 td=$tw
+  meas tran tr1 when v(phi1)=$&vh rise=1 td=$&tf2
   let d12 = (tr2-tf1)*1e9
   let d21 = (tr1-tf2)*1e9
   echo "dead at $tw: $&d12 $&d21"
@@ -108,6 +121,18 @@ end
 let dead_ns = dead*1e3
 echo "dead_ns = $&dead_ns"
 
-* Edge times are measured by the whole-circuit osc_trim testbench, on its own post-processing.
+* edges, 10 to 90%, one of each direction at each code
+let edge = 0
+foreach tw 16u 31u 46u
+  meas tran e1r trig v(phi1) val=$&v10 rise=1 td=$tw targ v(phi1) val=$&v90 rise=1 td=$tw
+  meas tran e1f trig v(phi1) val=$&v90 fall=1 td=$tw targ v(phi1) val=$&v10 fall=1 td=$tw
+  meas tran e2r trig v(phi2) val=$&v10 rise=1 td=$tw targ v(phi2) val=$&v90 rise=1 td=$tw
+  meas tran e2f trig v(phi2) val=$&v90 fall=1 td=$tw targ v(phi2) val=$&v10 fall=1 td=$tw
+  meas tran eor trig v(osc) val=$&v10 rise=1 td=$tw targ v(osc) val=$&v90 rise=1 td=$tw
+  meas tran eof trig v(osc) val=$&v90 fall=1 td=$tw targ v(osc) val=$&v10 fall=1 td=$tw
+  let edge = max(edge, max(e1r, max(e1f, max(e2r, max(e2f, max(eor, eof))))))
+end
+let edge_ns = edge*1e9
+echo "edge_ns = $&edge_ns"
 .endc
 .end

@@ -22,6 +22,12 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Mismatch draw stopped at code 0000.** One of four draws of the first clock stopped oscillating at the lowest code, most likely because a Schmitt feedback device beat its starved pull-down at low current. Five draws of the present clock oscillate at every code at tt (clock testbench with a 2 ns step cap).
 
+**A second starved stage made Newton run away.** On the clock testbench with no step cap (20 ns largest step), the previous clock stopped with "Timestep too small" within 10 to 12 us at every corner, with 19 to 35 rejected time points and 1600 to 7700 Newton iterations per osc edge. Copies of the clock cut down stage by stage showed the cause: the ring with one starved squaring inverter followed by a plain driver ran all 55 us at tt, ss_cold and ff_hot at about 250 iterations per edge, while a second starved stage (the 4x then 16x pair) or a current-limited inverter behind the first stopped within 8 to 43 us. A stop always came in the middle of an edge, after the step had already been cut to a fraction of a nanosecond. The clock now squares each ring tap with one starved inverter and follows it with gates that are not starved.
+
+**The dead-time delay chain was a second fast path.** The delayed copy of osc passed through five more stages, which flipped 35 to 130 ns after the first chain. The dead time now comes from the ring itself: stage 1 is starved twice as hard as the others, r1 trails r5 by about half a stage, and the phases are NOR gates of r5 and r1 after squaring. The clock testbench (2 ns cap) gives 31 to 171 ns of dead time at vin/2 over every corner and trim code, and edges of 1.0 to 2.4 ns.
+
+**Plain inverters after the squarers cost 0.5 uW at ff_hot.** With minimum inverters on the squarers' 7 to 14 ns edges the clock drew 1.05 uW at ff_hot (0.41 uW at tt), of which about 0.5 uW was crowbar in those inverters. Inverters 2 um long bring it to 0.91 uW at ff_hot and 0.41 uW at tt, against 0.60 and 0.34 uW for the previous clock in the same testbench. Longer inverters cost Newton robustness again (with no step cap the clock testbench then stopped at tt and ff_hot), so the 2 um length is a compromise and the extra 0.3 uW at ff_hot is still open.
+
 ## Power stage
 
 **S2 and S3 too narrow.** At 12 to 16 um the output resistance at ss_cold and 20 uA was 1.36 to 1.74 kOhm, over the 1.25 kOhm budget. The near-threshold on-resistance of an nMOS with its source at V_LL is about 29 kOhm·um there. The width was taken from a sweep in the block testbench at ss_cold instead, which gave 24 um (987 Ohm).
