@@ -41,22 +41,64 @@ XMNF follow_gate iref_reg gnd gnd sg13_lv_nmos w=0.15u l=80u ng=1 as=0.0435p ad=
 XMPF follow_gate follow_gate vin vin sg13_lv_pmos w=0.5u l=5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * replica mirror, diode side trimmed
+* Every device on the mirror is made of the same 0.15 x 5 um finger, so the ratio is set by finger count alone
+* and a code chosen at 27 C holds at 0 and 70 C. The diode side has 40 + code fingers against 94 on the output,
+* so code 0111 gives 10 nA from the 20 nA sink and a code moves the replica by 1/47 (2.1 %).
 * A high bit switches its units in, which raises the replica current.
-XMP1 mirror mirror vin vin sg13_lv_pmos w=4.2u l=5u ng=4 as=0.914p ad=0.914p ps=8.08u pd=8.08u $ 0.86 of a 10 nA unit, bottom of the trim range
-XMT0 mirror mirror trim_s0 vin sg13_lv_pmos w=0.5u l=27.4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ one step, 2.1 %
-XMT1 mirror mirror trim_s1 vin sg13_lv_pmos w=1u l=27.4u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
-XMT2 mirror mirror trim_s2 vin sg13_lv_pmos w=2u l=27.4u ng=4 as=0.435p ad=0.435p ps=4.74u pd=4.74u
-XMT3 mirror mirror trim_s3 vin sg13_lv_pmos w=4u l=27.4u ng=8 as=0.725p ad=0.725p ps=7.9u pd=7.9u
-XMS0 trim_s0 trim_n0 vin vin sg13_lv_pmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, so its leakage at ff_hot stays well under a step
-XMS1 trim_s1 trim_n1 vin vin sg13_lv_pmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMS2 trim_s2 trim_n2 vin vin sg13_lv_pmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMS3 trim_s3 trim_n3 vin vin sg13_lv_pmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP1 mirror mirror vin vin sg13_lv_pmos w=6u l=5u ng=40 as=0.892p ad=0.892p ps=18.04u pd=18.04u $ 30 um2, 0.85 of 10 nA
+XMT0 mirror mirror trim_s0 vin sg13_lv_pmos w=0.15u l=5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMT1 mirror mirror trim_s1 vin sg13_lv_pmos w=0.3u l=5u ng=2 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+XMT2 mirror mirror trim_s2 vin sg13_lv_pmos w=0.6u l=5u ng=4 as=0.109p ad=0.109p ps=2.2u pd=2.2u
+XMT3 mirror mirror trim_s3 vin sg13_lv_pmos w=1.2u l=5u ng=8 as=0.196p ad=0.196p ps=3.96u pd=3.96u
+XMS0 trim_s0 trim_n0 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, so its leakage at ff_hot stays well under a step
+XMS1 trim_s1 trim_n1 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS2 trim_s2 trim_n2 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS3 trim_s3 trim_n3 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * error node, fed from vin so the pass gate can rise above vll
 * Both sides run at twice the replica current, which halves the share of the pass gate's tunnelling current.
-XMP2 pgate mirror vin vin sg13_lv_pmos w=10u l=5u ng=10 as=1.6p ad=1.6p ps=14.2u pd=14.2u $ W/L 1 per 10 nA keeps Vsg near 0.27 V
+XMP2 pgate mirror vin vin sg13_lv_pmos w=14.1u l=5u ng=94 as=2.066p ad=2.066p ps=41.8u pd=41.8u $ the diode's finger, 94 of them
 XMN pgate iref_reg sink_mid gnd sg13_lv_nmos w=14u l=4u ng=2 as=4.06p ad=4.06p ps=29.2u pd=29.2u
 XMNB sink_mid iref_reg gnd gnd sg13_lv_nmos w=1.4u l=40u ng=2 as=0.406p ad=0.406p ps=3.96u pd=3.96u $ copy of the diode, 20 nA
+
+* fast pull-down of the pass gate
+* A replica stack six times as wide as the replica feeds a pMOS mirror against two copies of the
+* reference's 20 nA, so sense_high rests near vin while the replica carries 10 nA. When V_OUT falls
+* about 15 mV below that, the sink wins, pull_gate rises, and the pull-down takes the pass gate down
+* within a few hundred nanoseconds, which the Miller path alone cannot do.
+XD17 sense_drain vsense ds16 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD16 ds16 vsense ds15 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD15 ds15 vsense ds14 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD14 ds14 vsense ds13 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD13 ds13 vsense ds12 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD12 ds12 vsense ds11 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD11 ds11 vsense ds10 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD10 ds10 vsense ds9 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD9 ds9 vsense ds8 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD8 ds8 vsense ds7 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD7 ds7 vsense ds6 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD6 ds6 vsense ds5 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD5 ds5 vsense ds4 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD4 ds4 vsense ds3 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD3 ds3 vsense ds2 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD2 ds2 vsense ds1 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XD1 ds1 vsense gnd gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
+XMDD sense_drain sense_drain vin vin sg13_lv_pmos w=1u l=1u ng=2 as=0.2175p ad=0.2175p ps=2.37u pd=2.37u $ short, for a mirror pole near 10 MHz
+XMDM sense_high sense_drain vin vin sg13_lv_pmos w=1u l=1u ng=2 as=0.2175p ad=0.2175p ps=2.37u pd=2.37u
+XMDN sense_high iref_reg gnd gnd sg13_lv_nmos w=2.8u l=40u ng=4 as=0.5075p ad=0.5075p ps=4.95u pd=4.95u $ about twice the reference, from its own gate
+
+* trip stage and pull-down
+* pull_gate idles at ground, so the pull-down takes nothing from the error node. Long lv nMOS leak
+* about 2 nA at ff_hot with their gate at ground, so the pull-down is a stack of short devices
+* (under 0.1 nA there), and six of them in series also limit its current to a few microamps.
+XMIP pull_gate sense_high vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ trips after a small fall of sense_high
+XMIN pull_gate iref_reg gnd gnd sg13_lv_nmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPD6 pgate pull_gate pull_s5 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD5 pull_s5 pull_gate pull_s4 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD4 pull_s4 pull_gate pull_s3 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD3 pull_s3 pull_gate pull_s2 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD2 pull_s2 pull_gate pull_s1 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD1 pull_s1 pull_gate gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * trim bit inverters
 XIP0 trim_n0 reg_trim_0 vin vin sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -101,5 +143,8 @@ CW3 vsense gnd 20f
 CW4 cascode_bias gnd 5f
 CW5 follow_gate gnd 5f
 CW6 iref_reg gnd 10f
+CW7 sense_drain gnd 3f
+CW8 sense_high gnd 2f
+CW9 pull_gate gnd 2f
 
 .ends yersub_regulator
