@@ -1,93 +1,52 @@
-"""Regulator loop gain at one load: V_LL from a whole-circuit transient, then .ac of the bias and the regulator.
+"""Regulator loop gain at one load: .ac of the bias and the regulator on V_LL's Thevenin equivalent.
 
-ngspice has no periodic small-signal analysis, so the loop is opened on a DC V_LL behind the converter's output
-capacitance. vsense reaches only gates, so a voltage injected in series between vout and vsense gives the return
-ratio alone (the current half of a Middlebrook probe would carry nothing).
+ngspice has no periodic small-signal analysis, so the converter is replaced by its DC Thevenin equivalent at
+the corner (VIN/2 behind 1.25 kOhm and its own output arrays), and benches/loop.sp breaks the loop between vout
+and vsense.
 """
 
+import re
 from pathlib import Path
 
 import spicerun
 import waveform
 
-SETTLE = 60e-6
-SPAN = 15e-6
+# a decade below the lowest dominant pole, 3.2 Hz at ss_cold and zero load
+START_HZ = 0.3
+REPLICA_RANGE = (5.0, 20.0)
+NOTE = ("note: V_LL is a DC Thevenin equivalent of the converter (VIN/2 behind 1.25 kOhm with two of the power "
+        "stage's output arrays), because ngspice has no periodic small-signal analysis")
 
-TRANSIENT = """\
-* V_LL at the corner and load
-.include {header}
-.include {netlist}
-{cells}
-{whole}
-.param iload={iload}
-.control
-save v(vll)
-tran 20n {stop} 0 0.7n
-meas tran vll_v avg v(vll) from={start} to={stop}
-echo "vll_level = $&vll_v"
-.endc
-.end
-"""
 
-SMALL_SIGNAL = """\
-* regulator loop gain
-.include {header}
-.include {netlist}
-{load}
-
-vsupply vin 0 {vdd}
-ireference vin iref 100n
-rreference vin iref 1g
-creference iref 0 0.5p
-rtrim3 vin reg_trim_3 1k
-rtrim2 reg_trim_2 0 1k
-rtrim1 reg_trim_1 0 1k
-rtrim0 reg_trim_0 0 1k
-rosc_trim3 vin osc_trim_3 1k
-rosc_trim2 osc_trim_2 0 1k
-rosc_trim1 osc_trim_1 0 1k
-rosc_trim0 osc_trim_0 0 1k
-
-* V_LL: the converter's level behind its output resistance and the 300 pF of C2 and C4
-vconverter converter 0 {vll}
-rconverter converter vll 1k
-{output_caps}
-
-xbias vin 0 iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 vp vn iref_reg yersub_bias
-xregulator vin 0 vll vout vsense iref_reg reg_trim_3 reg_trim_2 reg_trim_1 reg_trim_0 mon yersub_regulator
-vreplica mon 0 0
-vprobe vsense vout dc 0 ac 1
-xload vout 0 load_domain current={iload}
-
-.control
-ac dec 40 10 100meg
-let loop_gain = -v(vout) / v(vsense)
-let gain_real = real(loop_gain)
-let gain_imag = imag(loop_gain)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt gain_real gain_imag
-.endc
-.end
-"""
+def operating_point(log):
+    """Replica current (nA), V_OUT and V_LL at the operating point, refused unless the loop is in regulation."""
+    found = re.findall(r"(?m)^operating_point (\S+) (\S+) (\S+)\s*$", log)
+    if len(found) != 1:
+        raise waveform.MeasureError("the loop bench printed no single operating point")
+    try:
+        replica, vout, vll = (float(value) for value in found[0])
+    except ValueError:
+        raise waveform.MeasureError(f"unreadable operating point {found[0]}") from None
+    if not REPLICA_RANGE[0] <= replica <= REPLICA_RANGE[1]:
+        raise waveform.MeasureError(f"the operating point carries {replica:.3g} nA in the replica, so it is not in regulation")
+    return replica, vout, vll
 
 
 def main():
     folder = Path(spicerun.environment("dir"))
-    common = {"header": spicerun.environment("header"), "netlist": spicerun.environment("netlist"),
-              "iload": spicerun.environment("iload"), "vdd": spicerun.environment("vdd")}
-    whole = spicerun.project_file("benches/lib/whole.sp")
-    printed = spicerun.run(TRANSIENT.format(whole=whole, cells=spicerun.kit_cells(), stop=SETTLE, start=SETTLE - SPAN, **common), "settle", folder)
-    if "vll_level" not in printed:
-        raise waveform.MeasureError("the transient printed no V_LL")
-    caps = "\n".join(f"xoutput{index} vll 0 cap_cmim w=75u l=75u" for index in range(36))
-    spicerun.run(SMALL_SIGNAL.format(load=spicerun.project_file("benches/lib/load.sp"), vll=printed["vll_level"],
-                                     output_caps=caps, **common), "loop", folder)
+    deck = spicerun.deck("benches/loop.sp", {"iload": spicerun.environment("iload"), "start": f"{START_HZ:g}"})
+    log = spicerun.run_log(deck, "loop", folder)
+    replica, vout, vll = operating_point(log)
     table = waveform.read_table(folder / "loop.txt")
+    if abs(table["frequency"][0] / START_HZ - 1) > 1e-6:
+        raise waveform.MeasureError(f"the sweep starts at {table['frequency'][0]:g} Hz, not {START_HZ:g} Hz")
     ugf, margin = waveform.phase_margin(table["frequency"], table["gain_real"], table["gain_imag"])
+    print(NOTE)
     print(f"pm_deg = {margin:.4g}")
     print(f"ugf_khz = {ugf / 1e3:.4g}")
-    print(f"vll_v = {printed['vll_level']:.4g}")
+    print(f"replica_na = {replica:.4g}")
+    print(f"vout_v = {vout:.4g}")
+    print(f"vll_v = {vll:.4g}")
 
 
 if __name__ == "__main__":

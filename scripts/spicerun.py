@@ -26,7 +26,20 @@ def project_file(relative):
     if not path.is_file():
         raise MeasureError(f"{relative}: no such project file")
     text = path.read_text().replace("$ROOT", str(ROOT))
-    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: project_file(match[1]), text)
+    return re.sub(r"(?m)^\.include\s+([^\s$]\S*)\s*$", lambda match: project_file(match[1]), text)
+
+
+def deck(relative, values=None):
+    """A bench deck of the project, with signoff's header and netlist, its project includes written in,
+    and the .param values given replaced. Every name given must be set on a .param line of the deck."""
+    text = project_file(relative)
+    for name in ("header", "netlist"):
+        text = text.replace(f"$SIGNOFF_{name.upper()}", environment(name))
+    for name, value in (values or {}).items():
+        text, count = re.subn(rf"(?im)^(\.param\s+(?:.*\s)?){name}\s*=\s*\S+", lambda match: f"{match[1]}{name}={value}", text)
+        if count != 1:
+            raise MeasureError(f"{relative}: .param {name} is set on {count} lines, not one")
+    return text
 
 
 def kit_cells():

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -6,10 +7,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import loop_bench  # noqa: E402
 import post_osc_trim  # noqa: E402
 import post_startup  # noqa: E402
 import replica_bench  # noqa: E402
 import spicerun  # noqa: E402
+import waveform  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 
@@ -99,30 +102,138 @@ def test_osc_trim_without_done_fails():
         post_osc_trim.figures(clock_table(done_at=195e-6), 1.2)
 
 
-def replica_table(light, heavy):
-    time = np.linspace(0, replica_bench.STOP, 7001)
+def replica_table(light, heavy, dip=0.030, vll=0.58):
+    time = np.linspace(0, replica_bench.STOP, 20001)
     replica = np.where(time < replica_bench.STEP_AT, light, heavy)
-    vout = np.where(time < replica_bench.STEP_AT, 0.38, 0.37)
-    vout[(time > replica_bench.STEP_AT) & (time < replica_bench.STEP_AT + 5e-6)] = 0.30
-    return {"time": time, "v(vout)": vout, "i(vreplica)": replica}
+    vout = np.where(time < replica_bench.STEP_AT, 0.38, 0.375)
+    vout[(time > replica_bench.STEP_AT) & (time < replica_bench.STEP_AT + 5e-6)] = 0.38 - dip
+    return {"time": time, "v(vout)": vout, "v(vll)": np.full_like(time, vll), "i(vreplica)": replica}
+
+
+def replica_log(first, second=None, best=None, reading=1.032e-8):
+    lines = [f"trim_read 0 8 {reading:.5E}", f"trim_read 1 {first[0]} {first[1]:.5E}"]
+    if second:
+        lines.append(f"trim_read 2 {second[0]} {second[1]:.5E}")
+    lines.append(f"trim_best {best}")
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_law_predicts_the_code():
+    # 48 fingers at code 1000; 10.32 nA there asks for 48/1.032 = 46.5 fingers, rounded to 47 (code 7)
+    assert replica_bench.predicted_code(10.32e-9) == 7
+    assert replica_bench.predicted_code(10e-9 * 48 / 44) == 4
+    assert replica_bench.predicted_code(10e-9 * 48 / 52) == 12
+    assert replica_bench.predicted_code(5e-9) == 15
+    assert replica_bench.predicted_code(20e-9) == 0
+    with pytest.raises(MeasureError):
+        replica_bench.predicted_code(0.0)
+
+
+def test_trim_search_keeps_the_nearer_code():
+    readings, best = replica_bench.trim_search(replica_log((7, 10.15e-9), (6, 9.93e-9), best=6))
+    assert best == 6 and readings[0] == (8, 1.032e-8)
+    readings, best = replica_bench.trim_search(replica_log((7, 10.05e-9), (6, 9.80e-9), best=7))
+    assert best == 7
+    # below 10 nA the neighbour is the code above
+    _, best = replica_bench.trim_search(replica_log((7, 9.90e-9), (8, 10.05e-9), best=8, reading=1.032e-8))
+    assert best == 8
+
+
+def test_trim_search_without_a_neighbour_at_the_end_of_the_range():
+    _, best = replica_bench.trim_search(replica_log((15, 9.5e-9), best=15, reading=5e-9))
+    assert best == 15
+
+
+def test_trim_search_that_breaks_its_rules_fails():
+    cases = [
+        replica_log((7, 10.15e-9), (6, 9.93e-9), best=7),          # kept the farther code
+        replica_log((6, 10.15e-9), (5, 9.93e-9), best=5),          # not the trim law's code
+        replica_log((7, 10.15e-9), (8, 10.3e-9), best=7),          # neighbour on the wrong side
+        replica_log((7, 10.15e-9), best=7),                         # neighbour never read
+        replica_log((7, 10.15e-9), (6, 9.93e-9), best=6).replace("trim_best 6\n", ""),
+        replica_log((7, 10.15e-9), (6, 9.93e-9), best=6).replace("trim_read 0", "trim_read 3"),
+    ]
+    for log in cases:
+        with pytest.raises(MeasureError):
+            replica_bench.trim_search(log)
 
 
 def test_replica_error_takes_the_worse_load_in_both_orders():
-    windows = [(8, 9.6e-9), (10, 10.0e-9), (11, 10.2e-9)]
-    result = replica_bench.figures(windows, 10, replica_table(10.3e-9, 9.5e-9))
+    readings = [(8, 9.6e-9), (10, 10.0e-9), (11, 10.2e-9)]
+    result = replica_bench.figures(readings, 10, replica_table(10.3e-9, 9.5e-9))
     assert result["error_pct"] == pytest.approx(5.0, rel=1e-3)
-    result = replica_bench.figures(windows, 10, replica_table(9.5e-9, 10.3e-9))
+    result = replica_bench.figures(readings, 10, replica_table(9.5e-9, 10.3e-9))
     assert result["error_pct"] == pytest.approx(5.0, rel=1e-3)
     assert result["untrimmed_error_pct"] == pytest.approx(4.0, rel=1e-3)
-    assert result["step_undershoot_mv"] == pytest.approx(80, abs=0.5)
+    assert result["replica_light_na"] == pytest.approx(9.5, rel=1e-3)
+    assert result["replica_heavy_na"] == pytest.approx(10.3, rel=1e-3)
+    assert result["trim_code"] == 10
 
 
-def test_replica_with_a_short_sweep_fails():
+def test_replica_dip_and_clearance():
+    result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, replica_table(1e-8, 1e-8, dip=0.030, vll=0.40))
+    assert result["step_dip_mv"] == pytest.approx(30, abs=0.1)
+    assert result["clearance_mv"] == pytest.approx(25, abs=0.1)
+    result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, replica_table(1e-8, 1e-8, dip=0.060, vll=0.37))
+    assert result["step_dip_mv"] == pytest.approx(60, abs=0.1)
+    assert result["clearance_mv"] == pytest.approx(-5, abs=0.1)
+
+
+def test_replica_run_that_ends_early_fails():
+    table = replica_table(1e-8, 1e-8)
+    short = table["time"] < replica_bench.STOP * 0.9
     with pytest.raises(MeasureError):
-        replica_bench.figures([(8, 1e-8)], 8, replica_table(1e-8, 1e-8))
-    windows = [(8, 9.6e-9), (10, 10.0e-9), (11, 10.2e-9)]
+        replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, {name: values[short] for name, values in table.items()})
+    table["i(vreplica)"][-5] = np.nan
     with pytest.raises(MeasureError):
-        replica_bench.figures(windows, 3, replica_table(1e-8, 1e-8))
+        replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, table)
+
+
+def test_loop_operating_point():
+    assert loop_bench.operating_point("x\noperating_point 10.28 0.4676 0.5496\n") == (10.28, 0.4676, 0.5496)
+    for log in ("operating_point 74.05 0.5376 0.5478\n", "operating_point 0.3 0.1 0.5\n", "no point here\n",
+                "operating_point 10 0.4 0.5\noperating_point 10 0.4 0.5\n", "operating_point 10 x 0.5\n"):
+        with pytest.raises(MeasureError):
+            loop_bench.operating_point(log)
+
+
+def loop_table(pole_hz, dc_gain, second_hz, sign=1.0):
+    frequency = np.logspace(np.log10(loop_bench.START_HZ), 8, 400)
+    s = 2j * np.pi * frequency
+    gain = sign * dc_gain / ((1 + s / (2 * np.pi * pole_hz)) * (1 + s / (2 * np.pi * second_hz)))
+    return frequency, gain.real, gain.imag
+
+
+def test_loop_margin_of_a_two_pole_loop():
+    # unity gain near dc_gain * pole = 12.5 kHz; the second pole at 12.5 kHz takes 45 degrees there
+    frequency, real, imag = loop_table(3.2, 3900, 1e9)
+    ugf, margin = waveform.phase_margin(frequency, real, imag)
+    assert ugf == pytest.approx(12.48e3, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+    frequency, real, imag = loop_table(3.2, 3900 * np.sqrt(2), 12.48e3)
+    ugf, margin = waveform.phase_margin(frequency, real, imag)
+    assert ugf == pytest.approx(12.48e3, rel=0.02)
+    assert margin == pytest.approx(45, abs=1)
+
+
+def test_loop_that_starts_above_its_pole_or_inverted_fails():
+    for frequency, real, imag in (loop_table(0.03, 3900, 1e9), loop_table(3.2, 3900, 1e9, sign=-1.0)):
+        with pytest.raises(MeasureError):
+            waveform.phase_margin(frequency, real, imag)
+
+
+def test_deck_parameters(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = spicerun.deck("benches/loop.sp", {"iload": "20u", "start": "0.3"})
+    assert f".include {tmp_path / 'header.spice'}" in text and f".include {tmp_path / 'cells.spice'}" in text
+    assert re.search(r"(?m)^\.param iload=20u load_later=\{iload\} load_change=1 start=0.3$", text)
+    assert "$SIGNOFF" not in text and "load_domain" in text
+    with pytest.raises(MeasureError):
+        spicerun.deck("benches/loop.sp", {"missing": "1"})
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasureError):
+        spicerun.deck("benches/loop.sp")
 
 
 def test_parse_figures():

@@ -1,66 +1,61 @@
-Regulator load release from 20 uA to zero, then a 1 to 20 uA step
-.param iload=20u
-.param code=8
-.include ../../circuits/yersub_regulator.sp
+Regulator load release from 20 uA to zero, then a 1 to 20 uA step, on the bias block
 
-* supply, converter output behind its 1 kOhm, and the bias mirror's 20 nA with its output impedance
-Vsupply supply 0 {vdd}
-Vpin supply vin 0
-Vconverter source 0 {vdd/2}
-Rconverter source vll 1k
-Cll vll 0 300p
-Iref supply iref_reg 20n
-Rref supply iref_reg 1G
-Cref supply iref_reg 0.5p
+* V_LL is the converter's Thevenin equivalent: VIN/2 behind 1.25 kOhm with its own output arrays.
+.param supply={vdd} reg_code=8
+.param step_cap=10n
+.csparam step_cap={step_cap}
 
-* trim code, static pins behind 10 kOhm
-Vt3 t3 0 {vdd*floor(code/8)}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt0 t0 0 {vdd*(code-2*floor(code/2))}
-Rt3 t3 reg_trim_3 10k
-Rt2 t2 reg_trim_2 10k
-Rt1 t1 reg_trim_1 10k
-Rt0 t0 reg_trim_0 10k
+.include benches/lib/whole.sp
+.include circuits/yersub_bias.sp
+.include circuits/yersub_regulator.sp
+.include circuits/yersub_powerstage.sp
+.include benches/lib/load.sp
 
-* load
-* release at 200 us, 1 uA at 550 us, 20 uA at 700 us, 1 us edges
-Iload vout 0 pwl(0 {iload} 200u {iload} 201u 0 550u 0 551u 1u 700u 1u 701u 20u)
-Cload vout 0 100p
-Vsense vsense vout 0
-Vmon mon 0 0
+* The input-energy meter is not read here; a leak gives its node the DC path an operating point needs.
+rinput_energy input_energy 0 1g
 
-Xdut vin 0 vll vout vsense iref_reg reg_trim_3 reg_trim_2 reg_trim_1 reg_trim_0 mon yersub_regulator
+econverter converter 0 vin 0 0.5
+rconverter converter vll 1.25k
+xoutput1 vll 0 yersub_powerstage_mim18
+xoutput2 vll 0 yersub_powerstage_mim18
 
-* starting guess for the operating point, because the ideal load sink can pull vout below ground while it is searched
-.nodeset v(vout)=0.4 v(xdut.pgate)=0.3 v(xdut.cascode_bias)=0.7
+rosc_trim3 vin osc_trim_3 1k
+rosc_trim2 osc_trim_2 0 1k
+rosc_trim1 osc_trim_1 0 1k
+rosc_trim0 osc_trim_0 0 1k
+
+xbias vin 0 iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 vp vn iref_reg yersub_bias
+xregulator vin 0 vll vout vout iref_reg reg_trim_3 reg_trim_2 reg_trim_1 reg_trim_0 mon yersub_regulator
+vreplica mon 0 0
+
+* load: 20 uA from power-up, released at 150 us, 1 uA at 350 us and 20 uA at 450 us, 1 us edges
+vload vout load 0
+bload load 0 i = (20u - 20u * min(1, max(0, (time - 150u) / 1u)) + 1u * min(1, max(0, (time - 350u) / 1u))
++ + 19u * min(1, max(0, (time - 450u) / 1u))) * (1 - exp(-max(v(load), 0) / 0.02))
+xdecap load 0 load_domain current=0 later=0 change=1
 
 .control
-save v(vout) v(xdut.pgate) i(vmon)
-tran 0.1u 850u
-meas tran vout_loaded_start_v avg v(vout) from=140u to=150u
-meas tran vout_loaded_v avg v(vout) from=190u to=200u
-meas tran vout_release_peak_v max v(vout) from=200u to=300u
-meas tran vout_release_min_v min v(vout) from=201u to=550u
-meas tran vout_release_final_v avg v(vout) from=500u to=550u
-meas tran pgate_release_max_v max v(xdut.pgate) from=200u to=550u
-meas tran irep_release_final_a avg i(vmon) from=500u to=550u
-meas tran vout_light_v avg v(vout) from=680u to=700u
-meas tran vout_step_min_v min v(vout) from=700u to=850u
-meas tran vout_step_final_v avg v(vout) from=830u to=850u
-let outside = time*(abs(v(vout) - vout_release_final_v) gt 0.05*vout_release_final_v)
-meas tran release_last_s max outside from=200u to=550u
-let release_settle_us = release_last_s*1e6 - 200
-echo "release_settle_us = $&release_settle_us"
-let release_overshoot_mv = (vout_release_peak_v - vout_release_final_v)*1e3
-let release_undershoot_mv = (vout_release_final_v - vout_release_min_v)*1e3
-let step_undershoot_mv = (vout_light_v - vout_step_min_v)*1e3
-let irep_release_final_na = irep_release_final_a*1e9
-echo "release_overshoot_mv = $&release_overshoot_mv"
+save v(vout) v(vll) v(xregulator.pgate) i(vreplica)
+tran 20n 550u 0 $&step_cap
+meas tran release_min min v(vout) from=150u to=350u
+meas tran release_final avg v(vout) from=330u to=350u
+meas tran light avg v(vout) from=430u to=450u
+meas tran step_min min v(vout) from=450u to=550u
+meas tran step_max max v(vout) from=450u to=550u
+meas tran replica_released avg i(vreplica) from=330u to=350u
+meas tran replica_light avg i(vreplica) from=430u to=450u
+meas tran replica_heavy avg i(vreplica) from=530u to=550u
+let release_undershoot_mv = 1e3 * (release_final - release_min)
+let step_dip_mv = 1e3 * (light - step_min)
+let step_overshoot_mv = 1e3 * (step_max - light)
+let released_na = 1e9 * replica_released
+let light_na = 1e9 * replica_light
+let heavy_na = 1e9 * replica_heavy
 echo "release_undershoot_mv = $&release_undershoot_mv"
-echo "step_undershoot_mv = $&step_undershoot_mv"
-echo "irep_release_final_na = $&irep_release_final_na"
-let time_us = time*1e6
-wrdata waves.txt time_us v(vout) v(xdut.pgate)
+echo "step_dip_mv = $&step_dip_mv"
+echo "step_overshoot_mv = $&step_overshoot_mv"
+echo "released_na = $&released_na"
+echo "light_na = $&light_na"
+echo "heavy_na = $&heavy_na"
 .endc
 .end

@@ -50,6 +50,14 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Zero-load wind-up.** With the standing sink mirrored from iref_reg (0.3 uA), a release from 20 uA to zero drove the pass gate to 1.19 V and V_OUT down to 0.05 V, and it took 286 us to recover. The sink is now 30 copies of the replica stack with their gates on vsense, so it grows with any overshoot. The same release now dips by 2 mV.
 
+**Trim code drifting with temperature.** The trim units were 27.4 um long beside a 5 um diode, and in subthreshold their share of the mirror moves with the threshold and slope of each length, so a code chosen at 27 C drifted at 0 and 70 C. Every device on the mirror is now the same 0.15 by 5 um finger, 40 fixed plus 1, 2, 4 and 8 switched on the diode side against 94 on the output. In the regulator block at tt the span from code 0000 to 1111 is 1.3726 at 0 C, 1.3724 at 27 C and 1.3715 at 70 C, against 55/40 = 1.375.
+
+**Fast pull-down, first cut too slow.** A replica stack four times as wide as the replica, fighting a 20 nA source on the pull-down's gate, cut the 1 to 20 uA dip only from 126 to 85 mV at tt. While the stack carries more than the source, its top device sits in triode and its 16 inner nodes hang on the detector node, so that node rose at about 0.5 V/us. The stack now feeds a pMOS diode, whose mirror compares it with a copy of the reference, so the stack never leaves saturation.
+
+**Fast pull-down leaking into the error node.** A long nMOS pull-down (0.3 by 2 um, or 1 by 0.5 um) with its gate at ground carried 2 to 5 nA at ff_hot, which moved the replica current from 11.0 to 12.1 to 13.6 nA. Long lv nMOS here have the lower threshold. The pull-down is a stack of six short devices, which leaks under 0.1 nA there (replica 11.00 nA, as without the path) and limits its current to a few microamps.
+
+**Fast pull-down overshoot.** With a three-device pull-down and a 3 nA sink on its gate the pass gate was driven to ground for 2.5 us and V_OUT overshot to 0.56 V after the step. The trip stage's sink is now 0.3 by 4 um on the reference's gate, which turns the pull-down off as soon as V_OUT recovers, and the six-device stack limits the current. V_OUT still rises about 150 mV above its level for a few microseconds after a 1 to 20 uA step, because nothing pulls the pass gate up fast. The 40 mV dip is met at every corner (34.4, 32.9 and 35.5 mV).
+
 ## Trim logic
 
 **A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The logic testbench keeps these cases and reports them as misses (three of twenty). No fix is in place yet. Bounding the windows alternately by the rising and the falling edges of clk_ref would remove the overlap and give the bias half a reference period to settle, at the cost of a search about 1.5 times as long.
@@ -65,3 +73,9 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 **Loop sweep started above the dominant pole.** At ss_cold with 0 and 1 uA of load, the return ratio already reads −70 degrees at 10 Hz, where the sweep starts. The measurement refuses a loop gain that does not start near 0 degrees, so that it cannot mistake positive feedback for a margin, and those two runs give no figure. The sweep must start lower.
 
 **V_OUT dips 30 mV after a release at ss_cold.** After a 20 uA to zero release the replica-mirrored sink pulls V_OUT below its final value by 30.4 mV at ss_cold, against the 20 mV row (2.6 mV at tt, 1.9 mV at ff_hot). The sink turns down slowly there. The wind-up itself is gone: the replica current is back at 9.93 nA 100 us later.
+
+**Replica readings before recovery, and runs too long for CI.** The replica testbench now runs the bias and the regulator on transistors with V_LL from the converter's Thevenin equivalent, so a draw of 420 us costs about a minute of CPU instead of a whole-circuit millisecond. The recovery from a code switch was measured at ss_cold (ss models at 27 C and 1.2 V): within 1% after 24.7 us for 1000 to 0110 and 28.8 us for 1000 to 0000, within 0.2% after 38 us. Each reading is the mean of the last 10 us of a 60 us window.
+
+**Loop operating point in the wrong state.** The harness's input-energy meter has no DC path, so every operating point of a deck built on it fell back to a transient start-up, which stopped with the regulator in dropout (74 nA in the replica at ss_cold). The loop and replica decks leak that node to ground through 1 GOhm, the operating point converges with its node sets, and the loop script refuses a point whose replica current lies outside 5 to 20 nA.
+
+**Loop sweep start.** The dominant pole of the return ratio at ss_cold and zero load sits at 3.2 Hz, so the sweep now starts at 0.3 Hz, where the phase at every corner and load is within 6 degrees of zero.
