@@ -1,6 +1,7 @@
 Regulator load release from 20 uA to zero, then a 1 to 20 uA step, on the bias block
 
 * V_LL is the converter's Thevenin equivalent: VIN/2 behind 1.25 kOhm with its own output arrays.
+* vin_power_uw is what the bias and the regulator draw from VIN at zero load.
 .param supply={vdd} reg_code=8
 .param step_cap=10n
 .csparam step_cap={step_cap}
@@ -35,7 +36,7 @@ bload load 0 i = (20u - 20u * min(1, max(0, (time - 150u) / 1u)) + 1u * min(1, m
 xdecap load 0 load_domain current=0 later=0 change=1
 
 .control
-save v(vout) v(vll) v(xregulator.pgate) i(vreplica)
+save v(vout) v(vll) v(xregulator.pgate) i(vreplica) v(input_energy)
 tran 20n 550u 0 $&step_cap
 meas tran release_min min v(vout) from=150u to=350u
 meas tran release_final avg v(vout) from=330u to=350u
@@ -45,17 +46,21 @@ meas tran step_max max v(vout) from=450u to=550u
 meas tran replica_released avg i(vreplica) from=330u to=350u
 meas tran replica_light avg i(vreplica) from=430u to=450u
 meas tran replica_heavy avg i(vreplica) from=530u to=550u
+meas tran energy_start find v(input_energy) at=300u
+meas tran energy_stop find v(input_energy) at=350u
 let release_undershoot_mv = 1e3 * (release_final - release_min)
 let step_dip_mv = 1e3 * (light - step_min)
 let step_overshoot_mv = 1e3 * (step_max - light)
 let released_na = 1e9 * replica_released
 let light_na = 1e9 * replica_light
 let heavy_na = 1e9 * replica_heavy
+let vin_power_uw = 1e6 * (energy_stop - energy_start) / 50u
 echo "release_undershoot_mv = $&release_undershoot_mv"
 echo "step_dip_mv = $&step_dip_mv"
 echo "step_overshoot_mv = $&step_overshoot_mv"
 echo "released_na = $&released_na"
 echo "light_na = $&light_na"
 echo "heavy_na = $&heavy_na"
+echo "vin_power_uw = $&vin_power_uw"
 .endc
 .end

@@ -50,13 +50,13 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Zero-load wind-up.** With the standing sink mirrored from iref_reg (0.3 uA), a release from 20 uA to zero drove the pass gate to 1.19 V and V_OUT down to 0.05 V, and it took 286 us to recover. The sink is now 30 copies of the replica stack with their gates on vsense, so it grows with any overshoot. The same release now dips by 2 mV.
 
-**Trim code drifting with temperature.** The trim units were 27.4 um long beside a 5 um diode, and in subthreshold their share of the mirror moves with the threshold and slope of each length, so a code chosen at 27 C drifted at 0 and 70 C. Every device on the mirror is now the same 0.15 by 5 um finger, 40 fixed plus 1, 2, 4 and 8 switched on the diode side against 94 on the output. In the regulator block at tt the span from code 0000 to 1111 is 1.3726 at 0 C, 1.3724 at 27 C and 1.3715 at 70 C, against 55/40 = 1.375.
+**Trim code drifting with temperature.** The trim units were 27.4 um long beside a 5 um diode, and in subthreshold their share of the mirror moves with the threshold and slope of each length, so a code chosen at 27 C drifted at 0 and 70 C. Every device on the mirror is now the same 0.15 by 5 um finger, 40 fixed plus 1, 2, 4 and 8 switched on the diode side against 94 on the output. In a sweep of the regulator block at tt (bias block, V_LL from the converter's Thevenin equivalent, 1 uA) the span from code 0000 to 1111 is 1.3726 at 0 C, 1.3724 at 27 C and 1.3715 at 70 C, against 55/40 = 1.375.
 
 **Fast pull-down, first cut too slow.** A replica stack four times as wide as the replica, fighting a 20 nA source on the pull-down's gate, cut the 1 to 20 uA dip only from 126 to 85 mV at tt. While the stack carries more than the source, its top device sits in triode and its 16 inner nodes hang on the detector node, so that node rose at about 0.5 V/us. The stack now feeds a pMOS diode, whose mirror compares it with a copy of the reference, so the stack never leaves saturation.
 
-**Fast pull-down leaking into the error node.** A long nMOS pull-down (0.3 by 2 um, or 1 by 0.5 um) with its gate at ground carried 2 to 5 nA at ff_hot, which moved the replica current from 11.0 to 12.1 to 13.6 nA. Long lv nMOS here have the lower threshold. The pull-down is a stack of six short devices, which leaks under 0.1 nA there (replica 11.00 nA, as without the path) and limits its current to a few microamps.
+**Fast pull-down leaking into the error node.** A long nMOS pull-down (0.3 by 2 um, or 1 by 0.5 um) with its gate at ground carried 2 to 5 nA at ff_hot, which moved the replica current in the regulator_step block testbench from 11.0 nA to 12.1 and 13.6 nA. Long lv nMOS here have the lower threshold. The pull-down is a stack of six short devices, which leaks under 0.1 nA there (replica 11.00 nA, as without the path) and limits its current to a few microamps.
 
-**Fast pull-down overshoot.** With a three-device pull-down and a 3 nA sink on its gate the pass gate was driven to ground for 2.5 us and V_OUT overshot to 0.56 V after the step. The trip stage's sink is now 0.3 by 4 um on the reference's gate, which turns the pull-down off as soon as V_OUT recovers, and the six-device stack limits the current. V_OUT still rises about 150 mV above its level for a few microseconds after a 1 to 20 uA step, because nothing pulls the pass gate up fast. The 40 mV dip is met at every corner (34.4, 32.9 and 35.5 mV).
+**Fast pull-down overshoot.** With a three-device pull-down and a 3 nA sink on its gate the pass gate was driven to ground for 2.5 us and V_OUT overshot to 0.56 V after the step. The trip stage's sink is now 0.3 by 4 um on the reference's gate, which turns the pull-down off as soon as V_OUT recovers, and the six-device stack limits the current. In the regulator_step block testbench the 1 to 20 uA dip is now 34.5, 32.9 and 35.5 mV at tt, ss_cold and ff_hot. V_OUT still rises 157, 50 and 240 mV above its level for a few microseconds after the step, because nothing pulls the pass gate up fast. This overshoot is still open.
 
 ## Trim logic
 
@@ -79,3 +79,5 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 **Loop operating point in the wrong state.** The harness's input-energy meter has no DC path, so every operating point of a deck built on it fell back to a transient start-up, which stopped with the regulator in dropout (74 nA in the replica at ss_cold). The loop and replica decks leak that node to ground through 1 GOhm, the operating point converges with its node sets, and the loop script refuses a point whose replica current lies outside 5 to 20 nA.
 
 **Loop sweep start.** The dominant pole of the return ratio at ss_cold and zero load sits at 3.2 Hz, so the sweep now starts at 0.3 Hz, where the phase at every corner and load is within 6 degrees of zero.
+
+**Replica current drifting at ff_hot.** In `signoff sim signoff/yersub.toml replica --corner ff_hot --samples 3` one draw read 6.24% at 1 uA against the 6% row, trimmed to +0.8% at 27 C. The replica current at a fixed code rises 4.5% from 27 to 70 C at ff in the regulator_step block testbench, with the present regulator and with the one before the trim change alike: 2.7% with an ideal 20 nA reference and the rest from the bias block. No fix is in place yet. The likely cause in the regulator is the different drain voltages of the mirror's diode and output sides (about 0.35 V against 0.7 V at ff_hot), which a cascode on the output side would remove.
