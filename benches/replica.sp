@@ -4,7 +4,7 @@ Replica current after the reference trim, bias and regulator on transistors
 .include $SIGNOFF_HEADER
 .param supply={vtrim} reg_code=8
 .param iload=1u load_later=1u load_change=1
-.param settle=200u recovery=100u average=10u step_at=100u stop=220u step_cap=10n trim_base=40 temp_corner=27
+.param settle=100u recovery=60u average=10u step_at=100u stop=200u step_cap=10n trim_base=40 temp_corner=27
 .csparam settle={settle}
 .csparam recovery={recovery}
 .csparam average={average}
