@@ -10,15 +10,15 @@ Regulator loop gain, bias and regulator on transistors, V_LL from the converter'
 .include benches/lib/whole.sp
 .include $SIGNOFF_NETLIST
 
-* The input-energy meter is not read here; a leak gives its node the DC path an operating point needs.
-rinput_energy input_energy 0 1g
 .include benches/lib/load.sp
 
-* converter: VIN/2 behind 1.25 kOhm, the budget's largest output resistance, with its own output arrays
+* converter: VIN/2 behind 1.25 kOhm, the budget's largest output resistance, with the power stage
+* itself on vll and its phases held low, so its output capacitors and switches load vll as drawn
 econverter converter 0 vin 0 0.5
 rconverter converter vll 1.25k
-xoutput1 vll 0 yersub_powerstage_mim18
-xoutput2 vll 0 yersub_powerstage_mim18
+rphase1 phi1 0 1k
+rphase2 phi2 0 1k
+xpower vin 0 vll phi1 phi2 yersub_powerstage
 
 * oscillator trim pins at 1000
 rosc_trim3 vin osc_trim_3 1k

@@ -25,8 +25,10 @@ bconverter_load vll 0 i = {iload} * (1 - exp(-max(v(vll), 0) / 0.02))
 * clock and bias energy, integrated as at the input
 bclock_energy 0 clock_energy i = 1e-6 * v(vin) * i(vclock_meter)
 cclock_energy clock_energy 0 1u
+rclock_energy clock_energy 0 1g
 bbias_energy 0 bias_energy i = 1e-6 * v(vin) * i(vbias_meter)
 cbias_energy bias_energy 0 1u
+rbias_energy bias_energy 0 1g
 
 .control
 save v(phi1) v(phi2) v(osc) v(done) v(osc_trim_3) v(osc_trim_2) v(osc_trim_1) v(osc_trim_0) v(clock_energy) v(bias_energy)

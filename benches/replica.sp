@@ -4,13 +4,13 @@ Replica current after the reference trim, bias and regulator on transistors
 .include $SIGNOFF_HEADER
 .param supply={vtrim} reg_code=8
 .param iload=1u load_later=1u load_change=1
-.param settle=100u recovery=60u average=10u step_at=100u stop=200u step_cap=10n trim_base=40 temp_corner=27
+.param settle=100u recovery=60u average=10u step_at=100u stop=200u block_step=10n trim_base=40 temp_corner=27
 .csparam settle={settle}
 .csparam recovery={recovery}
 .csparam average={average}
 .csparam step_at={step_at}
 .csparam stop={stop}
-.csparam step_cap={step_cap}
+.csparam block_step={block_step}
 .csparam trim_base={trim_base}
 .csparam trim_supply={vtrim}
 .csparam trim_temp={ttrim}
@@ -21,15 +21,15 @@ Replica current after the reference trim, bias and regulator on transistors
 .include benches/lib/whole.sp
 .include $SIGNOFF_NETLIST
 
-* The input-energy meter is not read here; a leak gives its node the DC path an operating point needs.
-rinput_energy input_energy 0 1g
 .include benches/lib/load.sp
 
-* converter: VIN/2 behind 1.25 kOhm, the budget's largest output resistance, with its own output arrays
+* converter: VIN/2 behind 1.25 kOhm, the budget's largest output resistance, with the power stage
+* itself on vll and its phases held low, so its output capacitors and switches load vll as drawn
 econverter converter 0 vin 0 0.5
 rconverter converter vll 1.25k
-xoutput1 vll 0 yersub_powerstage_mim18
-xoutput2 vll 0 yersub_powerstage_mim18
+rphase1 phi1 0 1k
+rphase2 phi2 0 1k
+xpower vin 0 vll phi1 phi2 yersub_powerstage
 
 * oscillator trim pins at 1000, as the logic leaves them before its search
 rosc_trim3 vin osc_trim_3 1k
@@ -49,7 +49,7 @@ save i(vreplica)
 let code = 8
 let window_end = settle
 stop when time > $&window_end
-tran 20n $&trim_stop 0 $&step_cap
+tran 20n $&trim_stop 0 $&block_step
 let from = window_end - average
 meas tran current avg i(vreplica) from=$&from to=$&window_end
 echo "trim_read 0 $&code $&current"
@@ -115,7 +115,7 @@ alterparam load_change = $&step_at
 reset
 option temp=$&corner_temp
 save v(vout) v(vll) i(vreplica)
-tran 20n $&stop 0 $&step_cap
+tran 20n $&stop 0 $&block_step
 set wr_singlescale
 set wr_vecnames
 wrdata replica.txt v(vout) v(vll) i(vreplica)

@@ -3,8 +3,8 @@ Regulator load release from 20 uA to zero, then a 1 to 20 uA step, on the bias b
 * V_LL is the converter's Thevenin equivalent: VIN/2 behind 1.25 kOhm with its own output arrays.
 * vin_power_uw is what the bias and the regulator draw from VIN at zero load.
 .param supply={vdd} reg_code=8
-.param step_cap=10n
-.csparam step_cap={step_cap}
+.param block_step=10n
+.csparam block_step={block_step}
 
 .include benches/lib/whole.sp
 .include circuits/yersub_bias.sp
@@ -12,13 +12,11 @@ Regulator load release from 20 uA to zero, then a 1 to 20 uA step, on the bias b
 .include circuits/yersub_powerstage.sp
 .include benches/lib/load.sp
 
-* The input-energy meter is not read here; a leak gives its node the DC path an operating point needs.
-rinput_energy input_energy 0 1g
-
 econverter converter 0 vin 0 0.5
 rconverter converter vll 1.25k
-xoutput1 vll 0 yersub_powerstage_mim18
-xoutput2 vll 0 yersub_powerstage_mim18
+rphase1 phi1 0 1k
+rphase2 phi2 0 1k
+xpower vin 0 vll phi1 phi2 yersub_powerstage
 
 rosc_trim3 vin osc_trim_3 1k
 rosc_trim2 osc_trim_2 0 1k
@@ -37,7 +35,7 @@ xdecap load 0 load_domain current=0 later=0 change=1
 
 .control
 save v(vout) v(vll) v(xregulator.pgate) i(vreplica) v(input_energy)
-tran 20n 550u 0 $&step_cap
+tran 20n 550u 0 $&block_step
 meas tran release_min min v(vout) from=150u to=350u
 meas tran release_final avg v(vout) from=330u to=350u
 meas tran light avg v(vout) from=430u to=450u

@@ -36,6 +36,8 @@ rtrim1 trim1_source reg_trim_1 1k
 rtrim0 trim0_source reg_trim_0 1k
 
 * Input energy, integrated by the simulator: 1e-6 of the power into 1 uF reads 1 V per joule,
-* and a node this small cannot steer the time step.
+* and a node this small cannot steer the time step. The 1 GOhm leak gives the operating point a DC
+* path and loses under a millionth of the energy in a run.
 binput_energy 0 input_energy i = -1e-6 * v(supply_source) * i(vsupply)
 cinput_energy input_energy 0 1u
+rinput_energy input_energy 0 1g
