@@ -28,9 +28,9 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Plain inverters after the squarers cost 0.5 uW at ff_hot.** With minimum inverters on the squarers' 7 to 14 ns edges the clock drew 1.05 uW at ff_hot (0.41 uW at tt), of which about 0.5 uW was crowbar in those inverters. Inverters 2 um long bring it to 0.91 uW at ff_hot and 0.41 uW at tt, against 0.60 and 0.34 uW for the previous clock in the same testbench. Longer inverters cost Newton robustness again (with no step cap the clock testbench then stopped at tt and ff_hot), so the 2 um length is a compromise and the extra 0.3 uW at ff_hot is still open.
 
-**No step cap, a 2 ns cap or a 1.5 ns cap still stops the whole circuit.** With the present clock, copies of the whole-circuit testbenches cut to 120 us gave the following. Without a cap (the 20 ns print step is then the largest step) steady stopped at 18.1, 21.4 and 43.6 us at tt, ss_cold and ff_hot. With a 2 ns cap steady ran to the end at tt and ff_hot but stopped at ss_cold at 37.6 us. With a 1.5 ns cap every 120 us copy ran to the end (steady at the three corners, startup, release and steady at ss_cold, osc_trim at ff_hot, quiescent at tt), and so did the full-length steady at tt and ff_hot, startup at tt and ff_hot and osc_trim at tt, but the full-length steady at ss_cold stopped at 214.6 us. At 1 ns the full-length steady at ss_cold and osc_trim at ff_hot ran to the end. The other full-length testbenches have not been run at 1 ns, so 1 ns is the largest cap measured without a stop, on those two runs only.
+**No step cap, a 2 ns cap or a 1.5 ns cap still stops the whole circuit.** With the present clock, copies of the whole-circuit testbenches cut to 120 us gave the following. Without a cap (the 20 ns print step is then the largest step) steady stopped at 18.1, 21.4 and 43.6 us at tt, ss_cold and ff_hot. With a 2 ns cap steady ran to the end at tt and ff_hot but stopped at ss_cold at 37.6 us. With a 1.5 ns cap every 120 us copy ran to the end (steady at the three corners, startup, release and steady at ss_cold, osc_trim at ff_hot, quiescent at tt), and so did the full-length steady at tt and ff_hot, startup at tt and ff_hot and osc_trim at tt, but the full-length steady at ss_cold stopped at 214.6 us. At 1 ns the full-length steady at ss_cold, startup at ff_hot and osc_trim at ff_hot ran to the end. The other full-length testbenches have not been run at 1 ns, so 1 ns is the largest cap measured without a stop, on those three runs only.
 
-**The step cap is not the only cost.** At every cap tried, the whole circuit rejects about 20 time points per osc edge, so the cost falls more slowly than the cap grows. Steady at ss_cold, 120 us, run side by side on the shared machine: the previous clock at 0.7 ns took 99.7 CPU-minutes per simulated millisecond, the present clock 72.3 at 1 ns and 48.5 at 1.5 ns. The full-length runs at 1 ns took 77.4 (steady, ss_cold) and 51.9 (osc_trim, ff_hot). CPU time on the shared machine moved by about 20% between runs made at different times, so only runs made side by side are compared. Three attempts (no cap, 2 ns, 1.5 ns) did not give a cap that halves the cost without a stop. The best measured is 1 ns, about 1.4 times cheaper than the previous clock at 0.7 ns.
+**The step cap is not the only cost.** At every cap tried, the whole circuit rejects about 20 time points per osc edge, so the cost falls more slowly than the cap grows. Steady at ss_cold, 120 us, run side by side on the shared machine: the previous clock at 0.7 ns took 99.7 CPU-minutes per simulated millisecond, the present clock 72.3 at 1 ns and 48.5 at 1.5 ns. The full-length runs at 1 ns took 77.4 (steady, ss_cold), 79.2 (startup, ff_hot) and 51.9 (osc_trim, ff_hot). CPU time on the shared machine moved by about 20% between runs made at different times, so only runs made side by side are compared. Three attempts (no cap, 2 ns, 1.5 ns) did not give a cap that halves the cost without a stop. The best measured is 1 ns, about 1.4 times cheaper than the previous clock at 0.7 ns.
 
 ## Power stage
 
