@@ -31,14 +31,14 @@ XR5NS r5n vn gnd gnd sg13_lv_nmos w=0.6u l=2u ng=1 as=0.174p ad=0.174p ps=1.78u 
 * We keep a single starved stage before plain or long-channel gates: a second starved stage
 * behind the first (the old 4x then 16x pair) made ngspice's Newton iteration run away at the
 * stack nodes whenever both flipped inside one time step.
-XSAPS sap vp vin vin sg13_lv_pmos w=8u l=2u ng=4 as=1.8p ad=1.5p ps=11.2u pd=9.2u
+XSAPS sap vp vin vin sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XSAP sa r5 sap vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XSAN sa r5 san gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XSANS san vn gnd gnd sg13_lv_nmos w=8u l=2u ng=4 as=1.8p ad=1.5p ps=11.2u pd=9.2u
-XSBPS sbp vp vin vin sg13_lv_pmos w=8u l=2u ng=4 as=1.8p ad=1.5p ps=11.2u pd=9.2u
+XSANS san vn gnd gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XSBPS sbp vp vin vin sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XSBP sb r1 sbp vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XSBN sb r1 sbn gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XSBNS sbn vn gnd gnd sg13_lv_nmos w=8u l=2u ng=4 as=1.8p ad=1.5p ps=11.2u pd=9.2u
+XSBNS sbn vn gnd gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Long channels limit the crowbar on the squarers' 7 to 14 ns edges.
 XXAP xa sa vin vin sg13_lv_pmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
