@@ -32,6 +32,10 @@ vreplica mon 0 0
 vprobe vsense vout dc 0 ac 1
 xload vout 0 load_domain current={iload} later={load_later} change={load_change}
 
+* The flying capacitors float between off switches; a 1 TOhm shunt on every node gives the operating
+* point a DC path there.
+.option rshunt=1e12
+
 * The load sink can drag vout below ground while the operating point is searched.
 .nodeset v(vout)=0.4 v(xregulator.pgate)=0.3 v(xregulator.cascode_bias)=0.7
 
