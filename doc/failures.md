@@ -28,7 +28,7 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Plain inverters after the squarers cost 0.5 uW at ff_hot.** With minimum inverters on the squarers' 7 to 14 ns edges the clock drew 1.05 uW at ff_hot (0.41 uW at tt), of which about 0.5 uW was crowbar in those inverters. Inverters 2 um long bring it to 0.91 uW at ff_hot and 0.41 uW at tt, against 0.60 and 0.34 uW for the previous clock in the same testbench. Longer inverters cost Newton robustness again (with no step cap the clock testbench then stopped at tt and ff_hot), so the 2 um length is a compromise and the extra 0.3 uW at ff_hot is still open.
 
-**No step cap, a 2 ns cap or a 1.5 ns cap still stops the whole circuit.** With the present clock, copies of the whole-circuit testbenches cut to 120 us gave the following. Without a cap (the 20 ns print step is then the largest step) steady stopped at 18.1, 21.4 and 43.6 us at tt, ss_cold and ff_hot. With a 2 ns cap steady ran to the end at tt and ff_hot but stopped at ss_cold at 37.6 us. With a 1.5 ns cap every 120 us copy ran to the end (steady at the three corners, startup, release and steady at ss_cold, osc_trim at ff_hot, quiescent at tt), and so did the full-length steady at tt and ff_hot, startup at tt and ff_hot and osc_trim at tt, but the full-length steady at ss_cold stopped at 214.6 us. At 1 ns the full-length steady at ss_cold, startup at ff_hot and osc_trim at ff_hot ran to the end. The other full-length testbenches have not been run at 1 ns, so 1 ns is the largest cap measured without a stop, on those three runs only.
+**No step cap, a 2 ns cap or a 1.5 ns cap still stops the whole circuit.** With the present clock, copies of the whole-circuit testbenches cut to 120 us gave the following. Without a cap (the 20 ns print step is then the largest step) steady stopped at 18.1, 21.4 and 43.6 us at tt, ss_cold and ff_hot. With a 2 ns cap steady ran to the end at tt and ff_hot but stopped at ss_cold at 37.6 us. With a 1.5 ns cap every 120 us copy ran to the end (steady at the three corners, startup, release and steady at ss_cold, osc_trim at ff_hot, quiescent at tt), and so did the full-length steady at tt and ff_hot, startup at tt and ff_hot and osc_trim at tt, but the full-length steady at ss_cold stopped at 214.6 us. At 1 ns the full-length steady at ss_cold, startup at ff_hot and osc_trim at ff_hot ran to the end. With the drawn power stage's extraction and the new harness, steady at tt at 1.5 ns also stopped, 215.7 us into the run. The harness caps the step at 1 ns, and the CI run is the first to hold every whole-circuit bench at 1 ns at every corner.
 
 **The step cap is not the only cost.** At every cap tried, the whole circuit rejects about 20 time points per osc edge, so the cost falls more slowly than the cap grows. Steady at ss_cold, 120 us, run side by side on the shared machine: the previous clock at 0.7 ns took 99.7 CPU-minutes per simulated millisecond, the present clock 72.3 at 1 ns and 48.5 at 1.5 ns. The full-length runs at 1 ns took 77.4 (steady, ss_cold), 79.2 (startup, ff_hot) and 51.9 (osc_trim, ff_hot). CPU time on the shared machine moved by about 20% between runs made at different times, so only runs made side by side are compared. Three attempts (no cap, 2 ns, 1.5 ns) did not give a cap that halves the cost without a stop. The best measured is 1 ns, about 1.4 times cheaper than the previous clock at 0.7 ns.
 
@@ -92,7 +92,7 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 ## Trim logic
 
-**A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The logic testbench keeps these cases and reports them as misses (three of twenty). No fix is in place yet. Bounding the windows alternately by the rising and the falling edges of clk_ref would remove the overlap and give the bias half a reference period to settle, at the cost of a search about 1.5 times as long.
+**A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The windows are now bounded alternately by the rising and the falling edges of clk_ref, so after a code change the next window opens half a reference period later and holds the new code's edges only. The three missed cases pass, with four more just above the threshold after a fall of the code, and the search ends near 213 us instead of 165 us.
 
 ## Testbenches
 
@@ -100,16 +100,20 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Whole-circuit runs far slower than planned.** The plan assumed 5 CPU-minutes for each simulated millisecond. The first whole-circuit runs took about 85 (tight tolerances, first clock) and then about 60 (0.7 to 1 ns step cap, present clock), so every whole-circuit testbench was shortened to the least time that still covers the trim search (about 165 us) and its measurement windows.
 
-**Oscillator testbench stopped at tt and ff_hot.** Even with the 0.7 ns cap, ngspice stopped at 112 us (tt) and 125 us (ff_hot) in the osc_trim testbench, with the same NaN divergence at a clock edge, so the trimmed frequency, edge and dead-time rows have no figure there. The run at ss_cold finished at 1.012 MHz with code 1000. No fix yet. The clock's fast chain needs a topology that Newton can cross in one step, or the cap must shrink further at a cost in CI time.
+**Oscillator testbench stopped at tt and ff_hot.** Even with the 0.7 ns cap, ngspice stopped at 112 us (tt) and 125 us (ff_hot) in the osc_trim testbench, with the same NaN divergence at a clock edge, so the trimmed frequency, edge and dead-time rows have no figure there. The run at ss_cold finished at 1.012 MHz with code 1000. The clock now has one starved squarer for each ring tap and no separate delay chain, which ended every osc_trim run tried since.
 
-**Loop sweep started above the dominant pole.** At ss_cold with 0 and 1 uA of load, the return ratio already reads −70 degrees at 10 Hz, where the sweep starts. The measurement refuses a loop gain that does not start near 0 degrees, so that it cannot mistake positive feedback for a margin, and those two runs give no figure. The sweep must start lower.
+**Loop sweep started above the dominant pole.** At ss_cold with 0 and 1 uA of load, the return ratio already reads −70 degrees at 10 Hz, where the sweep starts. The measurement refuses a loop gain that does not start near 0 degrees, so that it cannot mistake positive feedback for a margin, and those two runs give no figure. The sweep now starts at 0.3 Hz, a decade below the lowest pole found.
 
-**V_OUT dips 30 mV after a release at ss_cold.** After a 20 uA to zero release the replica-mirrored sink pulls V_OUT below its final value by 30.4 mV at ss_cold, against the 20 mV row (2.6 mV at tt, 1.9 mV at ff_hot). The sink turns down slowly there. The wind-up itself is gone: the replica current is back at 9.93 nA 100 us later.
+**V_OUT dips 30 mV after a release at ss_cold.** After a 20 uA to zero release the replica-mirrored sink pulls V_OUT below its final value by 30.4 mV at ss_cold, against the 20 mV row (2.6 mV at tt, 1.9 mV at ff_hot). The sink turns down slowly there. The wind-up itself is gone: the replica current is back at 9.93 nA 100 us later. The fast pull-down of the pass gate brought the release dip in the block testbench to 0.63 mV at ss_cold, and the start-up bench now releases its load at its end to judge this on the whole circuit.
 
 **Replica readings before recovery, and runs too long for CI.** The replica testbench now runs the bias and the regulator on transistors with V_LL from the converter's Thevenin equivalent, so a draw of 420 us costs about a minute of CPU instead of a whole-circuit millisecond. The recovery from a code switch was measured at ss_cold (ss models at 27 C and 1.2 V): within 1% after 24.7 us for 1000 to 0110 and 28.8 us for 1000 to 0000, within 0.2% after 38 us. Each reading is the mean of the last 10 us of a 60 us window.
 
-**Loop operating point in the wrong state.** The harness's input-energy meter has no DC path, so every operating point of a deck built on it fell back to a transient start-up, which stopped with the regulator in dropout (74 nA in the replica at ss_cold). The loop and replica decks leak that node to ground through 1 GOhm, the operating point converges with its node sets, and the loop script refuses a point whose replica current lies outside 5 to 20 nA.
+**Loop operating point in the wrong state.** The harness's input-energy meter has no DC path, so every operating point of a deck built on it fell back to a transient start-up, which stopped with the regulator in dropout (74 nA in the replica at ss_cold). The harness now leaks every energy meter to ground through 1 GOhm, the operating point converges with its node sets, and the loop script refuses a point whose replica current lies outside 5 to 20 nA.
 
 **Loop sweep start.** The dominant pole of the return ratio at ss_cold and zero load sits at 3.2 Hz, so the sweep now starts at 0.3 Hz, where the phase at every corner and load is within 6 degrees of zero.
 
 **Replica current drifting at ff_hot.** In `signoff sim signoff/yersub.toml replica --corner ff_hot --samples 3` one draw read 6.24% at 1 uA against the 6% row, trimmed to +0.8% at 27 C. The replica current at a fixed code rises 4.5% from 27 to 70 C at ff in the regulator_step block testbench, with the present regulator and with the one before the trim change alike: 2.7% with an ideal 20 nA reference and the rest from the bias block. No fix is in place yet. The likely cause in the regulator is the different drain voltages of the mirror's diode and output sides (about 0.35 V against 0.7 V at ff_hot), which a cascode on the output side would remove.
+
+**Loop operating point with the drawn power stage.** The loop and replica decks load vll with the power stage itself, its phases held low, so its output capacitors are the drawn ones. The flying capacitors then float between off switches, and at ss_cold and 20 uA the operating point failed through gmin and source stepping. The loop deck sets rshunt to 1 TOhm, which gives every node a DC path and converged at every corner and load.
+
+**Side-by-side cost runs timed out.** Steady at tt with the first clock at 0.7 ns and with the present clock at 0.7 ns, run side by side with six other simulations on the machine, passed signoff's default 30-minute time-out (1811 CPU-seconds each) before their 250 us ended. The comparison of cost therefore rests on the 120 us runs at ss_cold made side by side (about 100 CPU-minutes a millisecond for the first clock at 0.7 ns, 72 for the present clock at 1 ns, 48.5 at 1.5 ns). Every whole-circuit bench now carries a `minutes` time-out of about three times its run.
