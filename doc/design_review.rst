@@ -76,7 +76,7 @@ covers it.
      - A 1 to 20 uA step in 1 us dips V_OUT by about 130 mV for 6 to 25 us.
      - medium
      - See F6.
-     - ``replica.step_dip_mv`` at every corner (row ``load_step_dip``).
+     - ``replica.step_dip_mv`` per draw at every corner (row ``step_dip``).
    * - R11
      - A circuit fault on the replica row reruns 30 runs and takes CI to about 40 minutes.
      - medium
@@ -96,10 +96,11 @@ covers it.
        flip in one step, the kit's PSP has no voltage limiting, and ngspice 45 retries from the NaN iterate.
      - high
      - The clock's fast path is one starved stage a ring tap, then long-channel and plain gates, with the
-       dead time taken from the ring itself. The harness caps the step at the largest value that ended every
-       whole-circuit bench at every corner, and whole-circuit time in CI is cut to about 2.8 ms.
+       dead time taken from the ring itself, so no uncapped clock bench stops at ss_cold any more. The
+       harness caps the step at 1 ns (1.5 and 2 ns stopped), and whole-circuit time in CI is cut to about
+       2.8 ms. Still open: at 1 ns, startup and osc_trim at tt stopped in CI (at 180 and 222 us).
      - Every whole-circuit bench at tt, ss_cold and ff_hot in CI; the failed steps per osc edge of the clock
-       block bench before and after.
+       block bench before and after (record of design failures); signoff/pending.
    * - F2
      - The replica trim search read codes 20 us after switching them, before the loop recovered, and read
        20 uA inside the step's dip (73 to 99% error).
@@ -128,8 +129,9 @@ covers it.
    * - F6
      - A 20 uA to zero release dipped 30.4 mV at ss_cold, and a 1 to 20 uA step dipped about 120 mV.
      - medium
-     - A fast pull-down of the pass gate on a fall of vout, and a faster turn-down of the sink.
-     - ``release_undershoot`` at every corner and ``load_step_dip`` (at most 40 mV) at every corner.
+     - A fast pull-down of the pass gate, tripped by a wide replica stack when vout falls. It leaves an
+       overshoot of 50 to 240 mV after the step, which is listed as open.
+     - ``release_undershoot`` at every corner and ``step_dip`` (at most 40 mV) per draw at every corner.
    * - F7
      - The harness was written three times, two command benches held SPICE in Python strings, and the block
        testbenches had no entry point.

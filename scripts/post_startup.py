@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 import waveform
 
 SETTLE_BAND = 0.05
@@ -12,11 +14,16 @@ RELEASE_SPAN = 10e-6
 
 
 def release_time(time, load):
-    """Time at which the load current falls through half its starting level."""
-    falls = waveform.crossings(time, load, load[0] / 2, rising=False) if load[0] > 0 else []
+    """Time at which the load current last falls through half its usual level.
+
+    The ammeter also carries the 100 pF decoupling's charging current, which spikes at power-up, so the
+    level is taken as the 90th percentile of the samples rather than the peak.
+    """
+    level = float(np.percentile(load, 90)) if len(load) else 0.0
+    falls = waveform.crossings(time, load, level / 2, rising=False) if level > 0 else []
     if not len(falls):
         raise waveform.MeasureError("the load is never released")
-    return float(falls[0])
+    return float(falls[-1])
 
 
 def figures(table):

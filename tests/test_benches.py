@@ -18,7 +18,8 @@ from waveform import MeasureError  # noqa: E402
 
 def startup_table(vout, vll=None, release_at=250e-6, stop=350e-6, undershoot=0.0):
     time = np.linspace(0, stop, 35001)
-    load = np.where(time < release_at, 20e-6, 0.0)
+    load = np.where(time < release_at, 20e-6 * np.clip(time / 10e-6, 0, 1), 0.0)
+    load[(time > 15e-6) & (time < 17e-6)] = 80e-6
     vout = np.array(vout(time), float)
     dip = (time > release_at) & (time < release_at + 5e-6)
     vout[dip] -= undershoot

@@ -20,7 +20,7 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 | block | file | job |
 |---|---|---|
 | `yersub_bias` | circuits/yersub_bias.sp | 100 nA bench reference into a diode, starving biases for the clock through a 4-bit trim mirror, 20 nA for the regulator |
-| `yersub_clock` | circuits/yersub_clock.sp | five-stage current-starved ring, squaring and a non-overlapping two-phase generator |
+| `yersub_clock` | circuits/yersub_clock.sp | five-stage current-starved ring, one starved squarer for each of two ring taps, NOR phase drivers whose dead time is the lag between the taps |
 | `yersub_powerstage` | circuits/yersub_powerstage.sp | two 2:1 series-parallel dividers in antiphase, 127 pF flying MIM arrays over pMOS output capacitors |
 | `yersub_regulator` | circuits/yersub_regulator.sp | 800 um pMOS pass device, replica stack, 4-bit reference trim, replica-mirrored standing sink |
 | `yersub` | circuits/yersub.sp | top level; ties vsense to vout |
@@ -50,15 +50,47 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 
 The project needs the machine's `signoff` command, the project's sign-off tool. Only a run whose last
 line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ```
-make typ     # the whole circuit at typical, 10 uA: V_LL, V_OUT, ripple and efficiency
-make test    # pytest on the measurement scripts, then signoff run on signoff/yersub.toml
+make typ                                   # the whole circuit at typical, 10 uA: V_LL, V_OUT, ripple and efficiency
+make test                                  # pytest, then signoff run on every configuration in signoff/
+make layout                                # the power stage from its Magic script, its plots, DRC, LVS and extraction
+make block BENCH=regulator_step CORNER=ss_cold   # any block testbench at one corner
+make crossings                             # the shortest bench of each block at three crossings, into doc/crossings.md
 ```
 
-`make typ` runs the `steady` testbench at tt through `signoff sim`. `make test` is what CI runs (see
-`.ci/run`), and it ends with signoff's verdict. Everything still open is listed in `signoff/pending`.
+`make test` is what CI runs (see `.ci/run`), and it ends with signoff's verdicts. Everything still open is
+listed in `signoff/pending`.
+
+## Benches and CI time
+
+Every whole-circuit deck includes the one harness, benches/lib/whole.sp (supply through 0.5 Ohm, bench
+reference, clk_ref, reset and the regulator's trim pins), and benches/lib/chip.sp (Yersub, its logic and
+its load). Power is energy that the simulator integrates, never a sampled average of v·i. The harness caps
+the time step at 1 ns, because a longer step across an osc edge can let Newton diverge in the kit's PSP
+models (the record of design failures has the runs). The replica and loop benches run the bias and the
+regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
+phases held low, and say so in their output.
+
+The estimate below uses the cost measured side by side at ss_cold, about 72 CPU-minutes for each simulated
+millisecond of the whole circuit under the 1 ns cap (100 for the first clock at 0.7 ns), and about two
+CPU-minutes for a replica draw.
+
+| bench | runs | simulated time each | CPU-minutes |
+|---|---|---|---|
+| steady | 3 | 250 us | 54 |
+| startup (with the release) | 3 | 350 us | 76 |
+| osc_trim (no regulator, about 0.7 of the cost) | 3 | 235 us | 36 |
+| quiescent | 1 | 250 us | 18 |
+| replica (bias and regulator) | 30 | 420 us | 60 |
+| loop (.op and .ac) | 9 | none | 2 |
+| builds, power stage DRC, LVS and extraction, three planted faults | | | 15 |
+| in all | | | about 260, or about 33 minutes on 8 cores |
+
+The longest single run, startup at 350 us, takes about 25 minutes, so CI cannot end sooner than that. On a
+machine two and a half times slower it would take about 80 minutes, under the 120 at which a run does not
+land. Every bench has a `minutes` time-out of about three times its run.
 
 ## Layout of the repository
 
@@ -70,4 +102,6 @@ make test    # pytest on the measurement scripts, then signoff run on signoff/ye
 | scripts/ | measurement scripts, including the command benches for the replica and the loop |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts |
-| doc/ | the design review table and the record of design failures |
+| layout/ | the Magic script that draws the power stage, and its plot script |
+| crossings/ | the configuration of the crossings, run outside CI |
+| doc/ | the design review table, the record of design failures, the crossings and the layout plots |
