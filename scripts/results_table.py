@@ -12,7 +12,7 @@ from pathlib import Path
 
 BEGIN = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
-NETLISTS = {"schematic": "schematic", "configured": "schematic", "layout": "extracted"}
+NETLISTS = {"schematic": "mixed", "configured": "no block", "layout": "extracted"}
 
 
 class TableError(RuntimeError):

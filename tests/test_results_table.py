@@ -17,9 +17,9 @@ ROWS = [
 
 def test_table_takes_the_worst_at_each_corner():
     lines = results_table.table(CASE, ROWS, ["tt", "ss_cold", "ff_hot"]).splitlines()
-    assert lines[2] == "| vout_typical | at least 0.36 and at most 0.44 V | 0.378 |  |  | schematic | met |"
-    assert lines[3] == "| replica_current | at most 6 % | 4.5 | 5.5 |  | schematic | met |"
-    assert lines[4] == "| phase_margin | at least 45 deg | 76.4 | 41 | 75.2 | schematic | open (pending) |"
+    assert lines[2] == "| vout_typical | at least 0.36 and at most 0.44 V | 0.378 |  |  | no block | met |"
+    assert lines[3] == "| replica_current | at most 6 % | 4.5 | 5.5 |  | no block | met |"
+    assert lines[4] == "| phase_margin | at least 45 deg | 76.4 | 41 | 75.2 | no block | open (pending) |"
 
 
 def test_worst_in_both_orders():

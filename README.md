@@ -44,7 +44,58 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
+From `bash .ci/run` in a fresh clone of commit 37fb1f9 with an empty HOME (signoff 1.6c, 54 minutes on 8 cores). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation. Error marks a row with a run that stopped in ngspice. Each figure is the worst over the corner's loads and mismatch draws.
+
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| vout_typical | at least 0.36 and at most 0.44 V | 0.3791 |  |  | mixed | met |
+| vll_typical | at least 0.54 and at most 0.66 V | 0.5902 |  |  | mixed | met |
+| headroom | at least 0 mV |  |  |  |  | error |
+| converter_efficiency | at least 65 % | 72.54 | 74.8 | 66.48 | mixed | met |
+| vout_ripple | at most 10 mVpp | 1.205 | 0.8184 | 1.087 | mixed | met |
+| replica_current | at most 6 % | 1.619 | 3.259 | 6.415 | mixed | open (pending) |
+| oscillator_frequency | at least 0.92 and at most 1.08 MHz |  |  |  |  | error |
+| startup | at most 300 us |  |  |  |  | error |
+| phase_margin | at least 45 deg | 82.48 | 83.6 | 81.8 | mixed | met |
+| quiescent_power | at most 3 uW |  |  |  |  | error |
+| converter_efficiency_stretch | at least 80 % | 72.54 |  |  | mixed | stretch, missed or not measured |
+| total_efficiency | at least 60 % | 45.2 |  |  | mixed | stretch, missed or not measured |
+| model_agreement | at most 3 points |  |  |  |  | open (pending) |
+| logic_bench | at most 0 | 0 |  |  | no block | met |
+| logic_reset | at most 0 |  |  |  |  | open (pending) |
+| flow_violations | at most 0 |  |  |  |  | open (pending) |
+| flow_setup_slack | at least 0 ns |  |  |  |  | open (pending) |
+| flow_hold_slack | at least 0 ns |  |  |  |  | open (pending) |
+| clock_edges | at most 3 ns |  |  |  |  | error |
+| clock_dead_time | at least 30 ns |  |  |  |  | error |
+| phase_margin_zero_load | at least 45 deg | 80.92 | 82.28 | 80.95 | mixed | met |
+| replica_clearance | at least 15 mV | 189.3 | 50.3 | 340 | mixed | met |
+| step_dip | at most 40 mV | 47.63 | 46.13 | 48.07 | mixed | fail |
+| startup_clearance | at least 15 mV |  |  |  |  | error |
+| zero_load_replica | at least 7.5 and at most 12.5 nA |  |  |  |  | error |
+| release_replica | at least 7.5 and at most 12.5 nA |  |  |  |  | error |
+| release_undershoot | at most 20 mV |  |  |  |  | error |
 <!-- end of results -->
+
+The rows marked error lost their tt run to an ngspice stop under the 1 ns step cap (startup at 180 us,
+osc_trim at 222 us, quiescent at 226 us). Their other corners ran to the end in the same CI run:
+start-up settled in 38.1 us at ss_cold and 24.6 us at ff_hot, with 56 and 346 mV of clearance, a release
+dip of 0.09 and 0.44 mV and a replica current of 10.27 and 11.10 nA 100 us after the release (these
+start-up figures come from that run's waveforms through the corrected post script of the following
+commit). The trimmed oscillator ran at 0.970 MHz at ss_cold and 1.000 MHz at ff_hot, with edges of 2.29
+and 2.07 ns and dead times of 58.5 and 38.4 ns. signoff/pending lists every open row with its reason.
+
+Before trim, the replica current at code 1000 was off by 0.2 to 5.7% at tt, 0.2 to 5.5% at ss_cold and
+0.6 to 6.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
+0.4 to 1.6%, 0.8 to 3.3% and 4.0 to 6.4% after trim.
+
+The power stage as drawn covers 516 by 485 um (250,312 um²). Its own configuration,
+signoff/yersub_powerstage.toml, passes DRC, LVS and its output resistance row (1065 Ohm at ss_cold on the
+extraction, 1030 Ohm on the schematic, from `make layout`). Converter efficiency on the schematic power
+stage with the present clock was not run at the three corners, so no side-by-side figure against the
+extraction is given yet.
+
+![Power stage layout](doc/powerstage_layout.png)
 
 ## Running it
 
