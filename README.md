@@ -143,7 +143,7 @@ The CI run of commit 37fb1f9 took 54 minutes on 8 cores, well over this estimate
 the machine a whole-circuit microsecond cost 6.7 to 7.4 CPU-seconds (steady took 28 minutes a run and
 startup 43), against about 4.3 in the 120 us runs made with three or four others. The longest run,
 startup, sets the wall time, and on a machine two and a half times slower CI would pass the 120 minutes at
-which a run does not land. Every bench has a `minutes` time-out of at least twice its run in that CI; the
+which a run does not land. Every bench has a `minutes` time-out of at least three times its run in that CI; the
 open item is in signoff/pending.
 
 ## Layout of the repository
