@@ -118,6 +118,6 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Side-by-side cost runs timed out.** Steady at tt with the first clock at 0.7 ns and with the present clock at 0.7 ns, run side by side with six other simulations on the machine, passed signoff's default 30-minute time-out (1811 CPU-seconds each) before their 250 us ended. The comparison of cost therefore rests on the 120 us runs at ss_cold made side by side (about 100 CPU-minutes a millisecond for the first clock at 0.7 ns, 72 for the present clock at 1 ns, 48.5 at 1.5 ns). Every whole-circuit bench now carries a `minutes` time-out of about three times its run.
 
-**Stops at tt under the 1 ns cap.** In the CI run of commit 37fb1f9 every whole-circuit run at ss_cold and ff_hot and steady at tt ran to the end, but startup, osc_trim and quiescent at tt stopped at 180.3, 222.4 and 226.3 us, each at an osc edge with NaN on every node. Copies of startup at tt with caps of 0.8 and 0.7 ns were started beside it as the next attempts. No fix is in place; the rows that lost their tt figure are listed in signoff/pending.
+**Stops at tt under the 1 ns cap.** In the CI run of commit 37fb1f9 every whole-circuit run at ss_cold and ff_hot and steady at tt ran to the end, but startup, osc_trim and quiescent at tt stopped at 180.3, 222.4 and 226.3 us, each at an osc edge with NaN on every node. Copies of startup at tt with caps of 0.8 and 0.7 ns were started beside it as the next attempts. At 0.8 ns startup at tt ran to the end (settled in 29.5 us, 197 mV of clearance, 0.36 mV release dip, 10.37 nA after the release, 2579 CPU-seconds for 350 us with ten runs on the machine). One run says little about a lottery, and the other benches were not rerun at 0.8 ns, so the harness keeps 1 ns; the rows that lost their tt figure are listed in signoff/pending.
 
 **Start-up post found no release.** The ammeter of the load also carries the 100 pF decoupling's charging current, which spikes to about 88 uA at power-up, and the load current starts from zero with V_OUT, so a release level taken from the first sample or the peak was wrong at every corner. The post script now takes half the 90th percentile of the load current and the last fall through it.
