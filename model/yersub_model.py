@@ -339,6 +339,8 @@ def expm(matrix):
 
 def phase_matrix(stage, connection, duration, load):
     """Exact affine map of the state over one phase of the given length."""
+    # We solve every phase exactly, with its exponential settling, rather than combining R_SSL and
+    # R_FSL in quadrature. Both limits then fall out of the one solution and are printed only beside it.
     if stage.ideal:
         return affine_matrix(lambda z: ideal_phase(z, stage, connection, duration, load))
     generator = affine_matrix(lambda z: network_rates(z, stage, connection, load))
