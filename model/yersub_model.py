@@ -559,7 +559,7 @@ def operating_point(params, load, code=None):
         p_bias=p_bias,
         p_regulator=p_regulator,
         p_leak=p_leak,
-        r_out=(unloaded - solution.vll) / from_vll,
+        r_out=(unloaded - solution.vll) / from_vll if from_vll > 0 else math.nan,
     )
 
 
