@@ -604,6 +604,8 @@ class ReplicaTrim:
     lowest_code: int
     highest_code: int
     drift_included: bool
+    untrimmed: tuple = ()
+    residuals: tuple = ()
 
 
 def replica_trim(params, draws=DRAWS, seed=SEED):
@@ -631,11 +633,11 @@ def replica_trim(params, draws=DRAWS, seed=SEED):
 
     untrimmed = corner_table[UNTRIMMED_CODE] * np.exp(offsets * scale(params.temp_c)) / REPLICA_TARGET_A - 1
     codes = [nearest_code(tables[trim_temp] * math.exp(offset)) for offset in offsets]
-    residual = max(
-        abs(table[code] * math.exp(offset * scale(temp)) / REPLICA_TARGET_A - 1)
-        for temp, table in tables.items()
+    residuals = [
+        max(abs(table[code] * math.exp(offset * scale(temp)) / REPLICA_TARGET_A - 1) for temp, table in tables.items())
         for code, offset in zip(codes, offsets)
-    )
+    ]
+    residual = max(residuals)
     return ReplicaTrim(
         untrimmed_worst=float(np.max(np.abs(untrimmed))),
         untrimmed_sigma=float(np.std(untrimmed)),
@@ -643,6 +645,8 @@ def replica_trim(params, draws=DRAWS, seed=SEED):
         lowest_code=min(codes),
         highest_code=max(codes),
         drift_included=params.replica_by_temp is not None,
+        untrimmed=tuple(float(value) for value in untrimmed),
+        residuals=tuple(residuals),
     )
 
 

@@ -74,6 +74,7 @@ def figures(readings, best, table):
         "trim_code": best,
         "replica_light_na": light * 1e9,
         "replica_heavy_na": heavy * 1e9,
+        "vout_light_v": before,
         "clearance_mv": float((vll[loaded] - vout[loaded]).min()) * 1e3,
         "step_dip_mv": (before - float(vout[time > STEP_AT].min())) * 1e3,
     }

@@ -175,6 +175,8 @@ def test_replica_dip_and_clearance():
     result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, replica_table(1e-8, 1e-8, dip=0.030, vll=0.40))
     assert result["step_dip_mv"] == pytest.approx(30, abs=0.1)
     assert result["clearance_mv"] == pytest.approx(25, abs=0.1)
+    # V_OUT at 1 uA is the level before the step, not the dip or the level at 20 uA
+    assert result["vout_light_v"] == pytest.approx(0.38, abs=1e-4)
     result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, replica_table(1e-8, 1e-8, dip=0.060, vll=0.37))
     assert result["step_dip_mv"] == pytest.approx(60, abs=0.1)
     assert result["clearance_mv"] == pytest.approx(-5, abs=0.1)

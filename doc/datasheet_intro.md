@@ -1,0 +1,16 @@
+Yersub supplies the always-on subthreshold domain of a smart-sensor chip on IHP SG13G2. A 2:1
+switched-capacitor converter takes the 1.2 V rail (1.1 to 1.3 V) down to V_LL, near 0.6 V, and a series
+regulator makes V_OUT, about 0.38 V at typical, for loads of 0 to 20 uA from 0 to 70 C.
+
+The regulator does not hold a fixed voltage. It sets V_OUT so that a replica of the load's logic gate
+carries 10 nA, so the load's gates keep the same on-current at every process corner and temperature. The
+oscillator that clocks the converter is trimmed to 1 MHz at power-up by a 4-bit search against a
+32.768 kHz reference, and the regulator's reference is trimmed once for each die by a static 4-bit code
+chosen at 27 C and 1.2 V.
+
+{diagram}
+
+After power-up the oscillator starts at code 1000, the converter brings V_LL to half the supply within
+a few tens of microseconds, and the regulator's pass gate starts low, so V_OUT follows V_LL until the
+replica current pulls the gate up. The oscillator search ends about 190 us after reset is released, and
+its logic then stops its own clock.
