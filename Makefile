@@ -8,7 +8,7 @@ PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds crossings clean
+.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds crossings model sweeps datasheet clean
 
 all: build
 
@@ -76,3 +76,17 @@ crossings: build
 	status=0; $(SIGNOFF) run crossings/yersub_crossings.toml || status=$$?; \
 	$(PYTHON) scripts/results_table.py crossings/yersub_crossings.toml build/signoff/yersub_crossings \
 	  "From \`make crossings\` at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)." doc/crossings.md; exit $$status
+
+# The model against the whole circuit at typical: block parameters, the model, and the steady state
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Records too long for CI, into doc/sweeps.md and doc/sweeps/
+sweeps: build
+	$(PYTHON) scripts/sweeps.py $(BUILD)/sweeps doc
+
+# The datasheet from a signoff run of $(CONFIG) (CI's, or `make signoff`) and the sweeps' record
+RUN      ?= $(BUILD)/signoff/yersub
+RUN_NAME ?= the signoff run at commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) "$(RUN_NAME)" doc/sweeps/sweeps.json doc/datasheet.md
