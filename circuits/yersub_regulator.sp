@@ -45,11 +45,15 @@ XMPF follow_gate follow_gate vin vin sg13_lv_pmos w=0.5u l=5u ng=1 as=0.145p ad=
 * and a code chosen at 27 C holds at 0 and 70 C. The diode side has 40 + code fingers against 94 on the output,
 * so code 0111 gives 10 nA from the 20 nA sink and a code moves the replica by 1/47 (2.1 %).
 * A high bit switches its units in, which raises the replica current.
-XMP1 mirror mirror vin vin sg13_lv_pmos w=6u l=5u ng=40 as=0.892p ad=0.892p ps=18.04u pd=18.04u $ 30 um2, 0.85 of 10 nA
-XMT0 mirror mirror trim_s0 vin sg13_lv_pmos w=0.15u l=5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMT1 mirror mirror trim_s1 vin sg13_lv_pmos w=0.3u l=5u ng=2 as=0.065p ad=0.065p ps=1.32u pd=1.32u
-XMT2 mirror mirror trim_s2 vin sg13_lv_pmos w=0.6u l=5u ng=4 as=0.109p ad=0.109p ps=2.2u pd=2.2u
-XMT3 mirror mirror trim_s3 vin sg13_lv_pmos w=1.2u l=5u ng=8 as=0.196p ad=0.196p ps=3.96u pd=3.96u
+* Both sides are self-cascoded like the nMOS sinks: a short device about a hundred times stronger sits
+* on top of each, so the fingers' drains rest near UT ln 100 on both sides, and the mirror ratio no
+* longer follows the pass gate's level, which moved the replica current by 2.7 % from 27 to 70 C at ff.
+XMP1 mirror_mid mirror vin vin sg13_lv_pmos w=6u l=5u ng=40 as=0.892p ad=0.892p ps=18.04u pd=18.04u $ 30 um2, 0.85 of 10 nA
+XMT0 mirror_mid mirror trim_s0 vin sg13_lv_pmos w=0.15u l=5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMT1 mirror_mid mirror trim_s1 vin sg13_lv_pmos w=0.3u l=5u ng=2 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+XMT2 mirror_mid mirror trim_s2 vin sg13_lv_pmos w=0.6u l=5u ng=4 as=0.109p ad=0.109p ps=2.2u pd=2.2u
+XMT3 mirror_mid mirror trim_s3 vin sg13_lv_pmos w=1.2u l=5u ng=8 as=0.196p ad=0.196p ps=3.96u pd=3.96u
+XMPT mirror mirror mirror_mid vin sg13_lv_pmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=12.9u pd=10.3u $ W/L 123, about 100 times the fixed fingers
 XMS0 trim_s0 trim_n0 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, so its leakage at ff_hot stays well under a step
 XMS1 trim_s1 trim_n1 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMS2 trim_s2 trim_n2 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -57,7 +61,8 @@ XMS3 trim_s3 trim_n3 vin vin sg13_lv_pmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p p
 
 * error node, fed from vin so the pass gate can rise above vll
 * Both sides run at twice the replica current, which halves the share of the pass gate's tunnelling current.
-XMP2 pgate mirror vin vin sg13_lv_pmos w=14.1u l=5u ng=94 as=2.066p ad=2.066p ps=41.8u pd=41.8u $ the diode's finger, 94 of them
+XMP2 output_mid mirror vin vin sg13_lv_pmos w=14.1u l=5u ng=94 as=2.066p ad=2.066p ps=41.8u pd=41.8u $ the diode's finger, 94 of them
+XMP2T pgate mirror output_mid vin sg13_lv_pmos w=36u l=0.13u ng=18 as=6.26p ad=5.74p ps=49.9u pd=46.4u $ the same ratio to its 94 fingers
 XMN pgate iref_reg sink_mid gnd sg13_lv_nmos w=14u l=4u ng=2 as=4.06p ad=4.06p ps=29.2u pd=29.2u
 XMNB sink_mid iref_reg gnd gnd sg13_lv_nmos w=1.4u l=40u ng=2 as=0.406p ad=0.406p ps=3.96u pd=3.96u $ copy of the diode, 20 nA
 
