@@ -12,10 +12,14 @@ XMNM m r gnd gnd sg13_lv_nmos w=2u l=13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58
 XMNMC pg iref m gnd sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * pmos diode, 10 units of 2 nA
-XMPD pg pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.66p ad=0.57p ps=8.0u pd=6.8u
+* The diode and the regulator's copy are self-cascoded by short devices about a hundred times stronger,
+* so both rest at the same small drain voltage while iref_reg sits wherever the regulator's diode puts it.
+XMPD pg_mid pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.66p ad=0.57p ps=8.0u pd=6.8u
+XMPDC pg pg pg_mid vin sg13_lv_pmos w=4.4u l=0.13u ng=2 as=0.96p ad=0.64p ps=7.2u pd=5.0u
 
 * regulator reference copy, 20 nA, matched to the diode
-XMPR iref_reg pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.66p ad=0.57p ps=8.0u pd=6.8u
+XMPR reg_mid pg vin vin sg13_lv_pmos w=3u l=9u ng=10 as=0.66p ad=0.57p ps=8.0u pd=6.8u
+XMPRC iref_reg pg reg_mid vin sg13_lv_pmos w=4.4u l=0.13u ng=2 as=0.96p ad=0.64p ps=7.2u pd=5.0u
 
 * trim units: 13 fixed plus 1, 2, 4 and 8 switched
 XMU13 vn pg vin vin sg13_lv_pmos w=3.9u l=9u ng=13 as=0.79p ad=0.79p ps=9.44u pd=9.44u
