@@ -2,9 +2,9 @@
 * The deck sets .param supply and reg_code before it includes this file.
 
 * Whole-circuit runs cap the time step here. A longer step across an osc edge lets Newton diverge in
-* the kit's PSP models, and ngspice 45 then stops with 'Timestep too small'. 1.5 ns still stopped
-* steady at ss_cold and at tt 215 us into the run.
-.param step_cap=1n
+* the kit's PSP models, and ngspice 45 then stops with 'Timestep too small'. 1 ns still stopped
+* startup, osc_trim and quiescent at tt, which all ran to their end at 0.8 ns.
+.param step_cap=0.8n
 
 * supply, 10 us ramp through the package resistance
 vsupply supply_source 0 PWL(0 0 10u {supply})

@@ -112,12 +112,12 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Loop sweep start.** The dominant pole of the return ratio at ss_cold and zero load sits at 3.2 Hz, so the sweep now starts at 0.3 Hz, where the phase at every corner and load is within 6 degrees of zero.
 
-**Replica current drifting at ff_hot.** In `signoff sim signoff/yersub.toml replica --corner ff_hot --samples 3` one draw read 6.24% at 1 uA against the 6% row, trimmed to +0.8% at 27 C. The replica current at a fixed code rises 4.5% from 27 to 70 C at ff in the regulator_step block testbench, with the present regulator and with the one before the trim change alike: 2.7% with an ideal 20 nA reference and the rest from the bias block. No fix is in place yet. The likely cause in the regulator is the different drain voltages of the mirror's diode and output sides (about 0.35 V against 0.7 V at ff_hot), which a cascode on the output side would remove.
+**Replica current drifting at ff_hot.** In `signoff sim signoff/yersub.toml replica --corner ff_hot --samples 3` one draw read 6.24% at 1 uA against the 6% row, trimmed to +0.8% at 27 C, and the CI run of commit 37fb1f9 read 6.42% in one of ten draws. The replica current at a fixed code rose 4.5% from 27 to 70 C at ff in the regulator_step block testbench: 2.7% with an ideal 20 nA reference and the rest from the bias block. Both came from mirrors whose diode and output sides sat at different drain voltages (in the regulator about 0.35 V against 0.7 V at ff_hot). The first attempt self-cascoded both sides of the regulator's replica mirror with short devices about a hundred times stronger: at ff_hot the undrawn replica bench went from 5.47 to 3.54%, but one of ten draws still read 6.05%. The second attempt did the same to the bias block's 20 nA copy and its diode. `signoff sim signoff/yersub.toml replica --samples 10` then read at most 1.39% at tt, 4.56% at ss_cold and 5.57% at ff_hot, and the 1 to 20 uA dip stayed under 40 mV in every draw (38.9, 35.1 and 39.5 mV worst), with the loop's phase margin at 80.2 to 85.4 degrees.
 
 **Loop operating point with the drawn power stage.** The loop and replica decks load vll with the power stage itself, its phases held low, so its output capacitors are the drawn ones. The flying capacitors then float between off switches, and at ss_cold and 20 uA the operating point failed through gmin and source stepping. The loop deck sets rshunt to 1 TOhm, which gives every node a DC path and converged at every corner and load.
 
 **Side-by-side cost runs timed out.** Steady at tt with the first clock at 0.7 ns and with the present clock at 0.7 ns, run side by side with six other simulations on the machine, passed signoff's default 30-minute time-out (1811 CPU-seconds each) before their 250 us ended. The comparison of cost therefore rests on the 120 us runs at ss_cold made side by side (about 100 CPU-minutes a millisecond for the first clock at 0.7 ns, 72 for the present clock at 1 ns, 48.5 at 1.5 ns). Every whole-circuit bench now carries a `minutes` time-out of about three times its run.
 
-**Stops at tt under the 1 ns cap.** In the CI run of commit 37fb1f9 every whole-circuit run at ss_cold and ff_hot and steady at tt ran to the end, but startup, osc_trim and quiescent at tt stopped at 180.3, 222.4 and 226.3 us, each at an osc edge with NaN on every node. Copies of startup at tt with caps of 0.8 and 0.7 ns were started beside it as the next attempts. At 0.8 ns startup at tt ran to the end (settled in 29.5 us, 197 mV of clearance, 0.36 mV release dip, 10.37 nA after the release, 2579 CPU-seconds for 350 us with ten runs on the machine). One run says little about a lottery, and the other benches were not rerun at 0.8 ns, so the harness keeps 1 ns; the rows that lost their tt figure are listed in signoff/pending.
+**Stops at tt under the 1 ns cap.** In the CI run of commit 37fb1f9 every whole-circuit run at ss_cold and ff_hot and steady at tt ran to the end, but startup, osc_trim and quiescent at tt stopped at 180.3, 222.4 and 226.3 us, each at an osc edge with NaN on every node. Copies of startup at tt with caps of 0.8 and 0.7 ns were started beside it as the next attempts. At 0.8 ns startup at tt ran to the end (settled in 29.5 us, 197 mV of clearance, 0.36 mV release dip, 10.37 nA after the release, 2579 CPU-seconds for 350 us with ten runs on the machine). The copies of osc_trim and quiescent at tt at 0.8 ns then ran to their end too (0.997 MHz at code 1000, 1.98 ns edges, 53 ns dead time; 2.39 uW and 10.38 nA at zero load), so the harness caps the step at 0.8 ns, at about a quarter more CPU time.
 
 **Start-up post found no release.** The ammeter of the load also carries the 100 pF decoupling's charging current, which spikes to about 88 uA at power-up, and the load current starts from zero with V_OUT, so a release level taken from the first sample or the peak was wrong at every corner. The post script now takes half the 90th percentile of the load current and the last fall through it.
