@@ -6,6 +6,8 @@ BUILD    := build
 LOGIC    := $(BUILD)/logic
 PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
+# simulation model of the kit's clock gate, which synthesis takes from the Liberty
+CELLS    := rtl/models/sg13g2_lgcp_1.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
 .PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds crossings clean
@@ -15,14 +17,14 @@ all: build
 build: $(COSIM) $(LOGIC)/osc_trim_bench layout-gds
 
 # d_cosim model of the trim logic
-$(COSIM): $(RTL) rtl/osc_trim_cosim.v
+$(COSIM): $(RTL) rtl/osc_trim_cosim.v $(CELLS)
 	rm -rf $(LOGIC)/cosim && mkdir -p $(LOGIC)/cosim
 	cp $^ $(LOGIC)/cosim/
-	cd $(LOGIC)/cosim && ngspice vlnggen -- --top-module osc_trim_cosim osc_trim_cosim.v osc_trim.sv > vlnggen.log 2>&1
+	cd $(LOGIC)/cosim && ngspice vlnggen -- --top-module osc_trim_cosim osc_trim_cosim.v osc_trim.sv $(notdir $(CELLS)) > vlnggen.log 2>&1
 	test -s $(LOGIC)/cosim/osc_trim_cosim.so
 	cp $(LOGIC)/cosim/osc_trim_cosim.so $@
 
-$(LOGIC)/osc_trim_bench: $(RTL) rtl/bench/osc_trim_bench.sv
+$(LOGIC)/osc_trim_bench: $(RTL) $(CELLS) rtl/bench/osc_trim_bench.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
 

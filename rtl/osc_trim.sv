@@ -20,7 +20,6 @@ module osc_trim #(
     typedef enum logic [1:0] {GUARD, STEP, FINISHED} state_t;
 
     logic       reset_sync_1, reset_sync_n;
-    logic       enable_latch;
     logic       gated_clock;
     logic       on_fall;
     logic [2:0] rise_ref, fall_ref;
@@ -40,11 +39,13 @@ module osc_trim #(
         if (!rst_n) {reset_sync_n, reset_sync_1} <= 2'b00;
         else        {reset_sync_n, reset_sync_1} <= {reset_sync_1, 1'b1};
 
-    // clock gate, latch open while osc is low
-    always_latch
-        if (!osc) enable_latch = !done;
-
-    assign gated_clock = osc & enable_latch;
+    // The kit's integrated clock gate is placed by hand because the platform marks it dont_use, which
+    // keeps synthesis from inferring it. Its transistor copy loads osc in the whole-circuit benches.
+    sg13g2_lgcp_1 clock_gate (
+        .CLK  (osc),
+        .GATE (!done),
+        .GCLK (gated_clock)
+    );
 
     // Rising and falling edges of osc are counted by counters of their own, each marking every
     // boundary of the window as it sees clk_ref. on_fall picks which edge of clk_ref bounds the
