@@ -10,11 +10,11 @@ RTL      := rtl/osc_trim.sv
 CELLS    := rtl/models/sg13g2_lgcp_1.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds crossings clean
+.PHONY: all build lock typ test pytest signoff logic_bench logic_reset block layout layout-gds crossings clean
 
 all: build
 
-build: $(COSIM) $(LOGIC)/osc_trim_bench layout-gds
+build: $(COSIM) $(LOGIC)/osc_trim_bench $(LOGIC)/osc_trim_reset layout-gds
 
 # d_cosim model of the trim logic
 $(COSIM): $(RTL) rtl/osc_trim_cosim.v $(CELLS)
@@ -29,6 +29,13 @@ $(LOGIC)/osc_trim_bench: $(RTL) $(CELLS) rtl/bench/osc_trim_bench.sv
 	iverilog -g2012 -o $@ $^
 
 logic_bench: $(LOGIC)/osc_trim_bench
+	vvp -n $<
+
+$(LOGIC)/osc_trim_reset: $(RTL) $(CELLS) rtl/bench/osc_trim_reset.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+logic_reset: $(LOGIC)/osc_trim_reset
 	vvp -n $<
 
 # Drawn power stage: GDS from the Magic script, then its own sign-off and the
