@@ -10,7 +10,7 @@ RTL      := rtl/osc_trim.sv
 CELLS    := rtl/models/sg13g2_lgcp_1.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench logic_reset block layout layout-gds crossings clean
+.PHONY: all build lock typ test pytest signoff logic_bench logic_reset logic_flow trim block layout layout-gds crossings clean
 
 all: build
 
@@ -37,6 +37,19 @@ $(LOGIC)/osc_trim_reset: $(RTL) $(CELLS) rtl/bench/osc_trim_reset.sv
 
 logic_reset: $(LOGIC)/osc_trim_reset
 	vvp -n $<
+
+# stock ORFS flow on the logic, in build/flow
+logic_flow:
+	bash flow/run_flow.sh
+
+# Trim search in ngspice through d_cosim with Verilator, then the reset test and the flow.
+# Every step runs even if one before it fails.
+trim: $(COSIM) layout-gds
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) osc_trim --corner tt || status=1; \
+	$(MAKE) -s logic_reset || status=1; \
+	$(MAKE) -s logic_flow || status=1; \
+	exit $$status
 
 # Drawn power stage: GDS from the Magic script, then its own sign-off and the
 # extracted netlist
