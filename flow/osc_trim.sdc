@@ -1,8 +1,8 @@
 # Constraints of the trim logic
 current_design osc_trim
 
-# The ring runs fastest at the top trial code, 28/21 of code 1000, and code 1000 runs up to about
-# 1.02 MHz at ss_cold, so we constrain osc at 1.5 MHz rather than 1 MHz.
+# The ring runs fastest at the top trial code, up to 1.45 times its rate at code 1000 (the bias mirror's
+# range), and code 1000 runs at about 1.02 MHz at ss_cold, so we constrain osc at 1.5 MHz, not 1 MHz.
 create_clock -name osc -period 666.667 [get_ports osc]
 set_clock_uncertainty -setup 1.0 [get_clocks osc]
 set_clock_uncertainty -hold 0.05 [get_clocks osc]

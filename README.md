@@ -101,7 +101,8 @@ extraction is given yet.
 
 The project needs the machine's `signoff` command, the project's sign-off tool. Only a run whose last
 line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and for the
+logic's flow OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ```
 make typ                                   # the whole circuit at typical, 10 uA: V_LL, V_OUT, ripple and efficiency
@@ -109,6 +110,9 @@ make test                                  # pytest, then signoff run on every c
 make layout                                # the power stage from its Magic script, its plots, DRC, LVS and extraction
 make block BENCH=regulator_step CORNER=ss_cold   # any block testbench at one corner
 make crossings                             # the shortest bench of each block at three crossings, into doc/crossings.md
+make logic_reset                           # the logic's reset test in Icarus
+make logic_flow                            # the stock OpenROAD flow on the logic, in build/flow
+make trim                                  # the trim search at tt through d_cosim, the reset test and the flow
 ```
 
 `make test` is what CI runs (see `.ci/run`), and it ends with signoff's verdicts. Everything still open is
@@ -146,12 +150,63 @@ startup, sets the wall time, and on a machine two and a half times slower CI wou
 which a run does not land. Every bench has a `minutes` time-out of at least three times its run in that CI; the
 open item is in signoff/pending.
 
+## Trim logic
+
+The trim logic, rtl/osc_trim.sv, runs on osc and stops its own clock once done is asserted. The gate is the
+kit's integrated clock gate, sg13g2_lgcp_1. The ORFS platform marks that cell dont_use, so synthesis never
+infers it and the RTL places it by hand. Icarus and Verilator simulate it from a behavioural model,
+rtl/models/sg13g2_lgcp_1.sv, which synthesis does not read. The whole-circuit benches load osc with a
+transistor copy of the same gate (benches/lib/logic.sp).
+
+Three checks cover the logic. `make logic_bench` is the self-checking testbench, 24 cases around a ring
+model whose frequency follows the code. `make logic_reset` is the reset test in Icarus. Every register and
+input starts at X, and rst_n is asserted while osc and clk_ref are still X. The clocks then start, two full
+searches run (the clocks go back to X during the second reset), and the five outputs are sampled every
+50 ns from the first reset on. The test prints unknown_outputs, the count of output bits found at X or Z,
+and exits non-zero on any unknown bit, on a missed sample or on a search that does not reach done.
+
+`make logic_flow` runs flow/run_flow.sh, which takes the stock OpenROAD flow (ORFS, found through
+`$FLOW_HOME`) through routing on platform ihp-sg13g2 in build/flow on two threads. The flow repairs both
+of its corners (CORNERS = slow fast, the platform's 1.08 V, 125 C and 1.32 V, -40 C Liberty) with a
+hold margin of 0.1 ns. The constraints in flow/osc_trim.sdc are:
+
+| item | constraint |
+|---|---|
+| osc | 1.5 MHz, because a trial code can run the ring up to 1.45 times its rate at code 1000, which is about 1.02 MHz at ss_cold; 1 ns setup and 0.05 ns hold uncertainty; 2.5 ns edges, the most the slow Liberty characterises (2.51 ns) |
+| clk_ref | 32.768 kHz virtual clock, asynchronous to osc; it only feeds the two synchronisers |
+| rst_n | false path; asserted asynchronously and released through its synchroniser |
+| derate | 0.95 early and 1.05 late on every delay |
+
+scripts/flow_report.py reads the route log and the finish report (timed on the extracted routing). Its
+violations are the sum of the detailed router's DRC count, the antenna count, and the slew, capacitance,
+fanout, setup and hold violators. Each slack is the least over the report's paths at either corner. We
+do not run the flow's `make lvs`, which fails as installed. The figures below come from
+`make logic_reset` and `make logic_flow` at commit 3c45d8e.
+
+| figure | result | limit |
+|---|---|---|
+| unknown_outputs (14,908 samples) | 0 | at most 0 |
+| violations | 0 | at most 0 |
+| setup slack | 330.3 ns (slow corner) | at least 0 |
+| hold slack | 0.10 ns (fast corner) | at least 0 |
+| power while searching, at 1.5 MHz with the tool's default activity | 8.3 uW slow, 12.5 uW fast | none |
+| cells, of which registers | 385, 63 | |
+| flow wall time | 137 s | |
+
+The power while searching is well above the 0.8 uW that the power budget gives the logic at 1 MHz. The
+design holds 63 registers, not about twenty, and d_cosim draws no supply current, so no bench carries
+this power. The clock stops at done, after which only leakage remains. In the routed
+netlist osc drives two clock buffers, one ahead of the clock gate and one ahead of the reset
+synchroniser, where the benches load it with the gate itself and 15 fF. Both are open items in
+signoff/pending.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit for each block, and the top level |
-| rtl/ | the trim logic, its d_cosim wrapper and its self-checking testbench |
+| rtl/ | the trim logic, its d_cosim wrapper, the clock gate's simulation model, its self-checking testbench and its reset test |
+| flow/ | the ORFS configuration, constraints and run script of the trim logic |
 | benches/ | whole-circuit testbenches; benches/blocks/ holds the block testbenches |
 | scripts/ | measurement scripts, including the command benches for the replica and the loop |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
