@@ -6,28 +6,50 @@ BUILD    := build
 LOGIC    := $(BUILD)/logic
 PYTHON   ?= python3
 RTL      := rtl/osc_trim.sv
+# simulation model of the kit's clock gate, which synthesis takes from the Liberty
+CELLS    := rtl/models/sg13g2_lgcp_1.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench block layout layout-gds crossings model sweeps datasheet clean
+.PHONY: all build lock typ test pytest signoff logic_bench logic_reset logic_flow trim block layout layout-gds crossings model sweeps datasheet clean
 
 all: build
 
-build: $(COSIM) $(LOGIC)/osc_trim_bench layout-gds
+build: $(COSIM) $(LOGIC)/osc_trim_bench $(LOGIC)/osc_trim_reset layout-gds
 
 # d_cosim model of the trim logic
-$(COSIM): $(RTL) rtl/osc_trim_cosim.v
+$(COSIM): $(RTL) rtl/osc_trim_cosim.v $(CELLS)
 	rm -rf $(LOGIC)/cosim && mkdir -p $(LOGIC)/cosim
 	cp $^ $(LOGIC)/cosim/
-	cd $(LOGIC)/cosim && ngspice vlnggen -- --top-module osc_trim_cosim osc_trim_cosim.v osc_trim.sv > vlnggen.log 2>&1
+	cd $(LOGIC)/cosim && ngspice vlnggen -- --top-module osc_trim_cosim osc_trim_cosim.v osc_trim.sv $(notdir $(CELLS)) > vlnggen.log 2>&1
 	test -s $(LOGIC)/cosim/osc_trim_cosim.so
 	cp $(LOGIC)/cosim/osc_trim_cosim.so $@
 
-$(LOGIC)/osc_trim_bench: $(RTL) rtl/bench/osc_trim_bench.sv
+$(LOGIC)/osc_trim_bench: $(RTL) $(CELLS) rtl/bench/osc_trim_bench.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
 
 logic_bench: $(LOGIC)/osc_trim_bench
 	vvp -n $<
+
+$(LOGIC)/osc_trim_reset: $(RTL) $(CELLS) rtl/bench/osc_trim_reset.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+logic_reset: $(LOGIC)/osc_trim_reset
+	vvp -n $<
+
+# stock ORFS flow on the logic, in build/flow
+logic_flow:
+	bash flow/run_flow.sh
+
+# Trim search in ngspice through d_cosim with Verilator, then the reset test and the flow.
+# Every step runs even if one before it fails.
+trim: $(COSIM) layout-gds
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) osc_trim --corner tt || status=1; \
+	$(MAKE) -s logic_reset || status=1; \
+	$(MAKE) -s logic_flow || status=1; \
+	exit $$status
 
 # Drawn power stage: GDS from the Magic script, then its own sign-off and the
 # extracted netlist
