@@ -155,8 +155,9 @@ open item is in signoff/pending.
 The trim logic, rtl/osc_trim.sv, runs on osc and stops its own clock once done is asserted. The gate is the
 kit's integrated clock gate, sg13g2_lgcp_1. The ORFS platform marks that cell dont_use, so synthesis never
 infers it and the RTL places it by hand. Icarus and Verilator simulate it from a behavioural model,
-rtl/models/sg13g2_lgcp_1.sv, which synthesis does not read. The whole-circuit benches load osc with a
-transistor copy of the same gate (benches/lib/logic.sp).
+rtl/models/sg13g2_lgcp_1.sv, which synthesis does not read. The whole-circuit benches load osc as the
+routed netlist does, with transistor copies of its two clock buffers, the gate behind one of them and
+about 9 fF of net (benches/lib/logic.sp).
 
 Three checks cover the logic. `make logic_bench` is the self-checking testbench, 24 cases around a ring
 model whose frequency follows the code. `make logic_reset` is the reset test in Icarus. Every register and
