@@ -13,14 +13,19 @@ import spicerun
 import waveform
 
 # clock: code 1000 into the power stage after power-up, then every code into the drivers' inputs
-SETTLE = 17e-6
+# osc starts 9.3 us into the supply ramp at ff_hot and 17.5 us at ss_cold
+SETTLE = 25e-6
 WINDOW = 5e-6
-STAGE_STEP_CAP = 1e-9
-SWEEP = 15e-6
+SWEEP = 25e-6
+STARTED_BEFORE = 5e-6
 CODE_WINDOW = 5.5e-6
 CODE_SETTLE = 1.5e-6
-SWEEP_STEP_CAP = 2e-9
 SWEEP_AGREEMENT = 0.01
+
+# Step caps tried in turn on a run that stops in ngspice: at 2 ns the sweep stopped at tt, and at 1 ns it
+# stopped once in 86 us, at an osc edge as the kit notes describe.
+STEP_CAPS = (1e-9, 0.7e-9)
+STOPPED = re.compile(r"(?i)timestep too small")
 
 PROBE_CURRENT = 20e-6
 PROBE_HZ = 10e3
@@ -94,6 +99,14 @@ def whole_periods(time, osc, level, start, stop, least=3):
     return edges[0], edges[-1], len(edges) - 1
 
 
+def started(time, osc, level, start):
+    """Refuse a run whose oscillator started less than STARTED_BEFORE ahead of its first window."""
+    edges = waveform.crossings(time, osc, level)
+    if not len(edges) or edges[0] > start - STARTED_BEFORE:
+        first = f"at {edges[0] * 1e6:.1f} us" if len(edges) else "never"
+        raise waveform.MeasureError(f"osc started {first}, too late for a window at {start * 1e6:g} us")
+
+
 def clock_figures(table, vdd):
     """At code 1000 into the power stage: frequency, dead time, clock and bias power, and the power
     stage's charge per cycle from vin and from V_LL, all over whole periods."""
@@ -101,6 +114,7 @@ def clock_figures(table, vdd):
     if time[-1] < (SETTLE + WINDOW) * (1 - 1e-6):
         raise waveform.MeasureError(f"the clock run ends at {time[-1] * 1e6:.1f} us, before {(SETTLE + WINDOW) * 1e6:.0f} us")
     level = vdd / 2
+    started(time, table["v(osc)"], level, SETTLE)
     first, last, periods = whole_periods(time, table["v(osc)"], level, SETTLE, SETTLE + WINDOW)
     span = last - first
     return {
@@ -122,6 +136,7 @@ def code_frequencies(table, vdd, reference):
     stop = SWEEP + 16 * CODE_WINDOW
     if time[-1] < stop * (1 - 1e-6):
         raise waveform.MeasureError(f"the sweep ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.0f} us")
+    started(time, table["v(osc)"], vdd / 2, SWEEP)
     frequencies = []
     for code in range(16):
         start = SWEEP + code * CODE_WINDOW
@@ -227,14 +242,29 @@ def replica_spread(folder, naming):
             "replica_draw_a": currents}
 
 
+def transient(folder, name, deck, values, naming):
+    """A clock transient at the first step cap that runs to its end, with the caps that stopped."""
+    stopped = []
+    for cap in STEP_CAPS:
+        try:
+            spicerun.run_log(block_deck(deck, values | {"step_cap": number(cap)}, naming), name, folder, 15)
+            return waveform.read_table(folder / f"{name}.txt"), cap, stopped
+        except waveform.MeasureError:
+            log = folder / f"{name}.log"
+            if not (log.is_file() and STOPPED.search(log.read_text())):
+                raise
+            stopped.append(cap)
+    raise waveform.MeasureError(f"{name} stopped in ngspice at every step cap {STEP_CAPS}")
+
+
 def clock(folder, naming, vdd):
-    values = {"settle": number(SETTLE), "window": number(WINDOW), "step_cap": number(STAGE_STEP_CAP)}
-    spicerun.run_log(block_deck("benches/model/clock.sp", values, naming), "clock", folder, 15)
-    result = clock_figures(waveform.read_table(folder / "clock.txt"), vdd)
-    values = {"sweep": number(SWEEP), "code_window": number(CODE_WINDOW), "step_cap": number(SWEEP_STEP_CAP)}
-    spicerun.run_log(block_deck("benches/model/clock_codes.sp", values, naming), "clock_codes", folder, 15)
-    result["freq_by_code_hz"] = code_frequencies(waveform.read_table(folder / "clock_codes.txt"), vdd, result["freq_hz"])
-    return result
+    values = {"settle": number(SETTLE), "window": number(WINDOW)}
+    table, cap, stopped = transient(folder, "clock", "benches/model/clock.sp", values, naming)
+    result = clock_figures(table, vdd) | {"stage_step_cap_s": cap, "stage_stopped_caps_s": stopped}
+    values = {"sweep": number(SWEEP), "code_window": number(CODE_WINDOW)}
+    table, cap, stopped = transient(folder, "clock_codes", "benches/model/clock_codes.sp", values, naming)
+    result["freq_by_code_hz"] = code_frequencies(table, vdd, result["freq_hz"])
+    return result | {"sweep_step_cap_s": cap, "sweep_stopped_caps_s": stopped}
 
 
 def main():
@@ -258,7 +288,10 @@ def main():
         "netlist": ("extracted power stage, schematic bias, clock and regulator" if naming == "extracted"
                     else "schematic power stage, bias, clock and regulator"),
         "clock": {"freq_by_code_hz": oscillator["freq_by_code_hz"], "dead_time_s": oscillator["dead_time_s"],
-                  "power_w": oscillator["clock_power_w"], "freq_code8_hz": oscillator["freq_hz"]},
+                  "power_w": oscillator["clock_power_w"], "freq_code8_hz": oscillator["freq_hz"],
+                  "step_cap_s": {"stage": oscillator["stage_step_cap_s"], "sweep": oscillator["sweep_step_cap_s"]},
+                  "stopped_at_step_cap_s": {"stage": oscillator["stage_stopped_caps_s"],
+                                            "sweep": oscillator["sweep_stopped_caps_s"]}},
         "bias": {"power_w": oscillator["bias_power_w"]},
         "powerstage": stage,
         "regulator": regulation,
@@ -269,6 +302,9 @@ def main():
     print("note: V_LL is held at VIN/2 for the clock and switch runs and is the converter's Thevenin equivalent "
           "for the regulator; V_OUT noise is a .noise estimate on that equivalent; the replica spread comes "
           f"from {regulation['replica_draws']} fixed-seed draws of the kit's mismatch sections")
+    for part in ("stage", "sweep"):
+        for cap in oscillator[f"{part}_stopped_caps_s"]:
+            print(f"note: the clock {part} run stopped in ngspice under a {cap * 1e9:g} ns step cap and was rerun under a smaller one")
     lines = {f"freq_code{code}_mhz": frequency / 1e6 for code, frequency in enumerate(oscillator["freq_by_code_hz"])}
     lines |= {
         "dead_ns": oscillator["dead_time_s"] * 1e9,

@@ -76,6 +76,22 @@ def test_clock_run_that_ends_early_or_stops_fails():
         mp.clock_figures(stopped, 1.2)
 
 
+def test_late_start_fails():
+    table = clock_table()
+    late = dict(table)
+    late["v(osc)"] = np.where(table["time"] < mp.SETTLE - 2e-6, 0.0, table["v(osc)"])
+    with pytest.raises(MeasureError):
+        mp.clock_figures(late, 1.2)
+    sweep = sweep_table([1e6] * 16)
+    late = dict(sweep)
+    late["v(osc)"] = np.where(sweep["time"] < mp.SWEEP - 1e-6, 0.0, sweep["v(osc)"])
+    with pytest.raises(MeasureError):
+        mp.code_frequencies(late, 1.2, 1e6)
+    early = dict(sweep)
+    early["v(osc)"] = np.where(sweep["time"] < mp.SWEEP - 8e-6, 0.0, sweep["v(osc)"])
+    assert mp.code_frequencies(early, 1.2, 1e6) == pytest.approx([1e6] * 16, rel=0.005)
+
+
 def test_code_frequencies_follow_the_code_bus():
     frequencies = [0.55e6 + 0.05e6 * code for code in range(16)]
     result = mp.code_frequencies(sweep_table(frequencies), 1.2, frequencies[8])

@@ -2,7 +2,7 @@ Clock at code 1000: bias, clock and the power stage as their load
 
 * The script sets the timing: power-up, then one measurement window.
 .include $SIGNOFF_HEADER
-.param settle=17u window=5u step_cap=1n
+.param settle=25u window=5u step_cap=1n
 .param stop={settle + window}
 .csparam stop={stop}
 .csparam step_cap={step_cap}

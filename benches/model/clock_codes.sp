@@ -2,7 +2,7 @@ Oscillator frequency at every trim code: bias and clock into the power stage's d
 
 * The script sets the timing: code 1000 from power-up to the sweep, then 0000 to 1111, a window each.
 .include $SIGNOFF_HEADER
-.param sweep=15u code_window=5.5u step_cap=2n edge=5n
+.param sweep=25u code_window=5.5u step_cap=1n edge=5n
 .param stop={sweep + 16 * code_window}
 .csparam stop={stop}
 .csparam step_cap={step_cap}
