@@ -148,15 +148,17 @@ def code_frequencies(table, vdd, reference):
     return frequencies
 
 
-def gate_charge(power_charge, c_top, vin, vll):
-    """Charge per cycle of both dividers' drivers and switch gates.
+def gate_charge(vin_charge, vll_charge, c_bottom, vll, leak, period):
+    """Charge per cycle that both dividers' drivers and switch gates take from vin to ground.
 
-    V_LL is held at VIN/2 in the clock run, so each flying array ends both phases at the same voltage
-    and takes no net charge from vin. What remains of the stage's vin charge is its drivers, its switch
-    gates and the top plates' parasitics, which S1 charges from V_LL to VIN once a cycle in each divider;
-    those are taken off here and reported as a capacitance of their own.
+    The clock run holds V_LL at VIN/2 at no load and integrates the charge from vin and from V_LL over
+    whole cycles. Each flying array ends a cycle where it began, and the top plates only carry charge
+    from vin to V_LL, so all that reaches ground is the gate charge, the bottom plates' c_bottom * V_LL
+    in each divider and the static leakage. We take the gate charge from that balance and not from vin
+    alone, because at ss_cold S2 settles the flying array slowly and vin then feeds part of the bottom
+    plates through it.
     """
-    charge = power_charge - 2 * c_top * (vin - vll)
+    charge = vin_charge + vll_charge - 2 * c_bottom * vll - leak * period
     return positive("q_gate_c", charge)
 
 
@@ -278,7 +280,10 @@ def main():
     regulation = regulator(folder, naming)
     regulation.update(replica_spread(folder, naming))
     oscillator = clock(folder, naming, vdd)
-    stage["q_gate_c"] = gate_charge(oscillator["power_charge_c"], stage["c_top_f"], oscillator["vin_v"], oscillator["vll_v"])
+    stage["q_gate_c"] = gate_charge(oscillator["power_charge_c"], oscillator["vll_charge_c"], stage["c_bottom_f"],
+                                    oscillator["vll_v"], stage["leak_a"], 1 / oscillator["freq_hz"])
+    stage["q_vin_per_cycle_c"] = oscillator["power_charge_c"]
+    stage["q_vll_per_cycle_c"] = oscillator["vll_charge_c"]
 
     parameters = {
         "corner": spicerun.environment("corner"),
@@ -316,6 +321,7 @@ def main():
         "c_top_pf": stage["c_top_f"] * 1e12,
         **{f"r_{name}_ohm": value for name, value in stage["r_on_ohm"].items()},
         "q_gate_pc": stage["q_gate_c"] * 1e12,
+        "vin_charge_pc": oscillator["power_charge_c"] * 1e12,
         "vll_charge_pc": oscillator["vll_charge_c"] * 1e12,
         "leak_na": stage["leak_a"] * 1e9,
         "regulator_vin_na": regulation["i_vin_a"] * 1e9,

@@ -114,10 +114,12 @@ def test_code_sweep_that_disagrees_stops_or_ends_early_fails():
         mp.code_frequencies(short, 1.2, 1e6)
 
 
-def test_gate_charge_takes_off_the_top_plates():
-    assert mp.gate_charge(0.5e-12, 0.1e-12, 1.2, 0.6) == pytest.approx(0.38e-12)
+def test_gate_charge_from_the_charge_balance():
+    # 0.64 pC from vin and 0.82 pC from V_LL, less 2 x 0.87 pF x 0.6 V of bottom plates and 1 nA for 1 us
+    assert mp.gate_charge(0.64e-12, 0.82e-12, 0.87e-12, 0.6, 1e-9, 1e-6) == pytest.approx(0.415e-12)
+    assert mp.gate_charge(0.64e-12, 0.82e-12, 0.87e-12, 0.6, 0.0, 1e-6) == pytest.approx(0.416e-12)
     with pytest.raises(MeasureError):
-        mp.gate_charge(0.1e-12, 0.1e-12, 1.2, 0.6)
+        mp.gate_charge(0.64e-12, -0.82e-12, 0.87e-12, 0.6, 0.0, 1e-6)
 
 
 def test_mismatch_header():

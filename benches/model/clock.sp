@@ -35,8 +35,7 @@ xpower vin_power 0 vll phi1 phi2 yersub_powerstage
 * regulator input: its reference diode
 xreference iref_reg iref_reg 0 0 sg13_lv_nmos w=5u l=5u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
 
-* V_LL held at VIN/2, so the flying arrays carry no net charge from vin and the power stage's
-* vin charge is its drivers, switch gates and top plates alone
+* V_LL held at VIN/2 at no load; the script takes the gate charge from the charge balance of vin and V_LL
 evll vll_source 0 vin_power 0 0.5
 vll_meter vll_source vll_held 0
 rvll vll_held vll 100
