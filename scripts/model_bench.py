@@ -27,7 +27,7 @@ def comparison(model_pct, transistor_pct):
 
 def main():
     folder = Path(spicerun.environment("dir"))
-    tree = model_parameters.measure(folder)
+    tree = model_parameters.measure(folder)[0]
     point = model.operating_point(model.read_parameters(tree), LOAD_A)
 
     deck = spicerun.deck("benches/model.sp", {"iload": f"{LOAD_A:g}"})

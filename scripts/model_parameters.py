@@ -5,12 +5,17 @@ import math
 import os
 import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
 
 import spicerun
 import waveform
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import yersub_model as model  # noqa: E402
 
 # clock: code 1000 into the power stage after power-up, then every code into the drivers' inputs
 # osc starts 9.3 us into the supply ramp at ff_hot and 17.5 us at ss_cold
@@ -269,8 +274,9 @@ def clock(folder, naming, vdd):
     return result | {"sweep_step_cap_s": cap, "sweep_stopped_caps_s": stopped}
 
 
-def main():
-    folder = Path(spicerun.environment("dir"))
+def measure(folder):
+    """Block parameters at signoff's corner, written to model_parameters.json in folder; returns them and the
+    block figures to print."""
     vdd = float(spicerun.environment("vdd"))
     netlist = Path(spicerun.environment("netlist")).read_text()
     naming = net_names(netlist)
@@ -304,6 +310,11 @@ def main():
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    return parameters, oscillator, regulation, stage, end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+
+
+def report(parameters, oscillator, regulation, stage, cpu):
+    """Block figures, then the model's own on them, each printed as a figure."""
     print("note: V_LL is held at VIN/2 for the clock and switch runs and is the converter's Thevenin equivalent "
           "for the regulator; V_OUT noise is a .noise estimate on that equivalent; the replica spread comes "
           f"from {regulation['replica_draws']} fixed-seed draws of the kit's mismatch sections")
@@ -329,10 +340,19 @@ def main():
         **{f"replica_code{code}_na": value * 1e9 for code, value in regulation["replica_a_by_code"].items()},
         "replica_sigma_pct": regulation["replica_sigma_rel"] * 100,
         "noise_uvrms": regulation["noise_vrms"] * 1e6,
-        "cpu_s": end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime,
+        "cpu_s": cpu,
     }
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
+
+    params = model.read_parameters(parameters)
+    for name, value in model.figures(params, LOAD):
+        print(f"model_{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(spicerun.environment("dir"))
+    report(*measure(folder))
 
 
 if __name__ == "__main__":
