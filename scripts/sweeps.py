@@ -31,17 +31,24 @@ class SweepError(RuntimeError):
     """A run or a record that cannot give the sweeps."""
 
 
-def simulate(bench, corner, out, at=None, jobs=1):
-    """One signoff sim of a bench at a corner, into its own folder; fails when the simulation fails."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", str(jobs)]
+def start(bench, out, corner=None, at=None, jobs=1):
+    """A signoff sim of a bench into its own folder, at one corner or all of them, started in the background."""
+    command = ["signoff", "sim", CONFIG, bench, "--out", str(out), "-j", str(jobs)]
+    if corner:
+        command += ["--corner", corner]
     if at:
         command += ["--at", at]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(out) / f"{bench}_{corner}.out").parent.mkdir(parents=True, exist_ok=True)
-    (Path(out) / f"{bench}_{corner}.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SweepError(f"signoff sim {bench} --corner {corner} failed (exit {done.returncode}), see {out}")
-    return Path(out) / "spec" / bench
+    Path(out).mkdir(parents=True, exist_ok=True)
+    log = open(Path(out) / f"{bench}.out", "w")
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), Path(out) / "spec" / bench
+
+
+def finish(started):
+    """The run's folder once it has ended; fails when the simulation failed."""
+    process, folder = started
+    if process.wait() != 0:
+        raise SweepError(f"{' '.join(process.args)} failed (exit {process.returncode}), see {folder.parent.parent}")
+    return folder
 
 
 def figures_of(log):
@@ -62,11 +69,10 @@ def run_figures(folder):
     raise SweepError(f"{folder}: no log")
 
 
-def parameters(build):
+def parameters(folder):
     """Block parameters made anew at every corner by the model_parameters bench."""
     found = {}
     for corner in CORNERS:
-        folder = simulate("model_parameters", corner, build / "parameters" / corner)
         path = folder / corner / "model_parameters.json"
         found[corner] = (model.load_parameters(path), path)
     return found
@@ -94,9 +100,8 @@ def model_curves(found):
     return record
 
 
-def transistor_points(build):
+def transistor_points(steady, temperatures):
     """Steady at tt at three loads, and bias and regulator from 0 to 70 C at each process corner."""
-    steady = simulate("steady", "tt", build / "steady", at="iload=" + ",".join(TRANSISTOR_LOADS), jobs=3)
     efficiency = {"iload_a": [], "converter_pct": [], "vll_mvpp": []}
     for load in TRANSISTOR_LOADS:
         values = run_figures(steady / f"tt_iload_{load}")
@@ -106,8 +111,7 @@ def transistor_points(build):
 
     temperature = {}
     for corner in CORNERS:
-        folder = simulate("replica", corner, build / "temperature" / corner,
-                          at="temp=" + ",".join(str(temp) for temp in TEMPERATURES), jobs=3)
+        folder = temperatures[corner]
         rows = [run_figures(folder / f"{corner}_temp_{temp}") for temp in TEMPERATURES]
         temperature[corner] = {"temp_c": list(TEMPERATURES),
                                "vout_v": [row["vout_light_v"] for row in rows],
@@ -172,7 +176,7 @@ def table(record):
                      f"{trim['untrimmed_worst_pct']:.2f} | {drawn:.2f} | "
                      f"{' / '.join(f'{value:.4f}' for value in temp['vout_v'])} | "
                      f"{' / '.join(f'{value:.2f}' for value in temp['replica_light_na'])} | "
-                     f"{'' if noise is None else f'{noise['vrms'] * 1e6:.0f}'} |")
+                     f"{'' if noise is None else format(noise['vrms'] * 1e6, '.0f')} |")
     points = record["efficiency_transistors_tt"]
     lines += ["", "Transistors at tt (steady bench): " + ", ".join(
         f"{load * 1e6:g} uA {value:.1f} %" for load, value in zip(points["iload_a"], points["converter_pct"])) + "."]
@@ -186,11 +190,15 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     made_by = f"make sweeps at commit {commit}{' with local changes' if dirty else ''}"
-    found = parameters(build)
-    record = model_curves(found)
+    steady = start("steady", build / "steady", "tt", "iload=" + ",".join(TRANSISTOR_LOADS), jobs=3)
+    blocks = start("model_parameters", build / "parameters", jobs=3)
+    temperatures = {corner: finish(start("replica", build / "temperature" / corner, corner,
+                                         "temp=" + ",".join(str(temp) for temp in TEMPERATURES), jobs=3))
+                    for corner in CORNERS}
+    record = model_curves(parameters(finish(blocks)))
     record["made_by"] = made_by
     record["date"] = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    record["efficiency_transistors_tt"], record["temperature"] = transistor_points(build)
+    record["efficiency_transistors_tt"], record["temperature"] = transistor_points(finish(steady), temperatures)
     record["captions"] = {
         "efficiency": f"Model at each corner on block parameters made by the model_parameters bench, {made_by}; "
                       "crosses are the steady bench on transistors at tt from the same command.",
