@@ -78,11 +78,13 @@ def electrical_table(rows, values, status):
         low, typical, high = spread(values.get(row["name"], {}))
         corners = [corner for corner in CORNERS if values.get(row["name"], {}).get(corner)]
         item = status.get(row["name"], {})
-        state = {"pass": "met", "fail": "missed"}.get(item.get("status"), item.get("status", "not run"))
+        state = {"pass": "met", "fail": "missed", "error": "a run gave no value"}.get(item.get("status"), item.get("status", "not run"))
         if item.get("pending"):
             state += ", open"
         if row.get("stretch"):
-            state = "stretch, " + state
+            everything = [value for corner in CORNERS for value in values.get(row["name"], {}).get(corner, [])]
+            met = everything and all(row.get("min", -np.inf) <= value <= row.get("max", np.inf) for value in everything)
+            state = "stretch, " + ("met" if met else "missed")
         if not corners:
             state = "no figure" + (", open" if item.get("pending") else "")
         elif len(corners) < len(row.get("corners", CORNERS)):
@@ -94,11 +96,12 @@ def electrical_table(rows, values, status):
     return "\n".join(lines)
 
 
-def startup_plot(run_folder, run_name, path):
+def startup_plot(run_folder, run_name, values, path):
+    """V_OUT and V_LL at the corners whose start-up run gave its figures; a run that stopped is left out."""
     series = []
     for corner in CORNERS:
         table_path = Path(run_folder) / "spec" / "startup" / corner / "startup.txt"
-        if table_path.is_file():
+        if values.get("startup", {}).get(corner) and table_path.is_file():
             table = waveform.read_table(table_path)
             series.append((corner, table["time"] * 1e6, table["v(vout)"], table["v(vll)"]))
     if not series:
@@ -189,7 +192,7 @@ def main():
     locked_names = {row["name"] for row in locked}
     shown = locked + [row for row in rows if row["name"] in MAIN_OWN_ROWS and row["name"] not in locked_names]
 
-    startup_corners = startup_plot(run_folder, run_name, plot_folder / "startup.png")
+    startup_corners = startup_plot(run_folder, run_name, values, plot_folder / "startup.png")
     loop_curves = loop_plot(run_folder, run_name, plot_folder / "loop.png")
     trim_plot(values, sweeps, run_name, plot_folder / "trim.png")
 

@@ -19,7 +19,8 @@ STEADY_MINUTES = 150
 def comparison(model_pct, transistor_pct):
     """Model and transistor efficiencies, and the model's error in points."""
     for name, value in (("model", model_pct), ("transistor", transistor_pct)):
-        if not 0 < value < 100:
+        # a fraction where a percentage belongs would read as a converter under 1 %
+        if not 1 < value < 100:
             raise waveform.MeasureError(f"the {name} efficiency {value} % is not a converter efficiency")
     return {"model_converter_pct": model_pct, "transistor_converter_pct": transistor_pct,
             "efficiency_error_pts": abs(model_pct - transistor_pct)}

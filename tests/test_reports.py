@@ -1,0 +1,71 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import datasheet  # noqa: E402
+import model_bench  # noqa: E402
+import sweeps  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+
+def write_values(folder, lines):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return folder
+
+
+def test_spread_over_corners_and_draws(tmp_path):
+    lines = ["replica_current,tt sample 1,1.5,%,schematic", "replica_current,tt sample 2,0.5,%,schematic",
+             "replica_current,ff_hot sample 1,5.5,%,schematic", "replica_current,ss_cold sample 1,0.2,%,schematic"]
+    values = datasheet.read_values(write_values(tmp_path / "a", lines))
+    assert datasheet.spread(values["replica_current"]) == (0.2, 1.0, 5.5)
+    # the same figures in the other order give the same spread
+    values = datasheet.read_values(write_values(tmp_path / "b", lines[::-1]))
+    assert datasheet.spread(values["replica_current"]) == (0.2, 1.0, 5.5)
+
+
+def test_spread_without_typical():
+    assert datasheet.spread({"ss_cold": [38.1], "ff_hot": [24.6]}) == (24.6, None, 38.1)
+    assert datasheet.spread({}) == (None, None, None)
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(write_values(tmp_path / "a", ["startup,tt,fast,us,schematic"]))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "nothing")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(write_values(tmp_path / "b", []))
+
+
+def test_electrical_table_names_missing_corners():
+    row = {"name": "startup", "max": 300, "unit": "us", "about": "V_OUT within 5% of final"}
+    table = datasheet.electrical_table([row], {"startup": {"ss_cold": [38.1], "ff_hot": [24.6]}},
+                                       {"startup": {"status": "error", "pending": "stopped"}})
+    line = table.splitlines()[-1]
+    assert "| 24.6 |  | 38.1 |" in line
+    assert "figures at ss_cold, ff_hot only" in line
+
+
+def test_model_comparison():
+    result = model_bench.comparison(73.1, 72.5)
+    assert result["efficiency_error_pts"] == pytest.approx(0.6)
+    # the error is a distance, whichever side the model lies on
+    assert model_bench.comparison(70.0, 72.5)["efficiency_error_pts"] == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        model_bench.comparison(0.731, 72.5)
+    with pytest.raises(MeasureError):
+        model_bench.comparison(73.1, float("nan"))
+
+
+def test_sweep_figures_from_a_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note: a note\nconverter_pct = 72.5\nvll_mvpp = 6.1e+00\nmeas from=1 to=2\n")
+    assert sweeps.figures_of(log) == {"converter_pct": 72.5, "vll_mvpp": 6.1}
+    with pytest.raises(sweeps.SweepError):
+        sweeps.figures_of(tmp_path / "missing.log")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.run_figures(tmp_path / "empty")
