@@ -124,6 +124,19 @@ models (the record of design failures has the runs). The replica and loop benche
 regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
 phases held low, and say so in their output.
 
+The model_parameters bench simulates each block alone at every corner and writes the figures the model
+reads to model_parameters.json in its run folder. The clock runs twice. Bias, clock and the extracted power
+stage at code 1000 give the dead time, the clock and bias power and the stage's gate charge, with V_LL held
+at VIN/2. Bias and clock into copies of the stage's first driver inverters, with the phase wires' extracted
+capacitance, then step through all 16 codes for the frequency, and code 1000 must agree with the first run
+within 1%. The switch resistances come from small probe currents pushed into divider A's plates at each
+phase's own gate drive, and the capacitances from .ac currents of probes on the plates. The regulator is
+solved at its operating point on the converter's Thevenin equivalent, at 10 uA for its draw and at 1 uA for
+the replica current at each one-hot trim code. A corner run has no mismatch, so the replica spread comes
+from ten runs at fixed seeds 1 to 10 with the kit's mismatch sections loaded, as a sampled sign-off run
+loads them. Its three corners took 348 to 433 CPU-seconds each in the run of commit 60f1d94, with other
+simulations on the machine.
+
 The estimate below uses the cost measured side by side at ss_cold, about 72 CPU-minutes for each simulated
 millisecond of the whole circuit under the 1 ns cap (100 for the first clock at 0.7 ns), and about two
 CPU-minutes for a replica draw.
@@ -136,8 +149,9 @@ CPU-minutes for a replica draw.
 | quiescent | 1 | 250 us | 18 |
 | replica (bias and regulator) | 30 | 420 us | 60 |
 | loop (.op and .ac) | 9 | none | 2 |
+| model_parameters (block runs) | 3 | 30 and 113 us of bias and clock | 18 |
 | builds, power stage DRC, LVS and extraction, three planted faults | | | 15 |
-| in all | | | about 260, or about 33 minutes on 8 cores |
+| in all | | | about 279, or about 35 minutes on 8 cores |
 
 The CI run of commit 37fb1f9 took 54 minutes on 8 cores, well over this estimate. With eight runs sharing
 the machine a whole-circuit microsecond cost 6.7 to 7.4 CPU-seconds (steady took 28 minutes a run and
