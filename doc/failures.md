@@ -122,7 +122,7 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Start-up post found no release.** The ammeter of the load also carries the 100 pF decoupling's charging current, which spikes to about 88 uA at power-up, and the load current starts from zero with V_OUT, so a release level taken from the first sample or the peak was wrong at every corner. The post script now takes half the 90th percentile of the load current and the last fall through it.
 
-**Model parameters clock sweep stopped, and read the start-up at ss_cold.** The sweep of the 16 oscillator codes (bias and clock into copies of the stage's first driver inverters) stopped with "Timestep too small" at an osc edge at tt, 21 us into a plain ngspice copy under a 2 ns cap and 86 us into the run under 1 ns (`signoff sim signoff/yersub.toml model_parameters --corner tt` at commit 3caca01, which reran it at 0.7 ns). The run with the whole extracted stage costs about twice as much a microsecond, so only code 1000 runs into the stage itself. The script now caps the step at 1 ns and reruns a stopped run once at 0.7 ns. The first windows also opened 17 us into the supply ramp, while osc starts 9.3 us in at ff_hot and 17.5 us in at ss_cold, so at ss_cold code 1000 read 0.959 MHz into the stage against 1.019 MHz in the sweep (the same command at ss_cold, commit 3caca01). Both runs now open their windows at 25 us and refuse an osc that starts less than 5 us before them.
+**Model parameters clock sweep stopped, and read the start-up at ss_cold.** The sweep of the 16 oscillator codes (bias and clock into copies of the stage's first driver inverters) stopped with "Timestep too small" at an osc edge at tt, 21 us into a plain ngspice copy under a 2 ns cap and 86 us into the run under 1 ns (`signoff sim signoff/yersub.toml model_parameters --corner tt` on the working copy before commit dca128b, which reran it at 0.7 ns). The run with the whole extracted stage costs about twice as much a microsecond, so only code 1000 runs into the stage itself. The script now caps the step at 1 ns and reruns a stopped run once at 0.7 ns. The first windows also opened 17 us into the supply ramp, while osc starts 9.3 us in at ff_hot and 17.5 us in at ss_cold, so at ss_cold code 1000 read 0.959 MHz into the stage against 1.019 MHz in the sweep (the same command at ss_cold, same working copy). Both runs now open their windows at 25 us and refuse an osc that starts less than 5 us before them.
 
 **Gate charge taken from vin alone read high at ss_cold.** With V_LL held at VIN/2, the stage's vin charge less its top plates gave 0.50 pC a cycle at ss_cold, as much as at tt (the command at all three corners, commit dca128b). S2 settles the flying array with a time constant of about 0.3 us there (2.2 kOhm and 140 pF), so the flying array lends the bottom plates part of their charge from vin and V_LL supplies less than c_bottom times V_LL. The gate charge now comes from the balance of the charge from vin and from V_LL, less the bottom plates and the static leakage.
 
