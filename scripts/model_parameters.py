@@ -61,7 +61,7 @@ def positive(name, value, low=0.0, high=math.inf):
 
 def mismatch_header(text, seed):
     """signoff's corner header with the kit's mismatch sections and a fixed seed."""
-    text, sections = STATISTICAL.subn(lambda match: f"{match[1]}{match[2]}_mismatch", text)
+    text = STATISTICAL.sub(lambda match: match[0] if match[2].endswith("_mismatch") else f"{match[1]}{match[2]}_mismatch", text)
     if not re.search(r"(?im)^\.lib\s+\S+/cornerMOSlv\.lib\s+\w+_mismatch\s*$", text):
         raise waveform.MeasureError("the header loads no MOS corner section to draw mismatch from")
     text, seeds = SEED.subn(lambda match: f"{match[1]}{seed}", text)

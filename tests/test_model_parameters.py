@@ -131,6 +131,7 @@ def test_mismatch_header():
     assert "cornerDIO.lib dio_ss\n" in text
     assert ".option seed=7 reltol=1e-3" in text
     assert ".option seed=1" not in text
+    assert mp.mismatch_header(text, 7) == text
 
 
 def test_mismatch_header_without_models_or_seed_fails():
