@@ -102,6 +102,7 @@ class Parameters:
     c_fly: float
     c_out: float
     c_bottom: float
+    c_top: float
     r_on: tuple
     q_gate: float
     leak_vin: float
@@ -172,6 +173,7 @@ def read_parameters(tree):
         c_fly=_number(tree, "powerstage.c_fly_f", above=0),
         c_out=_number(tree, "powerstage.c_out_f", above=0),
         c_bottom=_number(tree, "powerstage.c_bottom_f", least=0),
+        c_top=_number(tree, "powerstage.c_top_f", least=0) if _present(tree, "powerstage.c_top_f") else 0.0,
         r_on=r_on,
         q_gate=_number(tree, "powerstage.q_gate_c", least=0),
         leak_vin=leak_vin,
@@ -518,6 +520,7 @@ class OperatingPoint:
     p_bias: float
     p_regulator: float
     p_leak: float
+    p_top: float
     r_out: float
 
 
@@ -542,7 +545,10 @@ def operating_point(params, load, code=None):
     p_bias = bias_power(params, code)
     p_regulator = params.vin * params.regulator_i_vin
     p_leak = params.vin * params.leak_vin
-    p_in = p_stage + p_gate + p_clock + p_bias + p_regulator + p_leak
+    # Each top plate's parasitic is charged from V_LL to vin in the series phase and gives its charge back
+    # to vll in the parallel one, which loses c_top (vin - V_LL)^2 f a divider.
+    p_top = 2 * params.c_top * (params.vin - solution.vll) ** 2 * stage.frequency
+    p_in = p_stage + p_gate + p_clock + p_bias + p_regulator + p_leak + p_top
     p_out = solution.vll * into_regulator
     unloaded = converter(stage, 0.0).vll
     return OperatingPoint(
@@ -559,6 +565,7 @@ def operating_point(params, load, code=None):
         p_bias=p_bias,
         p_regulator=p_regulator,
         p_leak=p_leak,
+        p_top=p_top,
         r_out=(unloaded - solution.vll) / from_vll if from_vll > 0 else math.nan,
     )
 
@@ -675,6 +682,7 @@ def figures(params, load):
         ("p_bias_uw", point.p_bias * 1e6),
         ("p_regulator_uw", point.p_regulator * 1e6),
         ("p_leak_uw", point.p_leak * 1e6),
+        ("p_top_uw", point.p_top * 1e6),
         ("osc_code", osc.code),
         ("osc_code_lowest", osc.lowest),
         ("osc_code_highest", osc.highest),

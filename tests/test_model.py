@@ -153,6 +153,16 @@ def test_efficiency_counts_every_loss():
     assert point.efficiency == pytest.approx(point.vll * into_regulator / p_in, rel=1e-9)
 
 
+def test_top_plate_loss():
+    bare = model.operating_point(case_parameters(c_top=0.0), 10e-6, code=9)
+    loaded = model.operating_point(case_parameters(c_top=0.2e-12), 10e-6, code=9)
+    frequency = case_parameters().freq_by_code[9]
+    expected = 2 * 0.2e-12 * (1.2 - loaded.vll) ** 2 * frequency
+    assert loaded.p_top == pytest.approx(expected, rel=1e-9)
+    assert loaded.p_in - bare.p_in == pytest.approx(expected, rel=1e-6)
+    assert bare.p_top == 0.0
+
+
 def test_power_tables_by_code_replace_scaling():
     params = case_parameters(clock_power_by_code=tuple(1e-7 * (code + 1) for code in range(16)),
                              bias_power_by_code=tuple(2e-8 * (code + 1) for code in range(16)))

@@ -47,7 +47,8 @@ draw and the stage's leakage on vll.
 | fast-switching limit | R_FSL = (R1 + R2 + R3 + R4)/(8·f·t_on) |
 | ideal switches (all R = 0) | V_LL after sharing = (Q_vll + C_f·V_IN)/(2·C_out + 2·C_f + C_b), then a droop of I_LL·t/(2·C_out + 2·C_f + C_b) |
 | convergence, equation (1) | V_2n − V_IN/2 = r^2n·(V_2,0 − V_IN/2), r = (C_f − C_out)/(C_f + C_out), n = ⌈ln 0.01/(2·ln abs(r))⌉ |
-| efficiency | η = V̄_LL·(I_load + I_vll,reg)/(V_IN·Ī_stage + V_IN·q_g·f + P_clock + P_bias + V_IN·I_vin,reg + V_IN·I_leak) |
+| top plates | P_top = 2·C_t·(V_IN − V̄_LL)²·f |
+| efficiency | η = V̄_LL·(I_load + I_vll,reg)/(V_IN·Ī_stage + V_IN·q_g·f + P_clock + P_bias + V_IN·I_vin,reg + V_IN·I_leak + P_top) |
 | oscillator window | edges = 2·f·T_ref with T_ref = 1/32768 s, a trial bit kept at 62 edges or fewer |
 | replica trim law | I(code) = I(0) + Σ bit_b·(I(2^b) − I(0)) |
 | mismatch draw | I·exp(ε), ε normal with σ = replica_sigma_rel at the corner's temperature |
@@ -102,6 +103,7 @@ All values are in SI units. Every key is required unless it is marked optional.
 | powerstage.c_fly_f | one divider's flying array (C_f) |
 | powerstage.c_out_f | one divider's output array (C_out) |
 | powerstage.c_bottom_f | one flying array's bottom plate to gnd (C_b) |
+| powerstage.c_top_f | optional, one flying array's top plate to gnd (C_t), charged from V_LL to vin every cycle |
 | powerstage.r_on_ohm.s1 to s4 | each switch's on-resistance at the drive it gets in its phase (R1 to R4) |
 | powerstage.q_gate_c | charge from vin per cycle for both dividers' drivers and switch gates (q_g) |
 | powerstage.leak_a | optional, static current from vin with the clock stopped (I_leak) |
