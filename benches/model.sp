@@ -2,5 +2,5 @@ Yersub steady state at 10 uA beside the model, whole circuit through signoff's h
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $KIT_CELLS
+$KIT_CELLS
 .include benches/lib/steady.sp

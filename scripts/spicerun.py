@@ -36,7 +36,7 @@ def deck(relative, values=None):
     for name in ("header", "netlist"):
         text = text.replace(f"$SIGNOFF_{name.upper()}", environment(name))
     if "$KIT_CELLS" in text:
-        text = text.replace("$KIT_CELLS", kit_cells().split(None, 1)[1])
+        text = text.replace("$KIT_CELLS", kit_cells())
     for name, value in (values or {}).items():
         text, count = re.subn(rf"(?im)^(\.param\s+(?:.*\s)?){name}\s*=\s*\S+", lambda match: f"{match[1]}{name}={value}", text)
         if count != 1:
