@@ -38,8 +38,8 @@ def start(bench, out, corner=None, at=None, jobs=1):
         command += ["--corner", corner]
     if at:
         command += ["--at", at]
-    Path(out).mkdir(parents=True, exist_ok=True)
-    log = open(Path(out) / f"{bench}.out", "w")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    log = open(Path(out).parent / f"{Path(out).name}.out", "w")
     return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), Path(out) / "spec" / bench
 
 
@@ -47,7 +47,7 @@ def finish(started):
     """The run's folder once it has ended; fails when the simulation failed."""
     process, folder = started
     if process.wait() != 0:
-        raise SweepError(f"{' '.join(process.args)} failed (exit {process.returncode}), see {folder.parent.parent}")
+        raise SweepError(f"{' '.join(process.args)} failed (exit {process.returncode}), see {folder.parent.parent}.out")
     return folder
 
 
