@@ -113,7 +113,15 @@ make crossings                             # the shortest bench of each block at
 make logic_reset                           # the logic's reset test in Icarus
 make logic_flow                            # the stock OpenROAD flow on the logic, in build/flow
 make trim                                  # the trim search at tt through d_cosim, the reset test and the flow
+make model                                 # block parameters, the model on them and the whole circuit at tt, side by side
+make sweeps                                # the model's curves at every corner with transistor points, into doc/sweeps.md
+make datasheet                             # doc/datasheet.md and its plots from build/signoff/yersub and the sweeps
 ```
+
+The model (model/yersub_model.py, explained in model/README.md) solves the four switch states of the two
+dividers exactly, adds every loss the power stage, clock, bias and regulator take from vin, and applies
+both trim searches. It reads only what the model_parameters bench measures at the same corner, so a slip
+in a block moves the model's figures too.
 
 `make test` is what CI runs (see `.ci/run`), and it ends with signoff's verdicts. Everything still open is
 listed in `signoff/pending`.
@@ -123,7 +131,7 @@ listed in `signoff/pending`.
 Every whole-circuit deck includes the one harness, benches/lib/whole.sp (supply through 0.5 Ohm, bench
 reference, clk_ref, reset and the regulator's trim pins), and benches/lib/chip.sp (Yersub, its logic and
 its load). Power is energy that the simulator integrates, never a sampled average of v·i. The harness caps
-the time step at 1 ns, because a longer step across an osc edge can let Newton diverge in the kit's PSP
+the time step at 0.8 ns, because a longer step across an osc edge can let Newton diverge in the kit's PSP
 models (the record of design failures has the runs). The replica and loop benches run the bias and the
 regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
 phases held low, and say so in their output.
