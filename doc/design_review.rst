@@ -64,9 +64,10 @@ covers it.
    * - R8
      - About 20 registers clocked by osc draw about 0.8 uW, and d_cosim draws no supply current.
      - medium
-     - The logic gates its own clock at done. Every whole-circuit testbench loads osc with transistor copies
-       of the logic's clock gate and its gated clock net.
-     - ``steady``, ``quiescent``; the flow's power report (not built yet).
+     - The logic gates its own clock at done with the kit's sg13g2_lgcp_1. Every whole-circuit testbench
+       loads osc as the routed netlist does. The routed logic has 63 registers, and the flow's power report
+       gives 8.3 to 12.5 uW while searching, which no bench carries (listed in signoff/pending).
+     - ``steady``, ``quiescent``; the flow's power report from ``make logic_flow``.
    * - R9
      - A 300 um pass device needs about 56 mV of dropout for 20 uA at ss_cold.
      - medium
@@ -111,7 +112,9 @@ covers it.
    * - F3
      - Regulator trim units 27.4 um long beside a 5 um diode drift with temperature and process.
      - medium
-     - Trim units of the diode's own length and finger, the ratio set by count alone.
+     - Trim units of the diode's own length and finger, the ratio set by count alone. The regulator's mirror
+       and the bias block's 20 nA copy are self-cascoded on both sides, so their ratios no longer follow the
+       pass gate's level or the regulator's diode with temperature.
      - ``replica_current`` at ss_cold (0 C) and ff_hot (70 C) after a trim at 27 C.
    * - F4
      - A trim-logic window held about four edges of the previous trial code, so a ring 0.3 to 0.7 edges above
@@ -174,8 +177,11 @@ covers it.
      - A model fault on a drawn block moves no simulated figure, and a model bench at tt alone makes no
        parameters at the other corners.
      - medium
-     - Not built yet: the model and its parameter bench are listed in signoff/pending.
-     - None yet.
+     - The model_parameters bench simulates the blocks alone at every corner, on the extracted power stage,
+       and the model runs on what it measures. A planted slip on a still-schematic block (a trim unit's
+       source on its neighbour's switch) moves the model's trim residual.
+     - ``model_parameters`` at three corners (row ``model_trim_residual``), ``model`` at tt (row
+       ``model_agreement``), planted fault ``fault_circuit_model``.
    * - F14
      - A slower machine of the same kind passed signoff's 30-minute run time-out on steady and startup.
      - high
