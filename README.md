@@ -213,6 +213,10 @@ do not run the flow's `make lvs`, which fails as installed. The figures below co
 | setup slack | 330.3 ns (slow corner) | at least 0 |
 | hold slack | 0.10 ns (fast corner) | at least 0 |
 | power while searching, at 1.5 MHz with the tool's default activity | 8.3 uW slow, 12.5 uW fast | none |
+
+`make trim` on a fresh clone of commit 81b2fe5 took 20 minutes 40 seconds. Its trim search in ngspice, the
+whole osc_trim bench at tt, chose code 0111 for 0.986 MHz (2.01 ns edges, 53.5 ns dead time, done at
+215.4 us), and its reset test and flow gave the figures above.
 | cells, of which registers | 385, 63 | |
 | flow wall time | 137 s | |
 
