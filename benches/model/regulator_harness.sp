@@ -34,4 +34,8 @@ xload load 0 load_domain current={iload} later={load_later} change={load_change}
 .option rshunt=1e12
 
 * The load sink can drag vout below ground while the operating point is searched.
+* The self-cascoded mirrors' inner nodes sit about 0.1 V below vin; without a guess there the operating
+* point of one ss_cold mismatch draw failed in gmin and source stepping.
 .nodeset v(vout)=0.4 v(xregulator.pgate)=0.3 v(xregulator.cascode_bias)=0.7
+.nodeset v(xregulator.mirror_mid)={vdd-0.1} v(xregulator.output_mid)={vdd-0.1}
+.nodeset v(xbias.pg_mid)={vdd-0.1} v(xbias.reg_mid)={vdd-0.1}
