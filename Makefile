@@ -103,9 +103,11 @@ crossings: build
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-# Records too long for CI, into doc/sweeps.md and doc/sweeps/
+# Records too long for CI, into doc/sweeps.md and doc/sweeps/, with transistor points from a signoff run
+# (RUN, CI's or `make signoff`'s)
 sweeps: build
-	$(PYTHON) scripts/sweeps.py $(BUILD)/sweeps doc
+	rm -rf $(BUILD)/sweeps
+	$(PYTHON) scripts/sweeps.py $(BUILD)/sweeps doc $(RUN) "$(RUN_NAME)"
 
 # The datasheet from a signoff run of $(CONFIG) (CI's, or `make signoff`) and the sweeps' record
 RUN      ?= $(BUILD)/signoff/yersub

@@ -11,6 +11,7 @@ SETTLE_BAND = 0.05
 FINAL_SPAN = 20e-6
 CLEARANCE_SPAN = 50e-6
 RELEASE_SPAN = 10e-6
+EFFICIENCY_SPAN = 25e-6
 
 
 def release_time(time, load):
@@ -40,6 +41,13 @@ def figures(table):
     inside = before & (time >= end - CLEARANCE_SPAN)
     clearance = float((vll[inside] - vout[inside]).min())
 
+    input_energy, converter_energy = table["v(input_energy)"], table["v(converter_energy)"]
+    window = (end - EFFICIENCY_SPAN, end)
+    taken = waveform.mean_power(time, input_energy, *window)
+    if taken <= 0:
+        raise waveform.MeasureError("the input energy does not rise before the release")
+    converter = 100 * waveform.mean_power(time, converter_energy, *window) / taken
+
     stop = time[-1]
     if stop - released < 5 * RELEASE_SPAN:
         raise waveform.MeasureError("the run ends too soon after the release")
@@ -52,6 +60,7 @@ def figures(table):
         "release_undershoot_mv": (settled - float(vout[after].min())) * 1e3,
         "release_replica_na": waveform.average(time, replica, stop - RELEASE_SPAN, stop) * 1e9,
         "release_us": released * 1e6,
+        "converter_20u_pct": converter,
     }
 
 

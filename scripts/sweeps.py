@@ -1,7 +1,8 @@
 """Records too long for CI: the model's curves on block parameters made anew at each corner, with
 transistor points beside them. Writes doc/sweeps.md, doc/sweeps/sweeps.json and the curves' PNGs.
 
-Usage: python3 scripts/sweeps.py BUILD_FOLDER DOC_FOLDER
+Usage: python3 scripts/sweeps.py BUILD_FOLDER DOC_FOLDER RUN_FOLDER "run name"
+The transistor efficiency points come from a signoff run of signoff/yersub.toml (CI's, or `make signoff`).
 """
 
 import json
@@ -22,7 +23,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/yersub.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURES = (0, 27, 70)
-TRANSISTOR_LOADS = ("1u", "10u", "20u")
 CAPACITOR_FACTORS = (0.25, 0.5, 0.75, 1.0, 1.5, 2.0)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -32,8 +32,9 @@ class SweepError(RuntimeError):
 
 
 def start(bench, out, corner=None, at=None, jobs=1):
-    """A signoff sim of a bench into its own folder, at one corner or all of them, started in the background."""
-    command = ["signoff", "sim", CONFIG, bench, "--out", str(out), "-j", str(jobs)]
+    """A signoff sim of a bench into its own folder, at one corner or all of them, with no mismatch, started in
+    the background."""
+    command = ["signoff", "sim", CONFIG, bench, "--out", str(out), "-j", str(jobs), "--samples", "0"]
     if corner:
         command += ["--corner", corner]
     if at:
@@ -44,9 +45,10 @@ def start(bench, out, corner=None, at=None, jobs=1):
 
 
 def finish(started):
-    """The run's folder once it has ended; fails when the simulation failed."""
+    """The run's folder once it has ended. signoff sim exits with 1 when a row is missed, which a sweep may
+    show; a run that failed leaves no figures, and reading them fails."""
     process, folder = started
-    if process.wait() != 0:
+    if process.wait() not in (0, 1):
         raise SweepError(f"{' '.join(process.args)} failed (exit {process.returncode}), see {folder.parent.parent}.out")
     return folder
 
@@ -100,19 +102,29 @@ def model_curves(found):
     return record
 
 
-def transistor_points(steady, temperatures):
-    """Steady at tt at three loads, and bias and regulator from 0 to 70 C at each process corner."""
-    efficiency = {"iload_a": [], "converter_pct": [], "vll_mvpp": []}
-    for load in TRANSISTOR_LOADS:
-        values = run_figures(steady / f"tt_iload_{load}")
-        efficiency["iload_a"].append(float(load[:-1]) * 1e-6)
-        efficiency["converter_pct"].append(values["converter_pct"])
-        efficiency["vll_mvpp"].append(values["vll_mvpp"])
+def run_folder(folder, corner, temp):
+    """A --at run's folder, which signoff names with the value as it reads it."""
+    for name in (f"{corner}_temp_{temp}", f"{corner}_temp_{float(temp)}"):
+        if (folder / name).is_dir():
+            return folder / name
+    raise SweepError(f"{folder}: no run at {corner} and {temp} C")
+
+
+def transistor_points(run, temperatures):
+    """Efficiency at tt from the signoff run (steady at 10 uA, start-up at 20 uA before its release), and bias
+    and regulator from 0 to 70 C at each process corner."""
+    steady = figures_of(run / "spec" / "steady" / "tt" / "run.log")
+    startup = figures_of(run / "spec" / "startup" / "tt" / "post.log")
+    for name, found in (("converter_pct", steady), ("vll_mvpp", steady), ("converter_20u_pct", startup)):
+        if name not in found:
+            raise SweepError(f"{run}: the tt run printed no {name}")
+    efficiency = {"iload_a": [10e-6, 20e-6], "converter_pct": [steady["converter_pct"], startup["converter_20u_pct"]],
+                  "vll_mvpp_10u": steady["vll_mvpp"]}
 
     temperature = {}
     for corner in CORNERS:
         folder = temperatures[corner]
-        rows = [run_figures(folder / f"{corner}_temp_{temp}") for temp in TEMPERATURES]
+        rows = [run_figures(run_folder(folder, corner, temp)) for temp in TEMPERATURES]
         temperature[corner] = {"temp_c": list(TEMPERATURES),
                                "vout_v": [row["vout_light_v"] for row in rows],
                                "replica_light_na": [row["replica_light_na"] for row in rows],
@@ -153,7 +165,7 @@ def ripple_plot(record, path):
         axis.plot(curve["c_fly_pf"], curve["vll_mvpp"], "o-", label=f"model, {corner}")
     point = record["efficiency_transistors_tt"]
     drawn = record["ripple"]["tt"]["c_fly_pf"][record["ripple"]["tt"]["factor"].index(1.0)]
-    axis.plot([drawn], [point["vll_mvpp"][TRANSISTOR_LOADS.index("10u")]], "kx", label="transistors, tt, as drawn")
+    axis.plot([drawn], [point["vll_mvpp_10u"]], "kx", label="transistors, tt, as drawn")
     axis.set_xlabel("flying array, output array scaled alike (pF)")
     axis.set_ylabel("V_LL ripple (mVpp)")
     plots.save(figure, axis, path)
@@ -178,19 +190,20 @@ def table(record):
                      f"{' / '.join(f'{value:.2f}' for value in temp['replica_light_na'])} | "
                      f"{'' if noise is None else format(noise['vrms'] * 1e6, '.0f')} |")
     points = record["efficiency_transistors_tt"]
-    lines += ["", "Transistors at tt (steady bench): " + ", ".join(
+    lines += ["", "Whole circuit on transistors at tt (steady at 10 uA, start-up at 20 uA): " + ", ".join(
         f"{load * 1e6:g} uA {value:.1f} %" for load, value in zip(points["iload_a"], points["converter_pct"])) + "."]
     return "\n".join(lines)
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
-    build, doc = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
+    build, doc, run, run_name = Path(sys.argv[1]).resolve(), Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4]
+    if not (run / "report.json").is_file():
+        raise SweepError(f"{run}: no signoff run; make signoff or CI makes it")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     made_by = f"make sweeps at commit {commit}{' with local changes' if dirty else ''}"
-    steady = start("steady", build / "steady", "tt", "iload=" + ",".join(TRANSISTOR_LOADS), jobs=3)
     blocks = start("model_parameters", build / "parameters", jobs=3)
     temperatures = {corner: finish(start("replica", build / "temperature" / corner, corner,
                                          "temp=" + ",".join(str(temp) for temp in TEMPERATURES), jobs=3))
@@ -198,14 +211,15 @@ def main():
     record = model_curves(parameters(finish(blocks)))
     record["made_by"] = made_by
     record["date"] = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    record["efficiency_transistors_tt"], record["temperature"] = transistor_points(finish(steady), temperatures)
+    record["efficiency_transistors_tt"], record["temperature"] = transistor_points(run, temperatures)
     record["captions"] = {
         "efficiency": f"Model at each corner on block parameters made by the model_parameters bench, {made_by}; "
-                      "crosses are the steady bench on transistors at tt from the same command.",
+                      f"crosses are the whole circuit on transistors at tt from {run_name} (steady at 10 uA, "
+                      "start-up at 20 uA before its release). No bench runs the whole circuit at 1 uA.",
         "temperature": f"Bias and regulator on transistors (replica bench, V_LL from the converter's Thevenin "
                        f"equivalent), trim code chosen at 27 C and held, {made_by}.",
         "ripple": f"Model at each corner with the flying and output arrays scaled together, {made_by}; the cross "
-                  "is the steady bench on transistors at tt with the arrays as drawn.",
+                  f"is the steady bench on transistors at tt with the arrays as drawn, from {run_name}.",
         "layout": "The drawn power stage, from layout/yersub_powerstage.tcl (`make layout`), 516 by 485 um.",
     }
 
@@ -217,7 +231,8 @@ def main():
     (folder / "sweeps.json").write_text(json.dumps(record, indent=1) + "\n")
     (doc / "sweeps.md").write_text(
         "# Sweeps\n\n"
-        f"Written by scripts/sweeps.py from `{made_by}`, {record['date']}. Do not edit it by hand.\n\n"
+        f"Written by scripts/sweeps.py from `{made_by}`, {record['date']}, with transistor points from "
+        f"{run_name}. Do not edit it by hand.\n\n"
         "The model runs on block parameters that the model_parameters bench made at each corner in the same "
         "command. The trim residual is the worst over 200 mismatch draws at 1 and 20 uA with the code chosen at "
         "27 C. The noise figure is an estimate from a .noise run of the regulator loop, because ngspice has no "

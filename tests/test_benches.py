@@ -25,7 +25,9 @@ def startup_table(vout, vll=None, release_at=250e-6, stop=350e-6, undershoot=0.0
     vout[dip] -= undershoot
     replica = np.where(time < release_at, 10e-9, 9.5e-9)
     vll = np.full_like(time, 0.58) if vll is None else vll(time)
-    return {"time": time, "v(vll)": vll, "v(vout)": vout, "i(vload)": load, "i(vreplica)": replica}
+    # 10 uW in, 7 uW into the regulator
+    return {"time": time, "v(vll)": vll, "v(vout)": vout, "i(vload)": load, "i(vreplica)": replica,
+            "v(input_energy)": 10e-6 * time, "v(converter_energy)": 7e-6 * time}
 
 
 def test_startup_figures():
@@ -33,6 +35,7 @@ def test_startup_figures():
         return 0.4 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 30e-6))
 
     result = post_startup.figures(startup_table(rise, undershoot=0.012))
+    assert result["converter_20u_pct"] == pytest.approx(70, rel=1e-6)
     assert result["settle_us"] == pytest.approx(20 + 30 * math.log(20), rel=0.01)
     assert result["clearance_mv"] == pytest.approx(180, abs=0.5)
     assert result["release_us"] == pytest.approx(250, abs=0.1)

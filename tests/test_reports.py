@@ -69,3 +69,25 @@ def test_sweep_figures_from_a_log(tmp_path):
         sweeps.figures_of(tmp_path / "missing.log")
     with pytest.raises(sweeps.SweepError):
         sweeps.run_figures(tmp_path / "empty")
+
+
+def test_transistor_points_from_a_run(tmp_path):
+    (tmp_path / "run/spec/steady/tt").mkdir(parents=True)
+    (tmp_path / "run/spec/startup/tt").mkdir(parents=True)
+    (tmp_path / "run/spec/steady/tt/run.log").write_text("converter_pct = 72.5\nvll_mvpp = 6\n")
+    (tmp_path / "run/spec/startup/tt/post.log").write_text("settle_us = 30\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.transistor_points(tmp_path / "run", {})
+    (tmp_path / "run/spec/startup/tt/post.log").write_text("converter_20u_pct = 78.1\n")
+    temperatures = {}
+    for corner in sweeps.CORNERS:
+        for temp in sweeps.TEMPERATURES:
+            folder = tmp_path / "temp" / corner / f"{corner}_temp_{float(temp)}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"vout_light_v = {0.4 - temp / 1000}\nreplica_light_na = 10\n"
+                                                "replica_heavy_na = 9.9\ntrim_code = 7\n")
+        temperatures[corner] = tmp_path / "temp" / corner
+    efficiency, temperature = sweeps.transistor_points(tmp_path / "run", temperatures)
+    assert efficiency["iload_a"] == [10e-6, 20e-6] and efficiency["converter_pct"] == [72.5, 78.1]
+    # the temperatures stay in order, 0 C first
+    assert temperature["tt"]["vout_v"] == pytest.approx([0.4, 0.373, 0.33])
