@@ -126,3 +126,9 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Gate charge taken from vin alone read high at ss_cold.** With V_LL held at VIN/2, the stage's vin charge less its top plates gave 0.50 pC a cycle at ss_cold, as much as at tt (the command at all three corners, commit dca128b). S2 settles the flying array with a time constant of about 0.3 us there (2.2 kOhm and 140 pF), so the flying array lends the bottom plates part of their charge from vin and V_LL supplies less than c_bottom times V_LL. The gate charge now comes from the balance of the charge from vin and from V_LL, less the bottom plates and the static leakage.
 
+
+**Model parameters failed at ss_cold after the self-cascodes.** In `make sweeps` at commit d2db0d5 the operating point of the first mismatch draw of the replica spread at ss_cold failed through gmin and source stepping ("Transient op failed, timestep too small"), while the same draw under a planted trim fault converged. The self-cascoded mirrors added four inner nodes about 0.1 V below vin that nothing guessed. The model's regulator harness now sets them as node sets, and the same deck then solved in 1.8 s instead of failing after 46 s.
+
+**Kit cells written in twice.** The model bench's whole-circuit deck and the block decks of model_parameters wrote the kit's standard-cell include in two different ways, and the first version of the shared substitution left the block decks with a bare path, so every clock run stopped on an unknown sg13g2_inv_1 (the model bench and the planted-fault copy, commit ac38fb3). spicerun.deck now writes the whole include line for a line that reads $KIT_CELLS.
+
+**Temperature sweep ran every mismatch draw.** The first `make sweeps` ran the replica bench at three temperatures through `signoff sim` without `--samples 0`, so it ran the bench's ten draws at each (30 runs at tt), and a missed step_dip draw at 70 C made signoff exit 1, which the script took for a failed simulation. The sweep now runs without mismatch and fails only when a figure it needs is missing.
