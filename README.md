@@ -77,17 +77,16 @@ From `bash .ci/run` in a fresh clone of commit 37fb1f9 with an empty HOME (signo
 | release_undershoot | at most 20 mV |  |  |  |  | error |
 <!-- end of results -->
 
-The rows marked error lost their tt run to an ngspice stop under the 1 ns step cap (startup at 180 us,
-osc_trim at 222 us, quiescent at 226 us). Their other corners ran to the end in the same CI run:
-start-up settled in 38.1 us at ss_cold and 24.6 us at ff_hot, with 56 and 346 mV of clearance, a release
-dip of 0.09 and 0.44 mV and a replica current of 10.27 and 11.10 nA 100 us after the release (these
-start-up figures come from that run's waveforms through the corrected post script of the following
-commit). The trimmed oscillator ran at 0.970 MHz at ss_cold and 1.000 MHz at ff_hot, with edges of 2.29
-and 2.07 ns and dead times of 58.5 and 38.4 ns. signoff/pending lists every open row with its reason.
+Every whole-circuit run ended but osc_trim at ss_cold, which stopped in ngspice at 90.7 us at an osc edge,
+so the oscillator rows have no ss_cold figure in this run (it ran to its end at 1 ns in the CI run of
+37fb1f9, at 0.970 MHz). Converter efficiency misses its limit at ff_hot by 0.25 points. The efficiency at
+20 uA before the start-up bench's release was 81.1, 82.7 and 76.8% (tt, ss_cold, ff_hot). The model at tt,
+on block parameters made in the same run, gives 73.2% against 72.1% on transistors. signoff/pending lists
+every open row with its reason, and doc/datasheet.md has the same run in a datasheet's form.
 
-Before trim, the replica current at code 1000 was off by 0.2 to 5.7% at tt, 0.2 to 5.5% at ss_cold and
-0.6 to 6.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
-0.4 to 1.6%, 0.8 to 3.3% and 4.0 to 6.4% after trim.
+Before trim, the replica current at code 1000 was off by 0.2 to 8.6% at tt, 1.0 to 10.6% at ss_cold and
+0.3 to 8.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
+0.4 to 1.4%, 1.7 to 4.6% and 3.1 to 5.6% after trim.
 
 The power stage as drawn covers 516 by 485 um (250,312 um²). Its own configuration,
 signoff/yersub_powerstage.toml, passes DRC, LVS and its output resistance row (1065 Ohm at ss_cold on the
@@ -149,28 +148,26 @@ from ten runs at fixed seeds 1 to 10 with the kit's mismatch sections loaded, as
 loads them. Its three corners took 348 to 433 CPU-seconds each in the run of commit 60f1d94, with other
 simulations on the machine.
 
-The estimate below uses the cost measured side by side at ss_cold, about 72 CPU-minutes for each simulated
-millisecond of the whole circuit under the 1 ns cap (100 for the first clock at 0.7 ns), and about two
-CPU-minutes for a replica draw.
+The table gives what the CI run of commit 1a47fee took, with eight runs sharing the machine. A
+whole-circuit microsecond cost 9.4 to 9.8 CPU-seconds under the 0.8 ns cap there (osc_trim, with no
+regulator, about 6).
 
-| bench | runs | simulated time each | CPU-minutes |
+| bench | runs | simulated time each | CPU-minutes a run |
 |---|---|---|---|
-| steady | 3 | 250 us | 54 |
-| startup (with the release) | 3 | 350 us | 76 |
-| osc_trim (no regulator, about 0.7 of the cost) | 3 | 235 us | 36 |
-| quiescent | 1 | 250 us | 18 |
-| replica (bias and regulator) | 30 | 420 us | 60 |
-| loop (.op and .ac) | 9 | none | 2 |
-| model_parameters (block runs) | 3 | 30 and 113 us of bias and clock | 18 |
-| builds, power stage DRC, LVS and extraction, three planted faults | | | 15 |
-| in all | | | about 279, or about 35 minutes on 8 cores |
+| steady | 3 | 250 us | 41 |
+| startup (with the release) | 3 | 350 us | 57 |
+| osc_trim | 3 | 235 us | 24 (the ss_cold run stopped at 90.7 us) |
+| quiescent | 1 | 250 us | 41 |
+| model (block parameters at tt, then the steady state) | 1 | 250 us | about 58 |
+| model_parameters (block runs) | 3, and 3 more for the planted fault | none of the whole circuit | 6 to 8 |
+| replica (bias and regulator) | 30 | 420 us | 2 to 2.7 |
+| loop (.op and .ac) | 9 | none | under 1 |
+| logic_flow (two threads) | 1 | none | about 3 |
 
-The CI run of commit 37fb1f9 took 54 minutes on 8 cores, well over this estimate. With eight runs sharing
-the machine a whole-circuit microsecond cost 6.7 to 7.4 CPU-seconds (steady took 28 minutes a run and
-startup 43), against about 4.3 in the 120 us runs made with three or four others. The longest run,
-startup, sets the wall time, and on a machine two and a half times slower CI would pass the 120 minutes at
-which a run does not land. Every bench has a `minutes` time-out of at least three times its run in that CI; the
-open item is in signoff/pending.
+The run took 103 minutes of wall time, 91 of them in signoff's spec check, against the 30 aimed at and the
+60 required; it is listed in signoff/pending. The whole-circuit benches hold 3.3 ms of transient in all,
+and the longest run, startup, takes about an hour by itself, so the wall time cannot fall much below that
+without a faster simulation. Every bench has a `minutes` time-out of about three times its run in that CI.
 
 ## Trim logic
 

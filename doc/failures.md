@@ -132,3 +132,7 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 **Kit cells written in twice.** The model bench's whole-circuit deck and the block decks of model_parameters wrote the kit's standard-cell include in two different ways, and the first version of the shared substitution left the block decks with a bare path, so every clock run stopped on an unknown sg13g2_inv_1 (the model bench and the planted-fault copy, commit ac38fb3). spicerun.deck now writes the whole include line for a line that reads $KIT_CELLS.
 
 **Temperature sweep ran every mismatch draw.** The first `make sweeps` ran the replica bench at three temperatures through `signoff sim` without `--samples 0`, so it ran the bench's ten draws at each (30 runs at tt), and a missed step_dip draw at 70 C made signoff exit 1, which the script took for a failed simulation. The sweep now runs without mismatch and fails only when a figure it needs is missing.
+
+**Converter efficiency at ff_hot below 65%.** The CI run of commit 1a47fee read 64.75% at ff_hot (66.48% in the CI run of 37fb1f9). Between the two runs the benches began loading osc as the routed logic does, with two sg13g2_buf_4 clock buffers that keep switching after done, and the regulator and bias mirrors were self-cascoded. The model on that run's block parameters, which leaves the logic out, gives 66.9% there. The split between the causes was not measured. The next attempt is a clock gate at the root of osc, with the flow's clock-tree buffers held to sg13g2_buf_1.
+
+**osc_trim at ss_cold stopped under 0.8 ns.** In the same CI run osc_trim at ss_cold stopped at 90.7 us at an osc edge ("Timestep too small"), though it ran to its end under 1 ns in the run of 37fb1f9 and every other whole-circuit run of the new one ended. A smaller cap moves the lottery rather than ending it.
