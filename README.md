@@ -44,37 +44,38 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
-From `bash .ci/run` in a fresh clone of commit 37fb1f9 with an empty HOME (signoff 1.6c, 54 minutes on 8 cores). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation. Error marks a row with a run that stopped in ngspice. Each figure is the worst over the corner's loads and mismatch draws.
+From `bash .ci/run` in a fresh clone of commit 1a47fee with an empty HOME (103 minutes on 8 cores). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| vout_typical | at least 0.36 and at most 0.44 V | 0.3791 |  |  | mixed | met |
+| vout_typical | at least 0.36 and at most 0.44 V | 0.3794 |  |  | mixed | met |
 | vll_typical | at least 0.54 and at most 0.66 V | 0.5902 |  |  | mixed | met |
-| headroom | at least 0 mV |  |  |  |  | error |
-| converter_efficiency | at least 65 % | 72.54 | 74.8 | 66.48 | mixed | met |
-| vout_ripple | at most 10 mVpp | 1.205 | 0.8184 | 1.087 | mixed | met |
-| replica_current | at most 6 % | 1.619 | 3.259 | 6.415 | mixed | open (pending) |
+| headroom | at least 0 mV | 196.9 | 55.25 | 347.1 | mixed | met |
+| converter_efficiency | at least 65 % | 72.07 | 73.79 | 64.75 | mixed | fail |
+| vout_ripple | at most 10 mVpp | 1.08 | 0.7399 | 1.052 | mixed | met |
+| replica_current | at most 6 % | 1.385 | 4.562 | 5.573 | mixed | met |
 | oscillator_frequency | at least 0.92 and at most 1.08 MHz |  |  |  |  | error |
-| startup | at most 300 us |  |  |  |  | error |
-| phase_margin | at least 45 deg | 82.48 | 83.6 | 81.8 | mixed | met |
-| quiescent_power | at most 3 uW |  |  |  |  | error |
-| converter_efficiency_stretch | at least 80 % | 72.54 |  |  | mixed | stretch, missed or not measured |
-| total_efficiency | at least 60 % | 45.2 |  |  | mixed | stretch, missed or not measured |
-| model_agreement | at most 3 points |  |  |  |  | open (pending) |
+| startup | at most 300 us | 28.92 | 36.81 | 24.36 | mixed | met |
+| phase_margin | at least 45 deg | 81.42 | 82.03 | 80.77 | mixed | met |
+| quiescent_power | at most 3 uW | 2.489 |  |  | mixed | met |
+| converter_efficiency_stretch | at least 80 % | 72.07 |  |  | mixed | stretch, missed or not measured |
+| total_efficiency | at least 60 % | 44.93 |  |  | mixed | stretch, missed or not measured |
+| model_agreement | at most 3 points | 1.166 |  |  | mixed | met |
 | logic_bench | at most 0 | 0 |  |  | no block | met |
-| logic_reset | at most 0 |  |  |  |  | open (pending) |
-| flow_violations | at most 0 |  |  |  |  | open (pending) |
-| flow_setup_slack | at least 0 ns |  |  |  |  | open (pending) |
-| flow_hold_slack | at least 0 ns |  |  |  |  | open (pending) |
+| logic_reset | at most 0 | 0 |  |  | no block | met |
+| flow_violations | at most 0 | 0 |  |  | no block | met |
+| flow_setup_slack | at least 0 ns | 330.3 |  |  | no block | met |
+| flow_hold_slack | at least 0 ns | 0.1 |  |  | no block | met |
 | clock_edges | at most 3 ns |  |  |  |  | error |
 | clock_dead_time | at least 30 ns |  |  |  |  | error |
-| phase_margin_zero_load | at least 45 deg | 80.92 | 82.28 | 80.95 | mixed | met |
-| replica_clearance | at least 15 mV | 189.3 | 50.3 | 340 | mixed | met |
-| step_dip | at most 40 mV | 47.63 | 46.13 | 48.07 | mixed | fail |
-| startup_clearance | at least 15 mV |  |  |  |  | error |
-| zero_load_replica | at least 7.5 and at most 12.5 nA |  |  |  |  | error |
-| release_replica | at least 7.5 and at most 12.5 nA |  |  |  |  | error |
-| release_undershoot | at most 20 mV |  |  |  |  | error |
+| phase_margin_zero_load | at least 45 deg | 80.15 | 80.66 | 80.26 | mixed | met |
+| replica_clearance | at least 15 mV | 189.7 | 51.06 | 341.4 | mixed | met |
+| step_dip | at most 40 mV | 38.91 | 35.13 | 39.49 | mixed | met |
+| startup_clearance | at least 15 mV | 196.9 | 55.25 | 347.1 | mixed | met |
+| zero_load_replica | at least 7.5 and at most 12.5 nA | 10.46 |  |  | mixed | met |
+| release_replica | at least 7.5 and at most 12.5 nA | 10.45 | 10.53 | 10.94 | mixed | met |
+| release_undershoot | at most 20 mV | 0.5158 | 0.2255 | 0.5866 | mixed | met |
+| model_trim_residual | at most 6 % | 1.102 | 1.105 | 1.135 | mixed | met |
 <!-- end of results -->
 
 Every whole-circuit run ended but osc_trim at ss_cold, which stopped in ngspice at 90.7 us at an osc edge,
