@@ -230,12 +230,13 @@ signoff/pending.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit for each block, and the top level |
+| model/ | the Python model of the converter and both trims, and its equations |
 | rtl/ | the trim logic, its d_cosim wrapper, the clock gate's simulation model, its self-checking testbench and its reset test |
 | flow/ | the ORFS configuration, constraints and run script of the trim logic |
-| benches/ | whole-circuit testbenches; benches/blocks/ holds the block testbenches |
-| scripts/ | measurement scripts, including the command benches for the replica and the loop |
+| benches/ | whole-circuit testbenches; benches/blocks/ holds the block testbenches and benches/model/ the model's block decks |
+| scripts/ | measurement scripts, the command benches (replica, loop, model, model_parameters), and the sweeps' and datasheet's generators |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts |
 | layout/ | the Magic script that draws the power stage, and its plot script |
 | crossings/ | the configuration of the crossings, run outside CI |
-| doc/ | the design review table, the record of design failures, the crossings and the layout plots |
+| doc/ | the datasheet, the sweeps' record, the design review table, the record of design failures, the crossings and the layout plots |
