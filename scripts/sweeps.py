@@ -6,7 +6,6 @@ The transistor efficiency points come from a signoff run of signoff/yersub.toml 
 """
 
 import json
-import re
 import subprocess
 import sys
 from datetime import datetime, timezone
@@ -17,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import plots  # noqa: E402
+import spicerun  # noqa: E402
 import yersub_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +24,6 @@ CONFIG = "signoff/yersub.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURES = (0, 27, 70)
 CAPACITOR_FACTORS = (0.25, 0.5, 0.75, 1.0, 1.5, 2.0)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class SweepError(RuntimeError):
@@ -58,7 +57,7 @@ def figures_of(log):
         raise SweepError(f"{log}: missing")
     found = {}
     for line in log.read_text().splitlines():
-        if match := FIGURE.match(line):
+        if match := spicerun.FIGURE.match(line):
             found[match[1]] = float(match[2])
     return found
 
