@@ -22,6 +22,9 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
+# osc runs on after done into the clock gate alone, so its buffers are the smallest the kit has
+export CTS_BUF_LIST = sg13g2_buf_1
+
 # The platform's tracks miss the cells' grid, which slows detailed routing about threefold
 export MAKE_TRACKS = $(YERSUB_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(YERSUB_ROOT)/flow/fastroute.tcl

@@ -34,8 +34,9 @@ module osc_trim #(
     state_t     state;
     logic [1:0] bit_index;
 
-    // reset release, synchronised to osc
-    always_ff @(posedge osc or negedge rst_n)
+    // Reset release, synchronised on the gated clock. rst_n clears done at once, which opens the gate,
+    // so osc reaches nothing but the clock gate after done and no clock buffer toggles there.
+    always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) {reset_sync_n, reset_sync_1} <= 2'b00;
         else        {reset_sync_n, reset_sync_1} <= {reset_sync_1, 1'b1};
 

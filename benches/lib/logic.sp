@@ -1,5 +1,7 @@
 * osc_trim logic around its d_cosim model, with transistor copies of its ports
 
+.include benches/lib/osc_load.sp
+
 .subckt osc_trim_logic vin gnd clk_ref rst_n osc osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 done
 
 * port bridges into the cosimulated RTL
@@ -13,14 +15,7 @@ xbuf2 osc_trim_2 code2 vin gnd sg13g2_buf_1
 xbuf1 osc_trim_1 code1 vin gnd sg13g2_buf_1
 xbuf0 osc_trim_0 code0 vin gnd sg13g2_buf_1
 
-* osc's load as routed: two clock buffers on about 9 fF of net, one ahead of the clock gate
-xroot_gate gate_clock osc vin gnd sg13g2_buf_4
-xroot_sync sync_clock osc vin gnd sg13g2_buf_4
-cosc osc gnd 9f
-xenable enable done vin gnd sg13g2_inv_1
-xgate gated gate_clock enable vin gnd sg13g2_lgcp_1
-cgated gated gnd 20f
-csync sync_clock gnd 20f
+xosc_load vin gnd osc done osc_load
 
 .model logic_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=50p fall_delay=50p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
