@@ -10,10 +10,10 @@ Yersub start-up from a 10 us VIN ramp at 20 uA, then a release to zero load
 .csparam step_cap={step_cap}
 
 .control
-save v(vll) v(vout) i(vload) i(vreplica) v(input_energy) v(converter_energy)
+save v(vll) v(vout) v(osc) i(vload) i(vreplica) v(input_energy) v(converter_energy)
 tran 20n $&stop 0 $&step_cap
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vll) v(vout) i(vload) i(vreplica) v(input_energy) v(converter_energy)
+wrdata startup.txt v(vll) v(vout) v(osc) i(vload) i(vreplica) v(input_energy) v(converter_energy)
 .endc
 .end

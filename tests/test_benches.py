@@ -25,9 +25,13 @@ def startup_table(vout, vll=None, release_at=250e-6, stop=350e-6, undershoot=0.0
     vout[dip] -= undershoot
     replica = np.where(time < release_at, 10e-9, 9.5e-9)
     vll = np.full_like(time, 0.58) if vll is None else vll(time)
-    # 10 uW in, 7 uW into the regulator
-    return {"time": time, "v(vll)": vll, "v(vout)": vout, "i(vload)": load, "i(vreplica)": replica,
-            "v(input_energy)": 10e-6 * time, "v(converter_energy)": 7e-6 * time}
+    # osc at 0.97 MHz; 10 pJ taken from vin at the middle of each period and 7 uW into the regulator, so a
+    # window of whole periods reads exactly 70 %
+    period = 1 / 0.97e6
+    osc = np.where((time % period) < period / 2, 1.2, 0.0)
+    steps = np.floor(time / period + 0.5)
+    return {"time": time, "v(vll)": vll, "v(vout)": vout, "v(osc)": osc, "i(vload)": load, "i(vreplica)": replica,
+            "v(input_energy)": 10e-12 * steps, "v(converter_energy)": 7e-12 * time / period}
 
 
 def test_startup_figures():
@@ -35,7 +39,7 @@ def test_startup_figures():
         return 0.4 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 30e-6))
 
     result = post_startup.figures(startup_table(rise, undershoot=0.012))
-    assert result["converter_20u_pct"] == pytest.approx(70, rel=1e-6)
+    assert result["converter_20u_pct"] == pytest.approx(70, rel=1e-3)
     assert result["settle_us"] == pytest.approx(20 + 30 * math.log(20), rel=0.01)
     assert result["clearance_mv"] == pytest.approx(180, abs=0.5)
     assert result["release_us"] == pytest.approx(250, abs=0.1)
@@ -51,6 +55,22 @@ def test_startup_that_never_settles_fails():
 
     with pytest.raises(MeasureError):
         post_startup.figures(startup_table(wobble, vll=lambda time: wobble(time) + 0.2))
+
+
+def test_startup_efficiency_over_whole_periods():
+    def flat(time):
+        return np.full_like(time, 0.4)
+
+    table = startup_table(flat)
+    assert post_startup.figures(table)["converter_20u_pct"] == pytest.approx(70, rel=2e-3)
+    # an efficiency read over the bare 25 us window would count 24 or 25 steps, a 2 % error
+    before = table["time"] < 249e-6
+    inside = before & (table["time"] >= table["time"][before][-1] - 25e-6)
+    taken, given = table["v(input_energy)"][inside], table["v(converter_energy)"][inside]
+    assert (given[-1] - given[0]) / (taken[-1] - taken[0]) != pytest.approx(0.70, rel=5e-3)
+    table["v(osc)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        post_startup.figures(table)
 
 
 def test_startup_without_release_fails():

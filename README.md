@@ -175,9 +175,10 @@ without a faster simulation. Every bench has a `minutes` time-out of about three
 The trim logic, rtl/osc_trim.sv, runs on osc and stops its own clock once done is asserted. The gate is the
 kit's integrated clock gate, sg13g2_lgcp_1. The ORFS platform marks that cell dont_use, so synthesis never
 infers it and the RTL places it by hand. Icarus and Verilator simulate it from a behavioural model,
-rtl/models/sg13g2_lgcp_1.sv, which synthesis does not read. The whole-circuit benches load osc as the
-routed netlist does, with transistor copies of its two clock buffers, the gate behind one of them and
-about 9 fF of net (benches/lib/logic.sp).
+rtl/models/sg13g2_lgcp_1.sv, which synthesis does not read. Every register, the reset synchroniser
+too, runs on the gated clock, so in the routed netlist osc reaches the clock gate alone, on 11 fF of net.
+The whole-circuit benches load osc the same way, with the gate's root buffer and its next level behind it
+(benches/lib/osc_load.sp).
 
 Three checks cover the logic. `make logic_bench` is the self-checking testbench, 24 cases around a ring
 model whose frequency follows the code. `make logic_reset` is the reset test in Icarus. Every register and
@@ -201,29 +202,27 @@ hold margin of 0.1 ns. The constraints in flow/osc_trim.sdc are:
 scripts/flow_report.py reads the route log and the finish report (timed on the extracted routing). Its
 violations are the sum of the detailed router's DRC count, the antenna count, and the slew, capacitance,
 fanout, setup and hold violators. Each slack is the least over the report's paths at either corner. We
-do not run the flow's `make lvs`, which fails as installed. The figures below come from
-`make logic_reset` and `make logic_flow` at commit 3c45d8e.
+do not run the flow's `make lvs`, which fails as installed. The clock-tree buffers are held to
+sg13g2_buf_1, the smallest the kit has. The figures below come from `make logic_reset` and
+`make logic_flow` on the working tree of commit 17acbc4.
 
 | figure | result | limit |
 |---|---|---|
 | unknown_outputs (14,908 samples) | 0 | at most 0 |
 | violations | 0 | at most 0 |
-| setup slack | 330.3 ns (slow corner) | at least 0 |
-| hold slack | 0.10 ns (fast corner) | at least 0 |
-| power while searching, at 1.5 MHz with the tool's default activity | 8.3 uW slow, 12.5 uW fast | none |
-
-`make trim` on a fresh clone of commit 81b2fe5 took 20 minutes 40 seconds. Its trim search in ngspice, the
-whole osc_trim bench at tt, chose code 0111 for 0.986 MHz (2.01 ns edges, 53.5 ns dead time, done at
-215.4 us), and its reset test and flow gave the figures above.
-| cells, of which registers | 385, 63 | |
-| flow wall time | 137 s | |
+| setup slack | 330.4 ns (slow corner) | at least 0 |
+| hold slack | 0.11 ns (fast corner) | at least 0 |
+| power while searching, at 1.5 MHz with the tool's default activity | 6.4 uW slow, 9.6 uW fast | none |
+| leakage within that power | 0.50 uW slow (125 C), 0.37 uW fast (-40 C) | none |
+| cells, of which registers | 377, 63 | |
+| flow wall time | 152 s on three threads | |
 
 The power while searching is well above the 0.8 uW that the power budget gives the logic at 1 MHz. The
-design holds 63 registers, not about twenty, and d_cosim draws no supply current, so no bench carries
-this power. The clock stops at done, after which only leakage remains. In the routed
-netlist osc drives two clock buffers, one ahead of the clock gate and one ahead of the reset
-synchroniser, where the benches load it with the gate itself and 15 fF. Both are open items in
-signoff/pending.
+design holds 63 registers, not about twenty. After done osc drives only the closed clock gate, so only
+leakage remains, and that is over the 0.02 uW of the budget too. d_cosim draws no supply current, so no
+bench carries either figure. Both are open items in signoff/pending.
+
+TRIM_PLACEHOLDER
 
 ## Layout of the repository
 

@@ -133,6 +133,9 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Temperature sweep ran every mismatch draw.** The first `make sweeps` ran the replica bench at three temperatures through `signoff sim` without `--samples 0`, so it ran the bench's ten draws at each (30 runs at tt), and a missed step_dip draw at 70 C made signoff exit 1, which the script took for a failed simulation. The sweep now runs without mismatch and fails only when a figure it needs is missing.
 
-**Converter efficiency at ff_hot below 65%.** The CI run of commit 1a47fee read 64.75% at ff_hot (66.48% in the CI run of 37fb1f9). Between the two runs the benches began loading osc as the routed logic does, with two sg13g2_buf_4 clock buffers that keep switching after done, and the regulator and bias mirrors were self-cascoded. The model on that run's block parameters, which leaves the logic out, gives 66.9% there. The split between the causes was not measured. The next attempt is a clock gate at the root of osc, with the flow's clock-tree buffers held to sg13g2_buf_1.
+**Converter efficiency at ff_hot below 65%.** The CI run of commit 1a47fee read 64.75% at ff_hot (66.48% in the CI run of 37fb1f9). Between the two runs the benches began loading osc as the routed logic does, with two sg13g2_buf_4 clock buffers that keep switching after done, and the regulator and bias mirrors were self-cascoded. The model on that run's block parameters, which leaves the logic out, gives 66.9% there. The split between the causes was not measured. The routed netlist turned out to load osc more than the benches did. Its reset synchroniser ran on osc itself, so clock-tree synthesis gave osc a tree of its own (two buffers to the clock gate, and four delay buffers and three more buffers to the synchroniser's two registers, all sg13g2_buf_4), and every one of them kept switching after done. A copy of sg13g2_buf_4 driven at 1 MHz into 20 fF draws about 170 nW at ff_hot (plain ngspice, 5 us of charge), so the chip would have lost more than the benches showed. The synchroniser now runs on the gated clock, which rst_n reopens by clearing done, and the clock-tree buffers are held to sg13g2_buf_1. In the routed netlist osc now reaches the clock gate alone on 11 fF of net, and the benches load it that way. `signoff sim signoff/yersub.toml steady --corner ff_hot` on commit 17acbc4 then read 66.06% at ff_hot.
 
 **osc_trim at ss_cold stopped under 0.8 ns.** In the same CI run osc_trim at ss_cold stopped at 90.7 us at an osc edge ("Timestep too small"), though it ran to its end under 1 ns in the run of 37fb1f9 and every other whole-circuit run of the new one ended. A smaller cap moves the lottery rather than ending it.
+
+**Steady energy read over a window cut mid-period.** The steady and quiescent benches read the energy between two fixed times 25 us apart, which hold 24 or 25 osc edges depending on where the edges fall. The stage takes most of its charge at the edges, so four 25 us windows of one run at tt (the code held at 0111, plain ngspice) read 72.20, 73.03, 73.08 and 72.26%. Both benches and the start-up post script now read energy between the first and last rising edge of osc inside the window.
+
