@@ -64,9 +64,11 @@ covers it.
    * - R8
      - About 20 registers clocked by osc draw about 0.8 uW, and d_cosim draws no supply current.
      - medium
-     - The logic gates its own clock at done with the kit's sg13g2_lgcp_1. Every whole-circuit testbench
-       loads osc as the routed netlist does. The routed logic has 63 registers, and the flow's power report
-       gives 8.3 to 12.5 uW while searching, which no bench carries (listed in signoff/pending).
+     - The logic gates its own clock at done with the kit's sg13g2_lgcp_1, and every register, the reset
+       synchroniser too, runs on the gated clock, so after done osc reaches the closed gate alone. Every
+       whole-circuit testbench loads osc as the routed netlist does. The routed logic has 63 registers, and
+       the flow's power report gives 6.4 to 9.6 uW while searching and 0.37 to 0.50 uW of leakage, which no
+       bench carries (listed in signoff/pending).
      - ``steady``, ``quiescent``; the flow's power report from ``make logic_flow``.
    * - R9
      - A 300 um pass device needs about 56 mV of dropout for 20 uA at ss_cold.

@@ -149,6 +149,12 @@ from ten runs at fixed seeds 1 to 10 with the kit's mismatch sections loaded, as
 loads them. Its three corners took 348 to 433 CPU-seconds each in the run of commit 60f1d94, with other
 simulations on the machine.
 
+The model bench runs the same block simulations at tt and the model on them, then the whole circuit for
+100 us with the oscillator code held at the code of the model's own trim search (benches/lib/chip_held.sp,
+where the logic's clock gate is closed as after done). With no search to wait for, V_LL has settled well
+before the window at 75 to 100 us. `signoff sim signoff/yersub.toml model --corner tt` on commit 9604371
+read 72.73% on transistors at code 0111 against 73.23% from the model, 0.51 points, in 19 minutes.
+
 The table gives what the CI run of commit 1a47fee took, with eight runs sharing the machine. A
 whole-circuit microsecond cost 9.4 to 9.8 CPU-seconds under the 0.8 ns cap there (osc_trim, with no
 regulator, about 6).
@@ -222,7 +228,9 @@ design holds 63 registers, not about twenty. After done osc drives only the clos
 leakage remains, and that is over the 0.02 uW of the budget too. d_cosim draws no supply current, so no
 bench carries either figure. Both are open items in signoff/pending.
 
-TRIM_PLACEHOLDER
+`make trim` on a fresh clone of commit 9604371 took 27 minutes 40 seconds, with other simulations on the
+machine. Its trim search in ngspice, the whole osc_trim bench at tt, chose code 0111 for 0.986 MHz (1.99 ns
+edges, 53.5 ns dead time, done at 215.4 us), and its reset test and flow gave the figures above.
 
 ## Layout of the repository
 

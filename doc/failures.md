@@ -139,3 +139,5 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Steady energy read over a window cut mid-period.** The steady and quiescent benches read the energy between two fixed times 25 us apart, which hold 24 or 25 osc edges depending on where the edges fall. The stage takes most of its charge at the edges, so four 25 us windows of one run at tt (the code held at 0111, plain ngspice) read 72.20, 73.03, 73.08 and 72.26%. Both benches and the start-up post script now read energy between the first and last rising edge of osc inside the window.
 
+**osc_trim at ff_hot stopped after the new clock load.** With osc loaded by the clock gate alone, `signoff sim signoff/yersub.toml osc_trim` on commit 9604371 ran to its end at tt (0.986 MHz, code 0111) and at ss_cold (1.009 MHz, code 0101), where the CI run of 1a47fee had stopped, but stopped at ff_hot at 209.9 us, at an osc edge. Every change to the netlist moves which run stops, so the stop stays a lottery at each edge.
+
