@@ -21,6 +21,9 @@ AVERAGE = 10e-6
 STEP_AT = 100e-6
 STOP = 200e-6
 CLEARANCE_SPAN = 40e-6
+SETTLED_SPAN = 10e-6  # V_OUT's level at 20 uA, at the end of the corner run
+OVERSHOOT_FROM = STEP_AT
+OVERSHOOT_TO = STOP - SETTLED_SPAN
 STEP_CAP = 10e-9
 
 READING = re.compile(r"(?m)^trim_read (\d+) (\S+) (\S+)\s*$")
@@ -57,8 +60,17 @@ def trim_search(log):
     return readings, nearest
 
 
+def step_overshoot(time, vout):
+    """V_OUT's highest point after the load step above its settled level at 20 uA, in volts."""
+    settled = waveform.average(time, vout, STOP - SETTLED_SPAN, STOP)
+    return waveform.maximum(time, vout, OVERSHOOT_FROM, OVERSHOOT_TO) - settled
+
+
 def figures(readings, best, table):
-    """Trimmed and untrimmed errors, clearance and step dip from the search and the corner transient."""
+    """Trimmed and untrimmed errors, clearance, step dip and overshoot from the search and the corner transient."""
+    missing = [name for name in ("time", "v(vout)", "v(vll)", "i(vreplica)") if name not in table]
+    if missing:
+        raise waveform.MeasureError(f"the corner run wrote no {', '.join(missing)}")
     time, vout, vll, replica = table["time"], table["v(vout)"], table["v(vll)"], table["i(vreplica)"]
     stop = time[-1]
     if stop < STOP * 0.999:
@@ -77,6 +89,7 @@ def figures(readings, best, table):
         "vout_light_v": before,
         "clearance_mv": float((vll[loaded] - vout[loaded]).min()) * 1e3,
         "step_dip_mv": (before - float(vout[time > STEP_AT].min())) * 1e3,
+        "step_overshoot_mv": step_overshoot(time, vout) * 1e3,
     }
 
 

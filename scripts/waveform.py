@@ -55,6 +55,12 @@ def mean_power(time, energy, start, stop):
     return float((sampled[-1] - sampled[0]) / (stop - start))
 
 
+def maximum(time, values, start, stop):
+    """Highest value over [start, stop], with the window's ends interpolated."""
+    grid, sampled = _window(time, values, start, stop)
+    return float(sampled.max())
+
+
 def peak_to_peak(time, values, start, stop):
     grid, sampled = _window(time, values, start, stop)
     return float(sampled.max() - sampled.min())

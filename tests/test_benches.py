@@ -185,6 +185,44 @@ def test_replica_dip_and_clearance():
     assert result["clearance_mv"] == pytest.approx(-5, abs=0.1)
 
 
+def step_table(dip, overshoot, overshoot_first=False):
+    """V_OUT at 0.38 V before the step and 0.375 V settled after it, with a dip and an overshoot in either order."""
+    table = replica_table(1e-8, 1e-8, dip=0.0)
+    time, vout = table["time"], table["v(vout)"]
+    first = (time > replica_bench.STEP_AT + 1e-6) & (time < replica_bench.STEP_AT + 3e-6)
+    second = (time > replica_bench.STEP_AT + 5e-6) & (time < replica_bench.STEP_AT + 8e-6)
+    vout[second if overshoot_first else first] = 0.38 - dip
+    vout[first if overshoot_first else second] = 0.375 + overshoot
+    return table
+
+
+def test_replica_overshoot_from_the_settled_level():
+    # 25 mV above the 20 uA level is 20 mV above the level before the step
+    result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, step_table(dip=0.030, overshoot=0.025))
+    assert result["step_overshoot_mv"] == pytest.approx(25, abs=0.1)
+    assert result["step_dip_mv"] == pytest.approx(30, abs=0.1)
+    # a dip alone, and the level before the step, are no overshoot
+    result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, replica_table(1e-8, 1e-8, dip=0.030))
+    assert result["step_overshoot_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_replica_dip_and_overshoot_in_both_orders():
+    for overshoot_first in (False, True):
+        table = step_table(dip=0.035, overshoot=0.060, overshoot_first=overshoot_first)
+        result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, table)
+        assert result["step_overshoot_mv"] == pytest.approx(60, abs=0.1)
+        assert result["step_dip_mv"] == pytest.approx(35, abs=0.1)
+
+
+def test_replica_overshoot_without_vout_fails():
+    table = step_table(dip=0.030, overshoot=0.025)
+    del table["v(vout)"]
+    with pytest.raises(MeasureError):
+        replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, table)
+    with pytest.raises(MeasureError):
+        replica_bench.step_overshoot(table["time"][:100], table["v(vll)"][:100])
+
+
 def test_replica_run_that_ends_early_fails():
     table = replica_table(1e-8, 1e-8)
     short = table["time"] < replica_bench.STOP * 0.9

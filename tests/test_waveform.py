@@ -45,9 +45,12 @@ def test_average_and_ripple():
     values = 0.6 + 0.005 * np.sin(2 * math.pi * 1e6 * time)
     assert waveform.average(time, values, 1e-6, 9e-6) == pytest.approx(0.6, abs=1e-5)
     assert waveform.peak_to_peak(time, values, 1e-6, 9e-6) == pytest.approx(0.010, rel=1e-3)
+    assert waveform.maximum(time, values, 1e-6, 9e-6) == pytest.approx(0.605, rel=1e-4)
     ramp = time / 10e-6
     assert waveform.average(time, ramp, 0, 10e-6) == pytest.approx(0.5, rel=1e-6)
     assert waveform.average(time, ramp, 5e-6, 10e-6) == pytest.approx(0.75, rel=1e-6)
+    # the window's end is interpolated, not the nearest sample after it
+    assert waveform.maximum(time, ramp, 2e-6, 5.00005e-6) == pytest.approx(0.500005, rel=1e-6)
 
 
 def test_window_outside_fails():
@@ -56,6 +59,8 @@ def test_window_outside_fails():
         waveform.average(time, time, 0.5e-6, 2e-6)
     with pytest.raises(MeasureError):
         waveform.peak_to_peak(time, time[:-1], 0, 1e-6)
+    with pytest.raises(MeasureError):
+        waveform.maximum(time, time, 0.5e-6, 2e-6)
 
 
 def test_frequency():
