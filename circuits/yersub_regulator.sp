@@ -95,7 +95,8 @@ XMDN sense_high iref_reg gnd gnd sg13_lv_nmos w=2.8u l=40u ng=4 as=0.5075p ad=0.
 * trip stage and pull-down
 * pull_gate idles at ground, so the pull-down takes nothing from the error node. Long lv nMOS leak
 * about 2 nA at ff_hot with their gate at ground, so the pull-down is a stack of short devices
-* (under 0.1 nA there), and six of them in series also limit its current to a few microamps.
+* (under 0.1 nA there), and six of them in series also limit its current. XEN at the foot opens
+* the stack once the pass device carries more than the limit below.
 XMIP pull_gate sense_high vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ trips after a small fall of sense_high
 XMIN pull_gate iref_reg gnd gnd sg13_lv_nmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPD6 pgate pull_gate pull_s5 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -103,7 +104,20 @@ XMPD5 pull_s5 pull_gate pull_s4 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p
 XMPD4 pull_s4 pull_gate pull_s3 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPD3 pull_s3 pull_gate pull_s2 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPD2 pull_s2 pull_gate pull_s1 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMPD1 pull_s1 pull_gate gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD1 pull_s1 pull_gate pull_foot gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XEN pull_foot enable gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ short, for the stack's leakage
+
+* pull-down limit
+* The pull-down runs on after V_OUT turns, because the sense stack answers in about 100 ns, and it drove
+* the pass gate far below its level for 20 uA, so V_OUT overshot by up to 240 mV. XSEN copies the pass
+* device on the same gate and source, so it carries a fixed share of the pass current. Once that share
+* outruns the sink, limit rises and enable opens the pull-down's foot. The limit lies near 20 uA at tt,
+* above it at ff_hot and below it at ss_cold, where the pass device nears dropout and XSEN reads high.
+* enable comes back on 2.5 nA in about a microsecond, so the pull-down does not chatter at the limit.
+XSEN limit pgate vll vll sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.522p ad=0.522p ps=4.47u pd=4.47u $ 1/333 of the pass device, about 1 nA at zero load
+XLS limit iref_reg gnd gnd sg13_lv_nmos w=1.2u l=4u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u $ short, so limit stays a small node
+XIVN enable limit gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XIVP enable follow_gate vin vin sg13_lv_pmos w=0.5u l=5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ copy of the follower bias, 2.5 nA, only while limit is high
 
 * trim bit inverters
 XIP0 trim_n0 reg_trim_0 vin vin sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -151,5 +165,7 @@ CW6 iref_reg gnd 10f
 CW7 sense_drain gnd 3f
 CW8 sense_high gnd 2f
 CW9 pull_gate gnd 2f
+CW10 limit gnd 2f
+CW11 enable gnd 2f
 
 .ends yersub_regulator
