@@ -88,7 +88,30 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Fast pull-down leaking into the error node.** A long nMOS pull-down (0.3 by 2 um, or 1 by 0.5 um) with its gate at ground carried 2 to 5 nA at ff_hot, which moved the replica current in the regulator_step block testbench from 11.0 nA to 12.1 and 13.6 nA. Long lv nMOS here have the lower threshold. The pull-down is a stack of six short devices, which leaks under 0.1 nA there (replica 11.00 nA, as without the path) and limits its current to a few microamps.
 
-**Fast pull-down overshoot.** With a three-device pull-down and a 3 nA sink on its gate the pass gate was driven to ground for 2.5 us and V_OUT overshot to 0.56 V after the step. The trip stage's sink is now 0.3 by 4 um on the reference's gate, which turns the pull-down off as soon as V_OUT recovers, and the six-device stack limits the current. In the regulator_step block testbench the 1 to 20 uA dip is now 34.5, 32.9 and 35.5 mV at tt, ss_cold and ff_hot. V_OUT still rises 157, 50 and 240 mV above its level for a few microseconds after the step, because nothing pulls the pass gate up fast. This overshoot is still open.
+**Fast pull-down overshoot.** With a three-device pull-down and a 3 nA sink on its gate the pass gate was driven to ground for 2.5 us and V_OUT overshot to 0.56 V after the step. The trip stage's sink is now 0.3 by 4 um on the reference's gate, which turns the pull-down off as soon as V_OUT recovers, and the six-device stack limits the current. In the regulator_step block testbench the 1 to 20 uA dip is now 34.5, 32.9 and 35.5 mV at tt, ss_cold and ff_hot. V_OUT still rises 157, 50 and 240 mV above its level for a few microseconds after the step, because nothing pulls the pass gate up fast. The three notes below close it.
+
+**Overshoot, a slower pull-down.** We first tried to stop the pull-down from running on, with twelve devices in its stack and a trip sink four times as strong, or with a diode on pull_gate so that the stack mirrors the trip stage's current. In a shortened copy of the regulator_step testbench (1 uA from power-up, 20 uA at 100 us with a 1 us edge, same netlists and corners), at ff_hot the twelve devices gave a 37.8 mV dip and a 173 mV overshoot, and the diode 50 to 56 mV of dip with 142 to 166 mV of overshoot. The cause is the sense path. Its seventeen-device stack answers about 100 ns after V_OUT turns, and the pull-down moves the pass gate at about 4 V/us at ff_hot, so it stops 70 to 140 mV below the gate's level for 20 uA. A pull-down weak enough to stop in time lets the dip past 40 mV.
+
+**Overshoot, a proportional pull-down and a fast pull-up.** With a pMOS diode on sense_high and a long nMOS diode on pull_gate, the pull-down current followed the shortfall of the sense stack's current instead of tripping. In the same shortened copy at ff_hot the dip was 91 mV with a 5 mV overshoot, and twice the gain gave 80 and 42 mV. The wider trip device then leaked into the pull-down through the diode, and the replica current at 1 uA rose from 10.83 to 11.71 nA. A fast pull-up that trips 20 mV above V_OUT's level was first tried as a 2 uA behavioural source in a scratch copy of the netlist, before drawing it in transistors. At tt it traded the pass gate with the pull-down in a limit cycle from power-up, with V_OUT between 0.37 and 0.54 V, so it was not drawn.
+
+**Overshoot, a limit on the pass current.** The pull-down now stops at a pass current instead of a level of V_OUT. XSEN is a copy of the pass device on the same gate and source at 1/333 of its width. When its current outruns a short sink on the reference's gate, the node limit rises and XEN opens the foot of the pull-down stack. enable recovers on the 2.5 nA of a copy of the follower bias, in about a microsecond, so the pull-down does not chatter at the limit. A first version pulled pull_gate down from limit instead. With a 1/667 copy the overshoot fell to 82 mV at tt and 118 mV at ff_hot, and with a 1/200 copy to 1.3 and 11 mV, but at ss_cold limit rose only to about 0.53 V and could not hold pull_gate against the trip device (38 mV). With the foot device, a 1/200 copy stopped the pull-down before the pass device reached 20 uA at ss_cold, where the pass device nears dropout and the copy, at a full drain voltage, reads high, and the dip grew to 42 mV. The 1/333 copy keeps 30.8 mV there, against 34.3 mV with a 1/286 copy and 36.3 mV with 1/250, so the ss_cold dip is the side with the least margin. At zero load XSEN carries about 1 nA from V_LL (about 0.3 uA of pass current over 333), and the error node and the replica current at ff_hot do not move (10.835 nA at 1 uA, 10.834 before).
+
+Figures of commit 15ac0f8 at each corner. The block testbench column comes from `signoff sim benches/blocks/blocks.toml regulator_step --corner CORNER` (the same as `make block`), and its overshoot is taken above the level at 1 uA, as that testbench prints it. The worst of ten draws comes from `signoff sim signoff/yersub.toml replica --corner CORNER --samples 10`, and the phase margins from `signoff sim signoff/yersub.toml loop --corner CORNER`.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| step dip, block testbench | 33.9 mV | 30.8 mV | 34.4 mV | |
+| step overshoot, block testbench (before: 161, 49, 257) | 9.4 mV | 0.0 mV | 24.1 mV | |
+| release undershoot, block testbench | 0.57 mV | 0.81 mV | 1.52 mV | at most 20 mV |
+| bias and regulator from VIN at zero load, block testbench | 0.448 uW | 0.408 uW | 0.579 uW | |
+| step_overshoot, worst of ten draws | 23.2 mV | 15.3 mV | 37.0 mV | at most 40 mV |
+| step_dip, worst of ten draws | 39.0 mV | 35.6 mV | 39.5 mV | at most 40 mV |
+| replica_current, worst of ten draws | 1.40% | 4.59% | 5.59% | at most 6% |
+| replica_clearance, least of ten draws | 189.7 mV | 51.3 mV | 341.4 mV | at least 15 mV |
+| phase_margin, 1 and 20 uA | 81.4 deg | 82.0 deg | 80.8 deg | at least 45 deg |
+| phase_margin_zero_load | 80.2 deg | 80.7 deg | 80.3 deg | at least 45 deg |
+
+The overshoot at ff_hot leaves 3 mV in its worst draw. The same draw (sample 9) is the worst at every corner, which points to the mismatch of the limit's copy or its sink, though this was not traced further. The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 35.1 and 39.5 mV).
 
 ## Trim logic
 
