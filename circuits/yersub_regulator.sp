@@ -108,14 +108,14 @@ XMPD1 pull_s1 pull_gate pull_foot gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.043
 XEN pull_foot enable gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ short, for the stack's leakage
 
 * pull-down limit
-* The pull-down runs on after V_OUT turns, because the sense stack answers in about 100 ns, and it drove
-* the pass gate far below its level for 20 uA, so V_OUT overshot by up to 240 mV. XSEN copies the pass
-* device on the same gate and source, so it carries a fixed share of the pass current. Once that share
-* outruns the sink, limit rises and enable opens the pull-down's foot. The limit lies near 20 uA at tt,
-* above it at ff_hot and below it at ss_cold, where the pass device nears dropout and XSEN reads high.
+* The sense stack answers about 100 ns after V_OUT turns, so the pull-down alone drives the pass gate
+* well below its level for 20 uA and V_OUT overshoots. XSEN, a copy of the pass device on the same gate
+* and source, stops it. Once the copy outruns the sink, limit rises and XEN opens the stack's foot.
+* The limit lies near 20 uA at tt, above it at ff_hot and below it at ss_cold, where the pass device
+* nears dropout and XSEN, at a full drain voltage, reads high.
 * enable comes back on 2.5 nA in about a microsecond, so the pull-down does not chatter at the limit.
-XSEN limit pgate vll vll sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.522p ad=0.522p ps=4.47u pd=4.47u $ 1/333 of the pass device, about 1 nA at zero load
-XLS limit iref_reg gnd gnd sg13_lv_nmos w=1.2u l=4u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u $ short, so limit stays a small node
+XSEN limit pgate vll vll sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.45u pd=7.45u $ 1/167 of the pass device, about 2 nA at zero load
+XLS limit iref_reg gnd gnd sg13_lv_nmos w=2.4u l=4u ng=2 as=0.522p ad=0.522p ps=4.47u pd=4.47u $ short, so limit stays a small node
 XIVN enable limit gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XIVP enable follow_gate vin vin sg13_lv_pmos w=0.5u l=5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ copy of the follower bias, 2.5 nA, only while limit is high
 
