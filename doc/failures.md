@@ -94,24 +94,24 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Overshoot, a proportional pull-down and a fast pull-up.** With a pMOS diode on sense_high and a long nMOS diode on pull_gate, the pull-down current followed the shortfall of the sense stack's current instead of tripping. In the same shortened copy at ff_hot the dip was 91 mV with a 5 mV overshoot, and twice the gain gave 80 and 42 mV. The wider trip device then leaked into the pull-down through the diode, and the replica current at 1 uA rose from 10.83 to 11.71 nA. A fast pull-up that trips 20 mV above V_OUT's level was first tried as a 2 uA behavioural source in a scratch copy of the netlist, before drawing it in transistors. At tt it traded the pass gate with the pull-down in a limit cycle from power-up, with V_OUT between 0.37 and 0.54 V, so it was not drawn.
 
-**Overshoot, a limit on the pass current.** The pull-down now stops at a pass current instead of a level of V_OUT. XSEN is a copy of the pass device on the same gate and source at 1/333 of its width. When its current outruns a short sink on the reference's gate, the node limit rises and XEN opens the foot of the pull-down stack. enable recovers on the 2.5 nA of a copy of the follower bias, in about a microsecond, so the pull-down does not chatter at the limit. A first version pulled pull_gate down from limit instead. With a 1/667 copy the overshoot fell to 82 mV at tt and 118 mV at ff_hot, and with a 1/200 copy to 1.3 and 11 mV, but at ss_cold limit rose only to about 0.53 V and could not hold pull_gate against the trip device (38 mV). With the foot device, a 1/200 copy stopped the pull-down before the pass device reached 20 uA at ss_cold, where the pass device nears dropout and the copy, at a full drain voltage, reads high, and the dip grew to 42 mV. The 1/333 copy keeps 30.8 mV there, against 34.3 mV with a 1/286 copy and 36.3 mV with 1/250, so the ss_cold dip is the side with the least margin. At zero load XSEN carries about 1 nA from V_LL (about 0.3 uA of pass current over 333), and the error node and the replica current at ff_hot do not move (10.835 nA at 1 uA, 10.834 before).
+**Overshoot, a limit on the pass current.** The pull-down now stops at a pass current instead of a level of V_OUT. XSEN is a copy of the pass device on the same gate and source. When its current outruns a short sink on the reference's gate, the node limit rises and XEN opens the foot of the pull-down stack. enable recovers on the 2.5 nA of a copy of the follower bias, in about a microsecond, so the pull-down does not chatter at the limit. A first version pulled pull_gate down from limit instead. With a 1/667 copy the overshoot fell to 82 mV at tt and 118 mV at ff_hot, and with a 1/200 copy to 1.3 and 11 mV, but at ss_cold limit rose only to about 0.53 V and could not hold pull_gate against the trip device (38 mV). With the foot device, a 1/200 copy stopped the pull-down before the pass device reached 20 uA at ss_cold, where the pass device nears dropout and the copy, at a full drain voltage, reads high, and the dip grew to 42 mV. A 1/333 copy keeps 30.8 mV there, against 34.3 mV with a 1/286 copy and 36.3 mV with 1/250, so the ss_cold dip is the side with the least margin. With a 1/333 copy and a 1.2 by 4 um sink (commit 15ac0f8), ten draws of `signoff sim signoff/yersub.toml replica --corner CORNER --samples 10` met every row, with the overshoot at 23.2, 15.3 and 37.0 mV worst at tt, ss_cold and ff_hot. The same draw (sample 9) was the worst at every corner, which points to the mismatch of the copy or its sink, though this was not traced further. The copy and the sink are now twice as wide, which keeps the limit's level, halves the variance of its mismatch and charges limit faster. At zero load the copy carries about 2 nA from V_LL (about 0.3 uA of pass current over 167), and the error node does not move (10.835 nA at 1 uA at ff_hot in the block testbench, 10.834 before).
 
-Figures of commit 15ac0f8 at each corner. The block testbench column comes from `signoff sim benches/blocks/blocks.toml regulator_step --corner CORNER` (the same as `make block`), and its overshoot is taken above the level at 1 uA, as that testbench prints it. The worst of ten draws comes from `signoff sim signoff/yersub.toml replica --corner CORNER --samples 10`, and the phase margins from `signoff sim signoff/yersub.toml loop --corner CORNER`.
+Figures of commit 4a01de1 at each corner. The block testbench rows come from `signoff sim benches/blocks/blocks.toml regulator_step --corner CORNER` (the same as `make block`), and their overshoot is taken above the level at 1 uA, as that testbench prints it. The worst of ten draws comes from `signoff sim signoff/yersub.toml replica --corner CORNER --samples 10`, and the phase margins from `signoff sim signoff/yersub.toml loop --corner CORNER`.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | step dip, block testbench | 33.9 mV | 30.8 mV | 34.4 mV | |
-| step overshoot, block testbench (before: 161, 49, 257) | 9.4 mV | 0.0 mV | 24.1 mV | |
-| release undershoot, block testbench | 0.57 mV | 0.81 mV | 1.52 mV | at most 20 mV |
+| step overshoot, block testbench (161, 49 and 257 mV before) | 2.3 mV | 0.0 mV | 21.8 mV | |
+| release undershoot, block testbench | 0.57 mV | 0.81 mV | 1.53 mV | at most 20 mV |
 | bias and regulator from VIN at zero load, block testbench | 0.448 uW | 0.408 uW | 0.579 uW | |
-| step_overshoot, worst of ten draws | 23.2 mV | 15.3 mV | 37.0 mV | at most 40 mV |
-| step_dip, worst of ten draws | 39.0 mV | 35.6 mV | 39.5 mV | at most 40 mV |
-| replica_current, worst of ten draws | 1.40% | 4.59% | 5.59% | at most 6% |
-| replica_clearance, least of ten draws | 189.7 mV | 51.3 mV | 341.4 mV | at least 15 mV |
+| step_overshoot, worst of ten draws | 21.2 mV | 12.2 mV | 30.2 mV | at most 40 mV |
+| step_dip, worst of ten draws | 39.0 mV | 35.5 mV | 39.5 mV | at most 40 mV |
+| replica_current, worst of ten draws | 1.40% | 4.60% | 5.60% | at most 6% |
+| replica_clearance, least of ten draws | 189.6 mV | 51.2 mV | 341.3 mV | at least 15 mV |
 | phase_margin, 1 and 20 uA | 81.4 deg | 82.0 deg | 80.8 deg | at least 45 deg |
 | phase_margin_zero_load | 80.2 deg | 80.7 deg | 80.3 deg | at least 45 deg |
 
-The overshoot at ff_hot leaves 3 mV in its worst draw. The same draw (sample 9) is the worst at every corner, which points to the mismatch of the limit's copy or its sink, though this was not traced further. The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 35.1 and 39.5 mV).
+The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 35.1 and 39.5 mV), so step_dip keeps its small margin at tt and ff_hot.
 
 ## Trim logic
 
