@@ -78,8 +78,10 @@ covers it.
    * - R10
      - A 1 to 20 uA step in 1 us dips V_OUT by about 130 mV for 6 to 25 us.
      - medium
-     - See F6.
-     - ``replica.step_dip_mv`` per draw at every corner (row ``step_dip``).
+     - See F6. The fast pull-down stops once a copy of the pass device carries about 20 uA, so it no
+       longer leaves the pass gate low and V_OUT does not overshoot after the step.
+     - ``replica.step_dip_mv`` and ``replica.step_overshoot_mv`` per draw at every corner (rows
+       ``step_dip`` and ``step_overshoot``).
    * - R11
      - A circuit fault on the replica row reruns 30 runs and takes CI to about 40 minutes.
      - medium
