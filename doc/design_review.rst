@@ -102,8 +102,9 @@ covers it.
      - high
      - The clock's fast path is one starved stage a ring tap, then long-channel and plain gates, with the
        dead time taken from the ring itself, so no uncapped clock bench stops at ss_cold any more. The
-       harness caps the step at 1 ns (1.5 and 2 ns stopped), and whole-circuit time in CI is cut to about
-       2.8 ms. Still open: at 1 ns, startup and osc_trim at tt stopped in CI (at 180 and 222 us).
+       harness caps the step at 0.8 ns (2, 1.5 and 1 ns stopped), and whole-circuit time in CI is cut to
+       2.9 ms. Still open: in the CI run of 3ae52fd, startup and osc_trim at ff_hot stopped (at 45.0 and
+       209.9 us), and any change to the netlist moves which runs stop.
      - Every whole-circuit bench at tt, ss_cold and ff_hot in CI; the failed steps per osc edge of the clock
        block bench before and after (record of design failures); signoff/pending.
    * - F2

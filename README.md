@@ -44,46 +44,52 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
-From `bash .ci/run` in a fresh clone of commit 1a47fee with an empty HOME (103 minutes on 8 cores). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
+From `bash .ci/run` in a fresh clone of commit 3ae52fd with an empty HOME (102 minutes on 8 cores). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
 | vout_typical | at least 0.36 and at most 0.44 V | 0.3794 |  |  | mixed | met |
-| vll_typical | at least 0.54 and at most 0.66 V | 0.5902 |  |  | mixed | met |
-| headroom | at least 0 mV | 196.9 | 55.25 | 347.1 | mixed | met |
-| converter_efficiency | at least 65 % | 72.07 | 73.79 | 64.75 | mixed | fail |
-| vout_ripple | at most 10 mVpp | 1.08 | 0.7399 | 1.052 | mixed | met |
-| replica_current | at most 6 % | 1.385 | 4.562 | 5.573 | mixed | met |
-| oscillator_frequency | at least 0.92 and at most 1.08 MHz |  |  |  |  | error |
-| startup | at most 300 us | 28.92 | 36.81 | 24.36 | mixed | met |
+| vll_typical | at least 0.54 and at most 0.66 V | 0.5901 |  |  | mixed | met |
+| headroom | at least 0 mV |  |  |  |  | error |
+| converter_efficiency | at least 65 % | 72.89 | 75.08 | 66.44 | mixed | met |
+| vout_ripple | at most 10 mVpp | 1.088 | 0.7467 | 1.06 | mixed | met |
+| replica_current | at most 6 % | 1.4 | 4.602 | 5.597 | mixed | met |
+| oscillator_frequency | at least 0.92 and at most 1.08 MHz |  |  |  |  | open (pending) |
+| startup | at most 300 us |  |  |  |  | error |
 | phase_margin | at least 45 deg | 81.42 | 82.03 | 80.77 | mixed | met |
-| quiescent_power | at most 3 uW | 2.489 |  |  | mixed | met |
-| converter_efficiency_stretch | at least 80 % | 72.07 |  |  | mixed | stretch, missed or not measured |
-| total_efficiency | at least 60 % | 44.93 |  |  | mixed | stretch, missed or not measured |
-| model_agreement | at most 3 points | 1.166 |  |  | mixed | met |
+| quiescent_power | at most 3 uW | 2.375 |  |  | mixed | met |
+| converter_efficiency_stretch | at least 80 % | 72.89 |  |  | mixed | stretch, missed or not measured |
+| total_efficiency | at least 60 % | 45.03 |  |  | mixed | stretch, missed or not measured |
+| model_agreement | at most 3 points | 0.4466 |  |  | mixed | met |
 | logic_bench | at most 0 | 0 |  |  | no block | met |
 | logic_reset | at most 0 | 0 |  |  | no block | met |
 | flow_violations | at most 0 | 0 |  |  | no block | met |
-| flow_setup_slack | at least 0 ns | 330.3 |  |  | no block | met |
-| flow_hold_slack | at least 0 ns | 0.1 |  |  | no block | met |
-| clock_edges | at most 3 ns |  |  |  |  | error |
-| clock_dead_time | at least 30 ns |  |  |  |  | error |
-| phase_margin_zero_load | at least 45 deg | 80.15 | 80.66 | 80.26 | mixed | met |
-| replica_clearance | at least 15 mV | 189.7 | 51.06 | 341.4 | mixed | met |
-| step_dip | at most 40 mV | 38.91 | 35.13 | 39.49 | mixed | met |
-| startup_clearance | at least 15 mV | 196.9 | 55.25 | 347.1 | mixed | met |
+| flow_setup_slack | at least 0 ns | 330.4 |  |  | no block | met |
+| flow_hold_slack | at least 0 ns | 0.11 |  |  | no block | met |
+| clock_edges | at most 3 ns |  |  |  |  | open (pending) |
+| clock_dead_time | at least 30 ns |  |  |  |  | open (pending) |
+| phase_margin_zero_load | at least 45 deg | 80.15 | 80.67 | 80.27 | mixed | met |
+| replica_clearance | at least 15 mV | 189.6 | 51.19 | 341.3 | mixed | met |
+| step_dip | at most 40 mV | 38.97 | 35.55 | 39.53 | mixed | met |
+| step_overshoot | at most 40 mV | 21.2 | 12.17 | 30.21 | mixed | met |
+| startup_clearance | at least 15 mV |  |  |  |  | error |
 | zero_load_replica | at least 7.5 and at most 12.5 nA | 10.46 |  |  | mixed | met |
-| release_replica | at least 7.5 and at most 12.5 nA | 10.45 | 10.53 | 10.94 | mixed | met |
-| release_undershoot | at most 20 mV | 0.5158 | 0.2255 | 0.5866 | mixed | met |
-| model_trim_residual | at most 6 % | 1.102 | 1.105 | 1.135 | mixed | met |
+| release_replica | at least 7.5 and at most 12.5 nA |  |  |  |  | error |
+| release_undershoot | at most 20 mV |  |  |  |  | error |
+| model_trim_residual | at most 6 % | 1.105 | 1.101 | 1.137 | mixed | met |
 <!-- end of results -->
 
-Every whole-circuit run ended but osc_trim at ss_cold, which stopped in ngspice at 90.7 us at an osc edge,
-so the oscillator rows have no ss_cold figure in this run (it ran to its end at 1 ns in the CI run of
-37fb1f9, at 0.970 MHz). Converter efficiency misses its limit at ff_hot by 0.25 points. The efficiency at
-20 uA before the start-up bench's release was 81.1, 82.7 and 76.8% (tt, ss_cold, ff_hot). The model at tt,
-on block parameters made in the same run, gives 73.2% against 72.1% on transistors. signoff/pending lists
-every open row with its reason, and doc/datasheet.md has the same run in a datasheet's form.
+Two whole-circuit runs stopped in ngspice at an osc edge under the 0.8 ns step cap: startup at ff_hot at
+45.0 us and osc_trim at ff_hot at 209.9 us. signoff records no figure for a row that misses one corner, so
+the rows those two benches give are blank above, although tt and ss_cold ran to their end. startup read
+34.6 and 63.3 us to settle, 196.8 and 55.1 mV of clearance, 10.45 and 10.53 nA after the release and 0.52
+and 0.22 mV of release dip (tt, ss_cold). osc_trim read 0.986 and 1.009 MHz (codes 0111 and 0101), 1.99
+and 2.22 ns edges and 53.5 and 56.1 ns of dead time. The five start-up rows marked error were not yet in
+signoff/pending when the run started, so yersub ended SIGNOFF FAIL. They are now, so the same results give
+SIGNOFF OPEN. The efficiency at 20 uA before the start-up bench's release was 82.3 and 83.2% (tt, ss_cold).
+The model at tt, on block parameters made in the same run, gives 73.4% against 72.9% on transistors at
+the model's code. signoff/pending lists every open row with its reason, and doc/datasheet.md has the same
+run in a datasheet's form.
 
 Before trim, the replica current at code 1000 was off by 0.2 to 8.6% at tt, 1.0 to 10.6% at ss_cold and
 0.3 to 8.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
@@ -155,26 +161,28 @@ where the logic's clock gate is closed as after done). With no search to wait fo
 before the window at 75 to 100 us. `signoff sim signoff/yersub.toml model --corner tt` on commit 9604371
 read 72.73% on transistors at code 0111 against 73.23% from the model, 0.51 points, in 19 minutes.
 
-The table gives what the CI run of commit 1a47fee took, with eight runs sharing the machine. A
-whole-circuit microsecond cost 9.4 to 9.8 CPU-seconds under the 0.8 ns cap there (osc_trim, with no
-regulator, about 6).
+The table gives what the CI run of commit 3ae52fd took, with eight runs sharing the machine. A
+whole-circuit microsecond cost about 11 CPU-seconds under the 0.8 ns cap there, and the whole-circuit
+benches held 2.9 ms of transient in all.
 
 | bench | runs | simulated time each | CPU-minutes a run |
 |---|---|---|---|
-| steady | 3 | 250 us | 41 |
-| startup (with the release) | 3 | 350 us | 57 |
-| osc_trim | 3 | 235 us | 24 (the ss_cold run stopped at 90.7 us) |
-| quiescent | 1 | 250 us | 41 |
-| model (block parameters at tt, then the steady state) | 1 | 250 us | about 58 |
-| model_parameters (block runs) | 3, and 3 more for the planted fault | none of the whole circuit | 6 to 8 |
-| replica (bias and regulator) | 30 | 420 us | 2 to 2.7 |
+| steady | 3 | 250 us | 46 to 47 |
+| startup (with the release) | 3 | 350 us | 64 to 65 (the ff_hot run stopped at 45.0 us) |
+| osc_trim | 3 | 235 us | 28 (the ff_hot run stopped at 209.9 us) |
+| quiescent | 1 | 250 us | 40 |
+| model (block parameters at tt, then 100 us with the code held) | 1 | 100 us | 22 |
+| model_parameters (block runs) | 3, and 3 more for the planted fault | none of the whole circuit | 7 to 10 |
+| replica (bias and regulator) | 30 | 420 us | 2.4 to 3.4 |
 | loop (.op and .ac) | 9 | none | under 1 |
 | logic_flow (two threads) | 1 | none | about 3 |
 
-The run took 103 minutes of wall time, 91 of them in signoff's spec check, against the 30 aimed at and the
-60 required; it is listed in signoff/pending. The whole-circuit benches hold 3.3 ms of transient in all,
-and the longest run, startup, takes about an hour by itself, so the wall time cannot fall much below that
-without a faster simulation. Every bench has a `minutes` time-out of about three times its run in that CI.
+The run took 102 minutes of wall time, 88 of them in signoff's spec check and 13 in its planted faults,
+against the 30 aimed at and the 60 required. It is listed in signoff/pending. signoff starts the runs in
+the order of the rows, so quiescent started 46 minutes in, behind the replica draws, and ended the spec
+check at 87 minutes. The longest run, startup, takes over an hour by itself, so the wall time cannot fall
+much below that without a faster simulation. Every bench has a `minutes` time-out of at least three
+times its run in that CI.
 
 ## Trim logic
 

@@ -164,3 +164,5 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 **osc_trim at ff_hot stopped after the new clock load.** With osc loaded by the clock gate alone, `signoff sim signoff/yersub.toml osc_trim` on commit 9604371 ran to its end at tt (0.986 MHz, code 0111) and at ss_cold (1.009 MHz, code 0101), where the CI run of 1a47fee had stopped, but stopped at ff_hot at 209.9 us, at an osc edge. Every change to the netlist moves which run stops, so the stop stays a lottery at each edge.
 
+**Start-up at ff_hot stopped in CI.** In the CI run of commit 3ae52fd, the first with the pull-down limit in the regulator and the new osc load, startup at ff_hot stopped at 45.0 us with "Timestep too small", with osc falling through 0.9 V at the last time points written, so at an osc edge like every stop before. osc_trim at ff_hot stopped at 209.9 us, as in `signoff sim` on commit 9604371, and the nine other whole-circuit runs (steady, startup, osc_trim, quiescent and the model bench's) ran to their end. The rows that startup gives at ff_hot have no figure there.
+
