@@ -94,8 +94,9 @@ block: build
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 # The shortest bench of each block at the crossings, outside CI; the table goes into doc/crossings.md
+CROSSINGS_CORES ?= 8
 crossings: build
-	status=0; $(SIGNOFF) run crossings/yersub_crossings.toml || status=$$?; \
+	status=0; $(SIGNOFF) run -j $(CROSSINGS_CORES) crossings/yersub_crossings.toml || status=$$?; \
 	$(PYTHON) scripts/results_table.py crossings/yersub_crossings.toml build/signoff/yersub_crossings \
 	  "From \`make crossings\` at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)." doc/crossings.md; exit $$status
 
