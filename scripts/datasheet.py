@@ -5,6 +5,7 @@ Usage: python3 scripts/datasheet.py RUN_FOLDER "run name" SWEEPS_JSON DOCUMENT
 
 import csv
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -48,6 +49,30 @@ def read_values(run_folder):
     return found
 
 
+def printed_values(run_folder, rows, values, status):
+    """signoff keeps no figure of a row whose run stopped at one corner, so for such a row the figures of
+    the corners that ran are read from their post script's output. Returns {row: [corners read so]}."""
+    read = {}
+    for row in rows:
+        if status.get(row["name"], {}).get("status") != "error":
+            continue
+        bench, _, name = row.get("figure", "").partition(".")
+        for corner in row.get("corners", CORNERS):
+            log = Path(run_folder) / "spec" / bench / corner / "post.log"
+            if values.get(row["name"], {}).get(corner) or not log.is_file():
+                continue
+            found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text())
+            if len(found) != 1:
+                raise DatasheetError(f"{log}: {name} is printed {len(found)} times, not once")
+            try:
+                value = float(found[0])
+            except ValueError:
+                raise DatasheetError(f"{log}: {name} = {found[0]} is not a number") from None
+            values.setdefault(row["name"], {})[corner] = [value]
+            read.setdefault(row["name"], []).append(corner)
+    return read
+
+
 def read_status(run_folder):
     path = Path(run_folder) / "report.json"
     if not path.is_file():
@@ -71,7 +96,7 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def electrical_table(rows, values, status):
+def electrical_table(rows, values, status, printed=None):
     lines = ["| parameter | row | min | typ | max | unit | limit | simulated on | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -89,6 +114,8 @@ def electrical_table(rows, values, status):
             state = "no figure" + (", open" if item.get("pending") else "")
         elif len(corners) < len(row.get("corners", CORNERS)):
             state += f" (figures at {', '.join(corners)} only)"
+        if (printed or {}).get(row["name"]):
+            state += f", {' and '.join(printed[row['name']])} read from the bench's post script"
         netlist = "model against transistors" if row["name"] == "model_agreement" else LOGIC_ROWS.get(row["name"], NETLIST)
         about = row.get("about", row["name"]).split(" (design review")[0]
         lines.append(f"| {about} | {row['name']} | {number(low)} | {number(typical)} | {number(high)} | "
@@ -191,6 +218,7 @@ def main():
     locked = [row for row in results_table.entries_of(ROOT / "signoff" / "yersub.limits.toml", "spec")]
     locked_names = {row["name"] for row in locked}
     shown = locked + [row for row in rows if row["name"] in MAIN_OWN_ROWS and row["name"] not in locked_names]
+    printed = printed_values(run_folder, rows, values, status)
 
     startup_corners = startup_plot(run_folder, run_name, values, plot_folder / "startup.png")
     loop_curves = loop_plot(run_folder, run_name, plot_folder / "loop.png")
@@ -225,7 +253,7 @@ def main():
         "70 C). Min and max are taken over the three corners, their loads and mismatch draws, and typ is the tt "
         "figure. A row with figures at fewer corners than it names lost a run, and signoff/pending says why.",
         "",
-        electrical_table(shown, values, status),
+        electrical_table(shown, values, status, printed),
         "",
         "## Curves",
         "",

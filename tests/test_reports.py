@@ -50,6 +50,27 @@ def test_electrical_table_names_missing_corners():
     assert "figures at ss_cold, ff_hot only" in line
 
 
+def test_figures_of_a_stopped_row_from_the_post_script(tmp_path):
+    row = {"name": "startup", "figure": "startup.settle_us", "max": 300, "unit": "us"}
+    for corner, text in (("tt", "settle_us = 34.6\nclearance_mv = 196.8\n"), ("ss_cold", "settle_us = 63.3\n")):
+        (tmp_path / "spec" / "startup" / corner).mkdir(parents=True)
+        (tmp_path / "spec" / "startup" / corner / "post.log").write_text(text)
+    values = {}
+    printed = datasheet.printed_values(tmp_path, [row], values, {"startup": {"status": "error"}})
+    assert values == {"startup": {"tt": [34.6], "ss_cold": [63.3]}}
+    assert printed == {"startup": ["tt", "ss_cold"]}
+    line = datasheet.electrical_table([row], values, {"startup": {"status": "error"}}, printed).splitlines()[-1]
+    assert "| 34.6 | 34.6 | 63.3 |" in line
+    assert "tt and ss_cold read from the bench's post script" in line
+    # a row that signoff judged keeps its own figures only
+    kept = {}
+    assert datasheet.printed_values(tmp_path, [row], kept, {"startup": {"status": "pass"}}) == {}
+    assert kept == {}
+    (tmp_path / "spec" / "startup" / "tt" / "post.log").write_text("settle_us = fast\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed_values(tmp_path, [row], {}, {"startup": {"status": "error"}})
+
+
 def test_model_comparison():
     result = model_bench.comparison(73.1, 72.5)
     assert result["efficiency_error_pts"] == pytest.approx(0.6)
