@@ -14,22 +14,24 @@ every configuration there whole.
 fix or a line in signoff/pending.
 
 <!-- results: written by scripts/results_table.py -->
-From `make crossings` at commit 23fb6a1, 2026-12-22. Each figure is the worst over the corner's loads and mismatch draws.
+From `make crossings` at commit d1fe1bb, 2026-12-23. Each figure is the worst over the corner's loads and mismatch draws.
 
 | row | limit | ss_cold_bcs | ff_hot_low | ff_cold_high | netlist | status |
 |---|---|---|---|---|---|---|
-| oscillator_frequency | at least 0.92 and at most 1.08 MHz | 1.019 | 1.01 | 0.9903 | mixed | met |
-| clock_edges | at most 3 ns | 2.268 | 2.292 | 1.886 | mixed | met |
-| clock_dead_time | at least 30 ns | 55.41 | 42.53 | 44.69 | mixed | met |
-| startup | at most 300 us | 35.95 | 24.8 | 25.44 | mixed | met |
-| startup_clearance | at least 15 mV | 53.81 | 246.1 | 285.3 | mixed | met |
-| release_undershoot | at most 20 mV |  |  |  |  | fail |
-| phase_margin | at least 45 deg | 82.3 | 81.06 | 80.94 | mixed | met |
-| replica_current | at most 6 % | 3.052 | 4.997 | 1.694 | mixed | met |
+| oscillator_frequency | at least 0.92 and at most 1.08 MHz |  |  |  |  | error |
+| clock_edges | at most 3 ns |  |  |  |  | error |
+| clock_dead_time | at least 30 ns |  |  |  |  | error |
+| startup | at most 300 us | 58.93 | 22.39 | 21.19 | mixed | met |
+| startup_clearance | at least 15 mV | 52.88 | 245.9 | 286 | mixed | met |
+| release_undershoot | at most 20 mV | 0.2679 | 0.5422 | 0.6712 | mixed | met |
+| phase_margin | at least 45 deg | 80.61 | 80.39 | 79.72 | mixed | met |
+| replica_current | at most 6 % | 3.386 | 3.374 | 2.568 | mixed | met |
+| step_dip | at most 40 mV | 32.81 | 36.7 | 30.83 | mixed | met |
+| step_overshoot | at most 40 mV | 0.7391 | 8.996 | 13.46 | mixed | met |
 <!-- end of results -->
 
-The release_undershoot row failed only because signoff took its sub-millivolt figures for a missing unit
-prefix; the same run printed 0.12, 0.40 and 0.41 mV at ss_cold_bcs, ff_hot_low and ff_cold_high, and the
-startup bench now declares the figure as printed. Every run of that crossing run ended without a stop. The
-step dip of the replica bench, not a row here, read 33.0 to 47.0, 33.5 to 50.0 and 27.6 to 44.1 mV over the
-three draws, against the 40 mV of the project's row, which signoff/pending lists.
+osc_trim at ff_cold_high stopped in ngspice at 215.2 us, at an osc edge under the 0.8 ns step cap, so
+signoff records no oscillator figure at any crossing (simulation_stops in signoff/pending). The other two
+osc_trim runs ended: 1.009 MHz, 2.24 ns edges and 56.0 ns of dead time at ss_cold_bcs, and 0.974 MHz,
+2.33 ns and 44.0 ns at ff_hot_low, both at code 0101. Every other run of this crossing run ended, and every
+row with figures is met.
