@@ -96,14 +96,6 @@ def noise_rms(frequency, density, band):
     return float(math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
 
 
-def whole_periods(time, osc, level, start, stop, least=3):
-    """First and last rising edge of osc inside the window, and the periods between them."""
-    edges = [edge for edge in waveform.crossings(time, osc, level) if start <= edge <= stop]
-    if len(edges) < least:
-        raise waveform.MeasureError(f"fewer than {least} osc edges between {start * 1e6:g} and {stop * 1e6:g} us")
-    return edges[0], edges[-1], len(edges) - 1
-
-
 def started(time, osc, level, start):
     """Refuse a run whose oscillator started less than STARTED_BEFORE ahead of its first window."""
     edges = waveform.crossings(time, osc, level)
@@ -120,7 +112,7 @@ def clock_figures(table, vdd):
         raise waveform.MeasureError(f"the clock run ends at {time[-1] * 1e6:.1f} us, before {(SETTLE + WINDOW) * 1e6:.0f} us")
     level = vdd / 2
     started(time, table["v(osc)"], level, SETTLE)
-    first, last, periods = whole_periods(time, table["v(osc)"], level, SETTLE, SETTLE + WINDOW)
+    first, last, periods = waveform.whole_periods(time, table["v(osc)"], level, SETTLE, SETTLE + WINDOW)
     span = last - first
     return {
         "freq_hz": periods / span,
@@ -145,7 +137,7 @@ def code_frequencies(table, vdd, reference):
     frequencies = []
     for code in range(16):
         start = SWEEP + code * CODE_WINDOW
-        first, last, periods = whole_periods(time, table["v(osc)"], vdd / 2, start + CODE_SETTLE, start + CODE_WINDOW, least=2)
+        first, last, periods = waveform.whole_periods(time, table["v(osc)"], vdd / 2, start + CODE_SETTLE, start + CODE_WINDOW, least=2)
         frequencies.append(periods / (last - first))
     if abs(frequencies[8] / reference - 1) > SWEEP_AGREEMENT:
         raise waveform.MeasureError(f"code 1000 runs at {frequencies[8]:.4g} Hz in the sweep and {reference:.4g} Hz "

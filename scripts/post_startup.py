@@ -27,16 +27,6 @@ def release_time(time, load):
     return float(falls[-1])
 
 
-def whole_periods(time, osc, start, stop):
-    """First and last rising edge of osc inside [start, stop]. The stage takes most of its charge at the
-    edges, so energy read over a window cut mid-period counts one edge more or less."""
-    level = 0.5 * float(np.max(osc)) if len(osc) else 0.0
-    edges = [edge for edge in waveform.crossings(time, osc, level) if start <= edge <= stop] if level > 0 else []
-    if len(edges) < 3:
-        raise waveform.MeasureError(f"fewer than three osc edges between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
-    return float(edges[0]), float(edges[-1])
-
-
 def figures(table):
     time, vll, vout = table["time"], table["v(vll)"], table["v(vout)"]
     load, replica = table["i(vload)"], table["i(vreplica)"]
@@ -52,7 +42,8 @@ def figures(table):
     clearance = float((vll[inside] - vout[inside]).min())
 
     input_energy, converter_energy = table["v(input_energy)"], table["v(converter_energy)"]
-    window = whole_periods(time, table["v(osc)"], end - EFFICIENCY_SPAN, end)
+    osc = table["v(osc)"]
+    window = waveform.whole_periods(time, osc, 0.5 * float(np.max(osc)), end - EFFICIENCY_SPAN, end)[:2]
     taken = waveform.mean_power(time, input_energy, *window)
     if taken <= 0:
         raise waveform.MeasureError("the input energy does not rise before the release")

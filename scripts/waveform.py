@@ -75,6 +75,16 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def whole_periods(time, osc, level, start, stop, least=3):
+    """First and last rising edge of osc inside the window, and the periods between them. The power stage
+    takes most of its charge at the edges, so energy read over a window cut mid-period counts one edge more
+    or less."""
+    edges = [edge for edge in crossings(time, osc, level) if start <= edge <= stop]
+    if len(edges) < least:
+        raise MeasureError(f"fewer than {least} osc edges between {start * 1e6:g} and {stop * 1e6:g} us")
+    return float(edges[0]), float(edges[-1]), len(edges) - 1
+
+
 def frequency(time, values, level, start, stop):
     """Mean frequency from the rising crossings inside [start, stop]."""
     edges = [edge for edge in crossings(time, values, level) if start <= edge <= stop]

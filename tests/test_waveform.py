@@ -141,3 +141,14 @@ def test_mean_power_from_energy():
     assert waveform.mean_power(time, energy, 6e-6, 9e-6) == pytest.approx(3e-6, rel=1e-6)
     with pytest.raises(MeasureError):
         waveform.mean_power(time, energy, 6e-6, 12e-6)
+
+
+def test_whole_periods_of_a_square_wave():
+    time = np.arange(0, 20e-6, 1e-9)
+    osc = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.2)
+    first, last, periods = waveform.whole_periods(time, osc, 0.6, 2.2e-6, 9.9e-6)
+    assert first == pytest.approx(2.5e-6, abs=2e-9)
+    assert last == pytest.approx(9.5e-6, abs=2e-9)
+    assert periods == 7
+    with pytest.raises(MeasureError):
+        waveform.whole_periods(time, np.zeros_like(time), 0.6, 2.2e-6, 9.9e-6)
