@@ -3,7 +3,8 @@
 // keep a trial bit when the count is 62 or fewer. After a code change the next window opens on the
 // other edge of clk_ref, half a period later, so every window holds edges of one code only and the
 // bias has settled. The search waits for one window with at least 16 edges (the partial window after
-// reset counts), repeats any step whose window was short, and gates its own clock off at done.
+// reset counts), repeats any step whose window was short, and gates its own clock off at done. done rises
+// one gated clock after the last code write, so the always-on latches that close on it never race a bit.
 `timescale 1ns / 1ps
 
 module osc_trim #(
@@ -17,7 +18,7 @@ module osc_trim #(
     output logic       done
 );
 
-    typedef enum logic [1:0] {GUARD, STEP, FINISHED} state_t;
+    typedef enum logic [1:0] {GUARD, STEP, CLOSING, FINISHED} state_t;
 
     logic       reset_sync_1, reset_sync_n;
     logic       gated_clock;
@@ -109,6 +110,9 @@ module osc_trim #(
             code      <= 4'b1000;
             done      <= 1'b0;
             on_fall   <= 1'b0;
+        end else if (state == CLOSING) begin
+            state <= FINISHED;
+            done  <= 1'b1;
         end else if (evaluate && counted) begin
             case (state)
                 GUARD:
@@ -118,8 +122,7 @@ module osc_trim #(
                     if (edges > 8'(KEEP_MAX)) code[bit_index] <= 1'b0;
 
                     if (bit_index == 2'd0) begin
-                        state <= FINISHED;
-                        done  <= 1'b1;
+                        state <= CLOSING;
                     end else begin
                         bit_index              <= bit_index - 2'd1;
                         code[bit_index - 2'd1] <= 1'b1;

@@ -20,6 +20,24 @@ module osc_trim_bench;
 
     osc_trim dut (.clk_ref, .rst_n, .osc, .code, .done);
 
+    // The always-on latches close on done, so the code must not move on the edge that raises done or
+    // at any time while done is high. Checked a picosecond after the edge to avoid a race with the
+    // code's own update in the same time step.
+    realtime code_changed = -1.0;
+    realtime done_rose    = -1.0;
+    integer  late_changes = 0;
+
+    always @(code) begin
+        code_changed = $realtime;
+        if (rst_n === 1'b1 && done === 1'b1) late_changes++;
+    end
+
+    always @(posedge done) begin
+        done_rose = $realtime;
+        #0.001;
+        if (code_changed >= done_rose) late_changes++;
+    end
+
     function automatic real edges_at(input int value);
         return edges_at_8 * (13.0 + value) / 21.0;
     endfunction
@@ -136,6 +154,14 @@ module osc_trim_bench;
         // the code holds once done, over many more reference periods
         #(20 * REF_PERIOD_NS);
         check("code holds after done", 4'(expected_code()), 1'b1);
+
+        cases++;
+        if (late_changes != 0) begin
+            failures++;
+            $display("FAIL code steady from the edge that raises done: %0d late code changes", late_changes);
+        end else begin
+            $display("pass code steady from the edge that raises done");
+        end
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
