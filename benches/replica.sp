@@ -3,12 +3,13 @@ Replica current after the reference trim, bias and regulator on transistors
 * The script sets the timing below; one run holds one mismatch draw through the trim and the corner check.
 .include $SIGNOFF_HEADER
 .param supply={vtrim} reg_code=8
-.param iload=1u load_later=1u load_change=1
-.param settle=100u recovery=60u average=10u step_at=100u stop=200u block_step=10n trim_base=40 temp_corner=27
+.param iload=1u load_later=1u load_change=1 load_release=1
+.param settle=100u recovery=60u average=10u step_at=100u release_at=200u stop=300u block_step=10n trim_base=40 temp_corner=27
 .csparam settle={settle}
 .csparam recovery={recovery}
 .csparam average={average}
 .csparam step_at={step_at}
+.csparam release_at={release_at}
 .csparam stop={stop}
 .csparam block_step={block_step}
 .csparam trim_base={trim_base}
@@ -40,7 +41,7 @@ rosc_trim0 osc_trim_0 0 1k
 xbias vin 0 iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 vp vn iref_reg yersub_bias
 xregulator vin 0 vll vout vout iref_reg reg_trim_3 reg_trim_2 reg_trim_1 reg_trim_0 mon yersub_regulator
 vreplica mon 0 0
-xload vout 0 load_domain current={iload} later={load_later} change={load_change}
+xload vout 0 load_domain current={iload} later={load_later} change={load_change} release={load_release}
 
 .control
 * trim at ttrim and vtrim, 1 uA, code 1000
@@ -106,12 +107,13 @@ end
 echo "trim_best $&best"
 echo "trim_time $&window_end"
 
-* the corner with the chosen code: 1 uA, then 20 uA with a 1 us edge
+* the corner with the chosen code: 1 uA, then 20 uA with a 1 us edge, then a release to zero
 delete all
 alterparam supply = $&corner_supply
 alterparam reg_code = $&best
 alterparam load_later = 20u
 alterparam load_change = $&step_at
+alterparam load_release = $&release_at
 reset
 option temp=$&corner_temp
 save v(vout) v(vll) i(vreplica)

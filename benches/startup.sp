@@ -1,8 +1,8 @@
-Yersub start-up from a 10 us VIN ramp at 20 uA, then a release to zero load
+Yersub start-up from a 10 us VIN ramp at 20 uA
 
-* timing: the trim search ends near 213 us, the load is released at 250 us and the run ends 100 us later
-.param iload=20u load_later=0 load_change=250u supply={vdd} reg_code=8
-.param stop=350u
+* timing: the trim search ends near 214 us, and the run ends once the last window after it is read
+.param iload=20u load_later={iload} load_change=1 supply={vdd} reg_code=8
+.param stop=250u
 .csparam stop={stop}
 
 .include benches/lib/whole.sp
@@ -10,10 +10,10 @@ Yersub start-up from a 10 us VIN ramp at 20 uA, then a release to zero load
 .csparam step_cap={step_cap}
 
 .control
-save v(vll) v(vout) v(osc) i(vload) i(vreplica) v(input_energy) v(converter_energy)
+save v(vll) v(vout) v(osc) v(input_energy) v(converter_energy)
 tran 20n $&stop 0 $&step_cap
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vll) v(vout) v(osc) i(vload) i(vreplica) v(input_energy) v(converter_energy)
+wrdata startup.txt v(vll) v(vout) v(osc) v(input_energy) v(converter_energy)
 .endc
 .end

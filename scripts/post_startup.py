@@ -1,4 +1,4 @@
-"""Start-up figures at 20 uA (V_OUT settling to 5% of final, V_LL's clearance over V_OUT), then a release to zero."""
+"""Start-up figures at 20 uA: V_OUT settling to 5% of final, V_LL's clearance over V_OUT and the efficiency."""
 
 import os
 from pathlib import Path
@@ -10,35 +10,21 @@ import waveform
 SETTLE_BAND = 0.05
 FINAL_SPAN = 20e-6
 CLEARANCE_SPAN = 50e-6
-RELEASE_SPAN = 10e-6
 EFFICIENCY_SPAN = 25e-6
-
-
-def release_time(time, load):
-    """Time at which the load current last falls through half its usual level.
-
-    The ammeter also carries the 100 pF decoupling's charging current, which spikes at power-up, so the
-    level is taken as the 90th percentile of the samples rather than the peak.
-    """
-    level = float(np.percentile(load, 90)) if len(load) else 0.0
-    falls = waveform.crossings(time, load, level / 2, rising=False) if level > 0 else []
-    if not len(falls):
-        raise waveform.MeasureError("the load is never released")
-    return float(falls[-1])
+SHORTEST_RUN = 200e-6   # the trim search takes about 213 us, and a run must read its final value after it
 
 
 def figures(table):
+    """The run ends once the last window after the trim search is read; the release after a 20 uA load is
+    judged on the replica bench."""
     time, vll, vout = table["time"], table["v(vll)"], table["v(vout)"]
-    load, replica = table["i(vload)"], table["i(vreplica)"]
-    released = release_time(time, load)
-    before = time <= released - 1e-6
-    if time[before][-1] - time[0] < CLEARANCE_SPAN:
-        raise waveform.MeasureError(f"the load is released at {released * 1e6:.1f} us, before start-up can be judged")
+    end = time[-1]
+    if end - time[0] < SHORTEST_RUN:
+        raise waveform.MeasureError(f"the run ends at {end * 1e6:.1f} us, before start-up can be judged")
 
-    end = time[before][-1]
     final = waveform.average(time, vout, end - FINAL_SPAN, end)
-    settle = waveform.settle_time(time[before], vout[before], final, SETTLE_BAND, 0.0)
-    inside = before & (time >= end - CLEARANCE_SPAN)
+    settle = waveform.settle_time(time, vout, final, SETTLE_BAND, 0.0)
+    inside = time >= end - CLEARANCE_SPAN
     clearance = float((vll[inside] - vout[inside]).min())
 
     input_energy, converter_energy = table["v(input_energy)"], table["v(converter_energy)"]
@@ -46,21 +32,12 @@ def figures(table):
     window = waveform.whole_periods(time, osc, 0.5 * float(np.max(osc)), end - EFFICIENCY_SPAN, end)[:2]
     taken = waveform.mean_power(time, input_energy, *window)
     if taken <= 0:
-        raise waveform.MeasureError("the input energy does not rise before the release")
+        raise waveform.MeasureError("the input energy does not rise at the end of the run")
     converter = 100 * waveform.mean_power(time, converter_energy, *window) / taken
-
-    stop = time[-1]
-    if stop - released < 5 * RELEASE_SPAN:
-        raise waveform.MeasureError("the run ends too soon after the release")
-    after = time > released
-    settled = waveform.average(time, vout, stop - RELEASE_SPAN, stop)
     return {
         "settle_us": settle * 1e6,
         "clearance_mv": clearance * 1e3,
         "final_vout_v": final,
-        "release_undershoot_mv": (settled - float(vout[after].min())) * 1e3,
-        "release_replica_na": waveform.average(time, replica, stop - RELEASE_SPAN, stop) * 1e9,
-        "release_us": released * 1e6,
         "converter_20u_pct": converter,
     }
 

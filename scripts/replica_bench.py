@@ -10,6 +10,8 @@ import re
 import resource
 from pathlib import Path
 
+import numpy as np
+
 import spicerun
 import waveform
 
@@ -19,11 +21,12 @@ SETTLE = 100e-6       # power-up to the first reading, twice the 54 us measured 
 RECOVERY = 60e-6      # from a code switch to its reading, over twice the recovery measured at ss_cold
 AVERAGE = 10e-6
 STEP_AT = 100e-6
-STOP = 200e-6
+RELEASE_AT = 200e-6   # 20 uA to zero
+STOP = 300e-6         # the release figures are read 100 us after it, as the start-up's were
 CLEARANCE_SPAN = 40e-6
-SETTLED_SPAN = 10e-6  # V_OUT's level at 20 uA, at the end of the corner run
-OVERSHOOT_FROM = STEP_AT
-OVERSHOOT_TO = STOP - SETTLED_SPAN
+SETTLED_SPAN = 10e-6  # V_OUT's level at 20 uA just before the release, and at zero load at the end
+OVERSHOOT_FROM = STEP_AT + 1e-6   # the end of the step's 1 us edge, so the level before it is never read as overshoot
+OVERSHOOT_TO = RELEASE_AT - SETTLED_SPAN
 STEP_CAP = 10e-9
 
 READING = re.compile(r"(?m)^trim_read (\d+) (\S+) (\S+)\s*$")
@@ -62,24 +65,43 @@ def trim_search(log):
 
 def step_overshoot(time, vout):
     """V_OUT's highest point after the load step above its settled level at 20 uA, in volts."""
-    settled = waveform.average(time, vout, STOP - SETTLED_SPAN, STOP)
+    settled = waveform.average(time, vout, RELEASE_AT - SETTLED_SPAN, RELEASE_AT)
     return waveform.maximum(time, vout, OVERSHOOT_FROM, OVERSHOOT_TO) - settled
 
 
+def release(time, vout, replica):
+    """V_OUT's dip below and rise above its final level after the release to zero, in volts, and the
+    replica current at the end of the run, in amperes."""
+    final = waveform.average(time, vout, STOP - SETTLED_SPAN, STOP)
+    after = time > RELEASE_AT
+    if not after.any():
+        raise waveform.MeasureError("the corner run ends before the release")
+    return {
+        "undershoot": final - float(vout[after].min()),
+        "overshoot": float(vout[after].max()) - final,
+        "replica": waveform.average(time, replica, STOP - AVERAGE, STOP),
+    }
+
+
 def figures(readings, best, table):
-    """Trimmed and untrimmed errors, clearance, step dip and overshoot from the search and the corner transient."""
+    """Trimmed and untrimmed errors, clearance, step dip and overshoot, and the release's figures, from the
+    search and the corner transient."""
     missing = [name for name in ("time", "v(vout)", "v(vll)", "i(vreplica)") if name not in table]
     if missing:
         raise waveform.MeasureError(f"the corner run wrote no {', '.join(missing)}")
     time, vout, vll, replica = table["time"], table["v(vout)"], table["v(vll)"], table["i(vreplica)"]
+    if not all(np.all(np.isfinite(values)) for values in (time, vout, vll, replica)):
+        raise waveform.MeasureError("the corner run wrote a value that is not finite")
     stop = time[-1]
     if stop < STOP * 0.999:
         raise waveform.MeasureError(f"the corner run ends at {stop * 1e6:.1f} us, before {STOP * 1e6:.0f} us")
     light = waveform.average(time, replica, STEP_AT - AVERAGE, STEP_AT)
-    heavy = waveform.average(time, replica, STOP - AVERAGE, STOP)
+    heavy = waveform.average(time, replica, RELEASE_AT - AVERAGE, RELEASE_AT)
     errors = [abs(current / TARGET - 1) * 100 for current in (light, heavy)]
     before = waveform.average(time, vout, STEP_AT - AVERAGE, STEP_AT)
-    loaded = time >= STOP - CLEARANCE_SPAN
+    loaded = (time >= RELEASE_AT - CLEARANCE_SPAN) & (time <= RELEASE_AT)
+    stepped = (time > STEP_AT) & (time <= RELEASE_AT)
+    released = release(time, vout, replica)
     return {
         "error_pct": waveform.worst(errors),
         "untrimmed_error_pct": abs(readings[0][1] / TARGET - 1) * 100,
@@ -88,14 +110,18 @@ def figures(readings, best, table):
         "replica_heavy_na": heavy * 1e9,
         "vout_light_v": before,
         "clearance_mv": float((vll[loaded] - vout[loaded]).min()) * 1e3,
-        "step_dip_mv": (before - float(vout[time > STEP_AT].min())) * 1e3,
+        "step_dip_mv": (before - float(vout[stepped].min())) * 1e3,
         "step_overshoot_mv": step_overshoot(time, vout) * 1e3,
+        "release_undershoot_mv": released["undershoot"] * 1e3,
+        "release_overshoot_mv": released["overshoot"] * 1e3,
+        "release_replica_na": released["replica"] * 1e9,
     }
 
 
 def main():
     folder = Path(spicerun.environment("dir"))
-    timing = {"settle": SETTLE, "recovery": RECOVERY, "average": AVERAGE, "step_at": STEP_AT, "stop": STOP,
+    timing = {"settle": SETTLE, "recovery": RECOVERY, "average": AVERAGE, "step_at": STEP_AT,
+              "release_at": RELEASE_AT, "stop": STOP,
               "step_cap": STEP_CAP, "trim_base": TRIM_BASE, "temp_corner": spicerun.environment("temp")}
     deck = spicerun.deck("benches/replica.sp", {name: f"{value:g}" if isinstance(value, float) else value
                                                  for name, value in timing.items()})

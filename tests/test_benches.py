@@ -16,21 +16,16 @@ import waveform  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 
-def startup_table(vout, vll=None, release_at=250e-6, stop=350e-6, undershoot=0.0):
-    time = np.linspace(0, stop, 35001)
-    load = np.where(time < release_at, 20e-6 * np.clip(time / 10e-6, 0, 1), 0.0)
-    load[(time > 15e-6) & (time < 17e-6)] = 80e-6
+def startup_table(vout, vll=None, stop=250e-6):
+    time = np.linspace(0, stop, 25001)
     vout = np.array(vout(time), float)
-    dip = (time > release_at) & (time < release_at + 5e-6)
-    vout[dip] -= undershoot
-    replica = np.where(time < release_at, 10e-9, 9.5e-9)
     vll = np.full_like(time, 0.58) if vll is None else vll(time)
     # osc at 0.97 MHz; 10 pJ taken from vin at the middle of each period and 7 uW into the regulator, so a
     # window of whole periods reads exactly 70 %
     period = 1 / 0.97e6
     osc = np.where((time % period) < period / 2, 1.2, 0.0)
     steps = np.floor(time / period + 0.5)
-    return {"time": time, "v(vll)": vll, "v(vout)": vout, "v(osc)": osc, "i(vload)": load, "i(vreplica)": replica,
+    return {"time": time, "v(vll)": vll, "v(vout)": vout, "v(osc)": osc,
             "v(input_energy)": 10e-12 * steps, "v(converter_energy)": 7e-12 * time / period}
 
 
@@ -38,15 +33,24 @@ def test_startup_figures():
     def rise(time):
         return 0.4 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 30e-6))
 
-    result = post_startup.figures(startup_table(rise, undershoot=0.012))
+    result = post_startup.figures(startup_table(rise))
     assert result["converter_20u_pct"] == pytest.approx(70, rel=1e-3)
     assert result["settle_us"] == pytest.approx(20 + 30 * math.log(20), rel=0.01)
     assert result["clearance_mv"] == pytest.approx(180, abs=0.5)
-    assert result["release_us"] == pytest.approx(250, abs=0.1)
-    assert result["release_undershoot_mv"] == pytest.approx(12, abs=0.3)
-    assert result["release_replica_na"] == pytest.approx(9.5, rel=1e-3)
+    assert result["final_vout_v"] == pytest.approx(0.4, abs=1e-3)
     result = post_startup.figures(startup_table(rise, vll=lambda time: rise(time) - 0.01))
     assert result["clearance_mv"] == pytest.approx(-10, abs=0.1)
+
+
+def test_startup_clearance_is_read_at_the_end():
+    # V_LL below V_OUT early in the start-up is no loss of clearance, and late in the run it is
+    def rise(time):
+        return 0.4 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 30e-6))
+
+    early = post_startup.figures(startup_table(rise, vll=lambda time: np.where(time < 100e-6, 0.0, 0.58)))
+    assert early["clearance_mv"] == pytest.approx(180, abs=0.5)
+    late = post_startup.figures(startup_table(rise, vll=lambda time: np.where(time > 240e-6, 0.39, 0.58)))
+    assert late["clearance_mv"] == pytest.approx(-10, abs=0.5)
 
 
 def test_startup_that_never_settles_fails():
@@ -64,8 +68,7 @@ def test_startup_efficiency_over_whole_periods():
     table = startup_table(flat)
     assert post_startup.figures(table)["converter_20u_pct"] == pytest.approx(70, rel=2e-3)
     # an efficiency read over the bare 25 us window would count 24 or 25 steps, a 2 % error
-    before = table["time"] < 249e-6
-    inside = before & (table["time"] >= table["time"][before][-1] - 25e-6)
+    inside = table["time"] >= table["time"][-1] - 25e-6
     taken, given = table["v(input_energy)"][inside], table["v(converter_energy)"][inside]
     assert (given[-1] - given[0]) / (taken[-1] - taken[0]) != pytest.approx(0.70, rel=5e-3)
     table["v(osc)"] = np.zeros_like(table["time"])
@@ -73,13 +76,13 @@ def test_startup_efficiency_over_whole_periods():
         post_startup.figures(table)
 
 
-def test_startup_without_release_fails():
-    table = startup_table(lambda time: np.full_like(time, 0.4))
-    table["i(vload)"] = np.full_like(table["time"], 20e-6)
+def test_startup_run_that_ends_before_the_search_fails():
+    table = startup_table(lambda time: np.full_like(time, 0.4), stop=150e-6)
     with pytest.raises(MeasureError):
         post_startup.figures(table)
-    table = startup_table(lambda time: np.full_like(time, 0.4), release_at=340e-6)
-    with pytest.raises(MeasureError):
+    table = startup_table(lambda time: np.full_like(time, 0.4))
+    del table["v(vll)"]
+    with pytest.raises(KeyError):
         post_startup.figures(table)
 
 
@@ -126,11 +129,18 @@ def test_osc_trim_without_done_fails():
         post_osc_trim.figures(clock_table(done_at=195e-6), 1.2)
 
 
-def replica_table(light, heavy, dip=0.030, vll=0.58):
-    time = np.linspace(0, replica_bench.STOP, 20001)
-    replica = np.where(time < replica_bench.STEP_AT, light, heavy)
-    vout = np.where(time < replica_bench.STEP_AT, 0.38, 0.375)
-    vout[(time > replica_bench.STEP_AT) & (time < replica_bench.STEP_AT + 5e-6)] = 0.38 - dip
+def replica_table(light, heavy, dip=0.030, vll=0.58, released=9.7e-9, rise=0.0, fall=0.0, rise_first=True):
+    """1 uA, 20 uA from STEP_AT, zero from RELEASE_AT; after the release V_OUT rises by rise and dips by fall,
+    in either order, and settles at 0.381 V."""
+    time = np.linspace(0, replica_bench.STOP, 30001)
+    step, release = replica_bench.STEP_AT, replica_bench.RELEASE_AT
+    replica = np.where(time < step, light, np.where(time < release, heavy, released))
+    vout = np.where(time < step, 0.38, np.where(time < release, 0.375, 0.381))
+    vout[(time > step) & (time < step + 5e-6)] = 0.38 - dip
+    first = (time > release + 1e-6) & (time < release + 4e-6)
+    second = (time > release + 6e-6) & (time < release + 9e-6)
+    vout[first if rise_first else second] = 0.381 + rise
+    vout[second if rise_first else first] = 0.381 - fall
     return {"time": time, "v(vout)": vout, "v(vll)": np.full_like(time, vll), "i(vreplica)": replica}
 
 
@@ -241,6 +251,26 @@ def test_replica_overshoot_without_vout_fails():
         replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, table)
     with pytest.raises(MeasureError):
         replica_bench.step_overshoot(table["time"][:100], table["v(vll)"][:100])
+
+
+def test_replica_release_figures_in_both_orders():
+    for rise_first in (True, False):
+        table = replica_table(1e-8, 1.02e-8, rise=0.060, fall=0.004, rise_first=rise_first)
+        result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, table)
+        assert result["release_overshoot_mv"] == pytest.approx(60, abs=0.1)
+        assert result["release_undershoot_mv"] == pytest.approx(4, abs=0.1)
+        assert result["release_replica_na"] == pytest.approx(9.7, rel=1e-3)
+        # the 20 uA reading is taken before the release, not after it
+        assert result["replica_heavy_na"] == pytest.approx(10.2, rel=1e-3)
+        # neither the release's rise nor its dip counts as the step's
+        assert result["step_overshoot_mv"] == pytest.approx(0, abs=0.1)
+        assert result["step_dip_mv"] == pytest.approx(30, abs=0.1)
+
+
+def test_replica_release_without_a_change_is_zero():
+    result = replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, replica_table(1e-8, 1e-8))
+    assert result["release_overshoot_mv"] == pytest.approx(0, abs=0.05)
+    assert result["release_undershoot_mv"] == pytest.approx(0, abs=0.05)
 
 
 def test_replica_run_that_ends_early_fails():
