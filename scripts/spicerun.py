@@ -70,13 +70,20 @@ def run(deck_text, name, folder, minutes=40):
 
 def run_log(deck_text, name, folder, minutes=40):
     """Write the deck, run ngspice on one thread, and return its log once it shows no failure."""
+    log, returncode = execute(deck_text, name, folder, minutes)
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with {returncode} on {Path(folder) / name}.sp")
+    parse_figures(log)
+    return log
+
+
+def execute(deck_text, name, folder, minutes=40):
+    """Write the deck as NAME.sp, run ngspice on one thread, keep its log as NAME.log, and return the log
+    and ngspice's exit code, whatever the log shows."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode} on {deck}")
-    parse_figures(log)
-    return log
+    return log, done.returncode

@@ -28,11 +28,17 @@ let total_pct = 100 * (load_stop - load_start) / (input_stop - input_start)
 let vout_mvpp = 1000 * vout_pp
 let vll_mvpp = 1000 * vll_pp
 let window_us = 1e6 * (edge_last - edge_first)
+let input_pj = 1e12 * (input_stop - input_start)
+let converter_pj = 1e12 * (converter_stop - converter_start)
+let load_pj = 1e12 * (load_stop - load_start)
 echo "vout_mvpp = $&vout_mvpp"
 echo "vll_mvpp = $&vll_mvpp"
 echo "input_uw = $&input_uw"
 echo "converter_pct = $&converter_pct"
 echo "total_pct = $&total_pct"
 echo "window_us = $&window_us"
+echo "input_pj = $&input_pj"
+echo "converter_pj = $&converter_pj"
+echo "load_pj = $&load_pj"
 .endc
 .end

@@ -1,9 +1,10 @@
 * Bench harness: supply, bench reference, clk_ref, reset and the regulator's trim pins.
 * The deck sets .param supply and reg_code before it includes this file.
 
-* Whole-circuit runs cap the time step here. A longer step across an osc edge lets Newton diverge in
-* the kit's PSP models, and ngspice 45 then stops with 'Timestep too small'. 1 ns still stopped
-* startup, osc_trim and quiescent at tt, which all ran to their end at 0.8 ns.
+* Whole-circuit runs cap the time step here. Across an osc edge Newton can diverge in the kit's PSP
+* models, and ngspice 45 then stops with 'Timestep too small' at a time fixed by the netlist and the cap.
+* scripts/whole_bench.py sets step_cap for each attempt and reruns a stopped run at the next cap of its
+* ladder. This value serves a deck run by hand and the model bench.
 .param step_cap=0.8n
 
 * supply, 10 us ramp through the package resistance

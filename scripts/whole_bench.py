@@ -1,0 +1,173 @@
+"""Whole-circuit benches: a plain deck on the one harness, run again at the next step cap of a fixed ladder
+whenever ngspice stops with 'Timestep too small' at an osc edge."""
+
+import dataclasses
+import importlib
+import math
+import re
+import sys
+from pathlib import Path
+
+import post_osc_trim
+import post_startup
+import spicerun
+import waveform
+from waveform import MeasureError
+
+# Step caps in ns, in the order tried. A stop is fixed by the netlist and the cap, so only another cap can
+# end a stopped run. 1.0 ns ends most runs of the present netlist, and 0.8 ns is the slowest.
+LADDER_NS = (1.0, 1.2, 0.8)
+
+# a guard against a hung ngspice only; signoff's own time-out covers the whole ladder
+ATTEMPT_MINUTES = 240
+
+STOPPED = re.compile(r"timestep too small[^\n]*", re.I)
+STOP_TIME = re.compile(r"time\s*=\s*([-+0-9.eE]+)")
+# ngspice's printed values and measures, some with their window after the number, as signoff reads them
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[\s,].*)?$")
+
+LOGIC_OFF_MODULE = "logic_off_bench"
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    deck: str
+    printed: tuple = ()
+    table: str = ""
+    hidden: tuple = ()
+    finish: object = None
+
+
+def logic_off_uw(folder):
+    """The logic's draw from vin through its header after done, at the corner, from the logic_off bench."""
+    try:
+        module = importlib.import_module(LOGIC_OFF_MODULE)
+    except ModuleNotFoundError as error:
+        if error.name != LOGIC_OFF_MODULE:
+            raise
+        raise MeasureError(f"scripts/{LOGIC_OFF_MODULE}.py is missing, so the logic's gated draw cannot be added "
+                           "to the input power") from None
+    figures = module.measure(folder)
+    value = figures.get("header_uw") if isinstance(figures, dict) else None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise MeasureError(f"the logic_off bench gave no usable header_uw: {value!r}")
+    return float(value)
+
+
+def gated_steady(printed, header_uw):
+    """Steady-state figures with the logic's gated draw added to the input power over the same window."""
+    window, taken = printed["window_us"], printed["input_pj"]
+    if not window > 0 or not taken > 0:
+        raise MeasureError(f"the steady window ({window} us) or its input energy ({taken} pJ) is not positive")
+    if not math.isclose(taken / window, printed["input_uw"], rel_tol=1e-5):
+        raise MeasureError(f"input_pj / window_us = {taken / window} uW disagrees with input_uw = {printed['input_uw']}")
+
+    taken += header_uw * window
+    return printed | {
+        "input_uw": taken / window,
+        "converter_pct": 100 * printed["converter_pj"] / taken,
+        "total_pct": 100 * printed["load_pj"] / taken,
+        "logic_off_uw": header_uw,
+    }
+
+
+def gated_quiescent(printed, header_uw):
+    """Quiescent figures with the logic's gated draw added to the input power."""
+    return printed | {"power_uw": printed["power_uw"] + header_uw, "logic_off_uw": header_uw}
+
+
+def finish_steady(folder, printed):
+    return gated_steady(printed, logic_off_uw(folder))
+
+
+def finish_quiescent(folder, printed):
+    return gated_quiescent(printed, logic_off_uw(folder))
+
+
+def finish_startup(folder, printed):
+    return printed | post_startup.figures(waveform.read_table(folder / "startup.txt"))
+
+
+def finish_osc_trim(folder, printed):
+    table = waveform.read_table(folder / "osc_trim.txt")
+    return printed | post_osc_trim.figures(table, float(spicerun.environment("vdd")))
+
+
+BENCHES = {
+    "steady": Bench("benches/steady.sp",
+                    printed=("vll_v", "vout_v", "vout_mvpp", "vll_mvpp", "input_uw", "converter_pct", "total_pct",
+                             "window_us", "input_pj", "converter_pj", "load_pj"),
+                    hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_steady),
+    "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup),
+    "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim),
+    "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_quiescent),
+}
+
+
+def attempt_deck(relative, cap_ns):
+    """The plain deck with signoff's header and netlist, the kit's cells, and the step cap of one attempt."""
+    text = spicerun.deck(relative, {"step_cap": f"{cap_ns:g}n"})
+    title, _, body = text.partition("\n")
+    return "\n".join([title, f".include {spicerun.environment('header')}", f".include {spicerun.environment('netlist')}",
+                      spicerun.kit_cells(), body])
+
+
+def printed_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        if match := PRINTED.match(line):
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def ladder(name, bench, folder):
+    """Run the bench's deck at each cap of the ladder until one run ends. Returns the cap in ns, the number
+    of stopped attempts and the figures that the run that ended printed."""
+    stopped = 0
+    for cap in LADDER_NS:
+        attempt = f"{name}_cap{cap:.1f}ns"
+        table = folder / bench.table if bench.table else None
+        if table:
+            table.unlink(missing_ok=True)
+
+        log, returncode = spicerun.execute(attempt_deck(bench.deck, cap), attempt, folder, ATTEMPT_MINUTES)
+        if stop := STOPPED.search(log):
+            stopped += 1
+            # Keep the stopped attempt's partial table apart, so that only the run that ends is measured.
+            if table and table.exists():
+                table.rename(folder / f"{attempt}_{bench.table}")
+            at = STOP_TIME.search(stop[0])
+            where = f"{float(at[1]) * 1e6:.3f} us" if at else "an unknown time"
+            print(f"note: the attempt at a {cap:g} ns step cap stopped at {where}, see {attempt}.log")
+            continue
+        if failure := spicerun.FAILURE.search(log):
+            raise MeasureError(f"ngspice failed at a {cap:g} ns step cap ({failure[0].strip()}), see {folder / attempt}.log")
+        if returncode != 0:
+            raise MeasureError(f"ngspice exited with {returncode} at a {cap:g} ns step cap, see {folder / attempt}.log")
+
+        printed = printed_figures(log)
+        if missing := [figure for figure in bench.printed if figure not in printed]:
+            raise MeasureError(f"the run at a {cap:g} ns step cap printed no {', '.join(missing)}")
+        return cap, stopped, printed
+    raise MeasureError(f"ngspice stopped at every step cap of the ladder ({', '.join(f'{cap:g}' for cap in LADDER_NS)} ns)")
+
+
+def measure(name, folder):
+    if name not in BENCHES:
+        raise MeasureError(f"no whole-circuit bench {name!r}; the benches are {', '.join(BENCHES)}")
+    bench = BENCHES[name]
+    cap, stopped, printed = ladder(name, bench, folder)
+    figures = bench.finish(folder, printed)
+    figures = {figure: value for figure, value in figures.items() if figure not in bench.hidden}
+    return figures | {"step_cap_ns": cap, "stopped_attempts": stopped}
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(f"usage: {sys.argv[0]} BENCH, with BENCH one of {', '.join(BENCHES)}")
+    for name, value in measure(sys.argv[1], Path(spicerun.environment("dir"))).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
