@@ -50,16 +50,18 @@ def read_values(run_folder):
 
 
 def printed_values(run_folder, rows, values, status):
-    """signoff keeps no figure of a row whose run stopped at one corner, so for such a row the figures of
-    the corners that ran are read from their post script's output. Returns {row: [corners read so]}."""
+    """signoff keeps no figure of a row whose run failed at one corner, so for such a row the figures of
+    the corners that ran are read from what their command or post script printed. Returns {row: [corners
+    read so]}."""
     read = {}
     for row in rows:
         if status.get(row["name"], {}).get("status") != "error":
             continue
         bench, _, name = row.get("figure", "").partition(".")
         for corner in row.get("corners", CORNERS):
-            log = Path(run_folder) / "spec" / bench / corner / "post.log"
-            if values.get(row["name"], {}).get(corner) or not log.is_file():
+            folder = Path(run_folder) / "spec" / bench / corner
+            log = next((folder / log for log in ("command.log", "post.log") if (folder / log).is_file()), None)
+            if values.get(row["name"], {}).get(corner) or log is None:
                 continue
             found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text())
             if len(found) != 1:
@@ -115,7 +117,7 @@ def electrical_table(rows, values, status, printed=None):
         elif len(corners) < len(row.get("corners", CORNERS)):
             state += f" (figures at {', '.join(corners)} only)"
         if (printed or {}).get(row["name"]):
-            state += f", {' and '.join(printed[row['name']])} read from the bench's post script"
+            state += f", {' and '.join(printed[row['name']])} read from the bench's own output"
         netlist = "model against transistors" if row["name"] == "model_agreement" else LOGIC_ROWS.get(row["name"], NETLIST)
         about = row.get("about", row["name"]).split(" (design review")[0]
         lines.append(f"| {about} | {row['name']} | {number(low)} | {number(typical)} | {number(high)} | "

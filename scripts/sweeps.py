@@ -112,8 +112,9 @@ def run_folder(folder, corner, temp):
 def transistor_points(run, temperatures):
     """Efficiency at tt from the signoff run (steady at 10 uA, start-up at 20 uA before its release), and bias
     and regulator from 0 to 70 C at each process corner."""
-    steady = figures_of(run / "spec" / "steady" / "tt" / "run.log")
-    startup = figures_of(run / "spec" / "startup" / "tt" / "post.log")
+    steady = run_figures(run / "spec" / "steady" / "tt")
+    startup_folder = run / "spec" / "startup" / "tt"
+    startup = figures_of(startup_folder / ("command.log" if (startup_folder / "command.log").is_file() else "post.log"))
     for name, found in (("converter_pct", steady), ("vll_mvpp", steady), ("converter_20u_pct", startup)):
         if name not in found:
             raise SweepError(f"{run}: the tt run printed no {name}")

@@ -61,7 +61,7 @@ def test_figures_of_a_stopped_row_from_the_post_script(tmp_path):
     assert printed == {"startup": ["tt", "ss_cold"]}
     line = datasheet.electrical_table([row], values, {"startup": {"status": "error"}}, printed).splitlines()[-1]
     assert "| 34.6 | 34.6 | 63.3 |" in line
-    assert "tt and ss_cold read from the bench's post script" in line
+    assert "tt and ss_cold read from the bench's own output" in line
     # a row that signoff judged keeps its own figures only
     kept = {}
     assert datasheet.printed_values(tmp_path, [row], kept, {"startup": {"status": "pass"}}) == {}
@@ -69,6 +69,17 @@ def test_figures_of_a_stopped_row_from_the_post_script(tmp_path):
     (tmp_path / "spec" / "startup" / "tt" / "post.log").write_text("settle_us = fast\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.printed_values(tmp_path, [row], {}, {"startup": {"status": "error"}})
+
+
+def test_figures_of_a_stopped_row_from_a_command_bench(tmp_path):
+    row = {"name": "startup", "figure": "startup.settle_us", "max": 300, "unit": "us"}
+    folder = tmp_path / "spec" / "startup" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("note: the attempt at a 1 ns step cap stopped at 45.000 us\n"
+                                        "settle_us = 34.6\nstep_cap_ns = 1.2\nstopped_attempts = 1\n")
+    values = {}
+    assert datasheet.printed_values(tmp_path, [row], values, {"startup": {"status": "error"}}) == {"startup": ["tt"]}
+    assert values == {"startup": {"tt": [34.6]}}
 
 
 def test_model_comparison():
@@ -110,5 +121,10 @@ def test_transistor_points_from_a_run(tmp_path):
         temperatures[corner] = tmp_path / "temp" / corner
     efficiency, temperature = sweeps.transistor_points(tmp_path / "run", temperatures)
     assert efficiency["iload_a"] == [10e-6, 20e-6] and efficiency["converter_pct"] == [72.5, 78.1]
+    # the whole-circuit command benches print their figures into command.log
+    (tmp_path / "run/spec/steady/tt/command.log").write_text("converter_pct = 70.5\nvll_mvpp = 6\n")
+    (tmp_path / "run/spec/startup/tt/command.log").write_text("converter_20u_pct = 77.9\n")
+    efficiency, _ = sweeps.transistor_points(tmp_path / "run", temperatures)
+    assert efficiency["converter_pct"] == [70.5, 77.9]
     # the temperatures stay in order, 0 C first
     assert temperature["tt"]["vout_v"] == pytest.approx([0.4, 0.373, 0.33])
