@@ -4,6 +4,7 @@ whenever ngspice stops with 'Timestep too small' at an osc edge."""
 import dataclasses
 import importlib
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -17,6 +18,21 @@ from waveform import MeasureError
 # Step caps in ns, in the order tried. A stop is fixed by the netlist and the cap, so only another cap can
 # end a stopped run. 1.0 ns ends most runs of the present netlist, and 0.8 ns is the slowest.
 LADDER_NS = (1.0, 1.2, 0.8)
+
+
+def caps():
+    """The ladder, or the one cap that a run made with `signoff sim ... --at step_cap=NS` asks for, which
+    compares figures across caps and never stands in CI."""
+    asked = os.environ.get("SIGNOFF_STEP_CAP")
+    if asked is None:
+        return LADDER_NS
+    try:
+        cap = float(asked.removesuffix("n"))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_STEP_CAP={asked!r} is no step cap in ns") from None
+    if not 0.1 <= cap <= 5:
+        raise MeasureError(f"SIGNOFF_STEP_CAP={asked!r} lies outside 0.1 to 5 ns")
+    return (cap,)
 
 # a guard against a hung ngspice only; signoff's own time-out covers the whole ladder
 ATTEMPT_MINUTES = 240
@@ -124,7 +140,8 @@ def ladder(name, bench, folder):
     """Run the bench's deck at each cap of the ladder until one run ends. Returns the cap in ns, the number
     of stopped attempts and the figures that the run that ended printed."""
     stopped = 0
-    for cap in LADDER_NS:
+    ladder_ns = caps()
+    for cap in ladder_ns:
         attempt = f"{name}_cap{cap:.1f}ns"
         table = folder / bench.table if bench.table else None
         if table:
@@ -149,7 +166,7 @@ def ladder(name, bench, folder):
         if missing := [figure for figure in bench.printed if figure not in printed]:
             raise MeasureError(f"the run at a {cap:g} ns step cap printed no {', '.join(missing)}")
         return cap, stopped, printed
-    raise MeasureError(f"ngspice stopped at every step cap of the ladder ({', '.join(f'{cap:g}' for cap in LADDER_NS)} ns)")
+    raise MeasureError(f"ngspice stopped at every step cap of the ladder ({', '.join(f'{cap:g}' for cap in ladder_ns)} ns)")
 
 
 def measure(name, folder):

@@ -190,3 +190,16 @@ def test_missing_logic_off_module_fails(signoff, monkeypatch):
 def test_unknown_bench_fails(signoff):
     with pytest.raises(MeasureError):
         whole_bench.measure("nobench", signoff)
+
+
+def test_one_cap_asked_for(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_STEP_CAP", "0.8")
+    assert whole_bench.caps() == (0.8,)
+    monkeypatch.setenv("SIGNOFF_STEP_CAP", "1.5n")
+    assert whole_bench.caps() == (1.5,)
+    for garbled in ("fast", "800", "0"):
+        monkeypatch.setenv("SIGNOFF_STEP_CAP", garbled)
+        with pytest.raises(MeasureError):
+            whole_bench.caps()
+    monkeypatch.delenv("SIGNOFF_STEP_CAP")
+    assert whole_bench.caps() == whole_bench.LADDER_NS
