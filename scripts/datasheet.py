@@ -135,7 +135,7 @@ def startup_plot(run_folder, run_name, values, path):
             series.append((corner, table["time"] * 1e6, table["v(vout)"], table["v(vll)"]))
     if not series:
         raise DatasheetError(f"{run_folder}: no start-up waveform at any corner")
-    figure, axis = plots.new(f"Start-up at 20 uA, release to zero at 250 us ({run_name})")
+    figure, axis = plots.new(f"Start-up at 20 uA ({run_name})")
     for corner, time, vout, vll in series:
         line, = axis.plot(time, vout, label=f"V_OUT {corner}")
         axis.plot(time, vll, color=line.get_color(), linestyle="--", linewidth=0.8, label=f"V_LL {corner}")

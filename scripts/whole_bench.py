@@ -2,8 +2,6 @@
 whenever ngspice stops with 'Timestep too small' at an osc edge."""
 
 import dataclasses
-import importlib
-import math
 import os
 import re
 import sys
@@ -16,8 +14,9 @@ import waveform
 from waveform import MeasureError
 
 # Step caps in ns, in the order tried. A stop is fixed by the netlist and the cap, so only another cap can
-# end a stopped run. 1.0 ns ends most runs of the present netlist, and 0.8 ns is the slowest.
-LADDER_NS = (1.0, 1.2, 0.8)
+# end a stopped run. 0.8 ns ended ten of the twelve whole-circuit runs of the last full CI run and keeps
+# its efficiency figures; 1.0 and 1.2 ns each ended a run that stopped at 0.8 ns.
+LADDER_NS = (0.8, 1.0, 1.2)
 
 
 def caps():
@@ -42,9 +41,6 @@ STOP_TIME = re.compile(r"time\s*=\s*([-+0-9.eE]+)")
 # ngspice's printed values and measures, some with their window after the number, as signoff reads them
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[\s,].*)?$")
 
-LOGIC_OFF_MODULE = "logic_off_bench"
-
-
 @dataclasses.dataclass(frozen=True)
 class Bench:
     deck: str
@@ -54,50 +50,8 @@ class Bench:
     finish: object = None
 
 
-def logic_off_uw(folder):
-    """The logic's draw from vin through its header after done, at the corner, from the logic_off bench."""
-    try:
-        module = importlib.import_module(LOGIC_OFF_MODULE)
-    except ModuleNotFoundError as error:
-        if error.name != LOGIC_OFF_MODULE:
-            raise
-        raise MeasureError(f"scripts/{LOGIC_OFF_MODULE}.py is missing, so the logic's gated draw cannot be added "
-                           "to the input power") from None
-    figures = module.measure(folder)
-    value = figures.get("header_uw") if isinstance(figures, dict) else None
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-        raise MeasureError(f"the logic_off bench gave no usable header_uw: {value!r}")
-    return float(value)
-
-
-def gated_steady(printed, header_uw):
-    """Steady-state figures with the logic's gated draw added to the input power over the same window."""
-    window, taken = printed["window_us"], printed["input_pj"]
-    if not window > 0 or not taken > 0:
-        raise MeasureError(f"the steady window ({window} us) or its input energy ({taken} pJ) is not positive")
-    if not math.isclose(taken / window, printed["input_uw"], rel_tol=1e-5):
-        raise MeasureError(f"input_pj / window_us = {taken / window} uW disagrees with input_uw = {printed['input_uw']}")
-
-    taken += header_uw * window
-    return printed | {
-        "input_uw": taken / window,
-        "converter_pct": 100 * printed["converter_pj"] / taken,
-        "total_pct": 100 * printed["load_pj"] / taken,
-        "logic_off_uw": header_uw,
-    }
-
-
-def gated_quiescent(printed, header_uw):
-    """Quiescent figures with the logic's gated draw added to the input power."""
-    return printed | {"power_uw": printed["power_uw"] + header_uw, "logic_off_uw": header_uw}
-
-
-def finish_steady(folder, printed):
-    return gated_steady(printed, logic_off_uw(folder))
-
-
-def finish_quiescent(folder, printed):
-    return gated_quiescent(printed, logic_off_uw(folder))
+def finish_plain(folder, printed):
+    return printed
 
 
 def finish_startup(folder, printed):
@@ -113,10 +67,10 @@ BENCHES = {
     "steady": Bench("benches/steady.sp",
                     printed=("vll_v", "vout_v", "vout_mvpp", "vll_mvpp", "input_uw", "converter_pct", "total_pct",
                              "window_us", "input_pj", "converter_pj", "load_pj"),
-                    hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_steady),
+                    hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_plain),
     "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup),
     "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim),
-    "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_quiescent),
+    "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_plain),
 }
 
 

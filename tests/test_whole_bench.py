@@ -1,6 +1,5 @@
 import re
 import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -59,8 +58,8 @@ def steady_bench():
 def test_ladder_ends_at_first_cap(signoff, monkeypatch):
     caps = fake_ngspice(monkeypatch, [(STEADY_LOG, 0)])
     cap, stopped, printed = whole_bench.ladder("steady", steady_bench(), signoff)
-    assert caps == [1.0]
-    assert (cap, stopped) == (1.0, 0)
+    assert caps == [0.8]
+    assert (cap, stopped) == (0.8, 0)
     assert printed["converter_pct"] == 70
     assert printed["vll_v"] == pytest.approx(0.59)
 
@@ -69,18 +68,18 @@ def test_ladder_reruns_a_stop_at_the_next_cap(signoff, monkeypatch):
     # the stopped attempt printed a figure of its own before it stopped, which must not be used
     caps = fake_ngspice(monkeypatch, [("input_uw = 99\n" + STOP_LOG, 1), (STEADY_LOG, 0)])
     cap, stopped, printed = whole_bench.ladder("steady", steady_bench(), signoff)
-    assert caps == [1.0, 1.2]
-    assert (cap, stopped) == (1.2, 1)
+    assert caps == [0.8, 1.0]
+    assert (cap, stopped) == (1.0, 1)
     assert printed["input_uw"] == 10
-    assert (signoff / "steady_cap1.0ns.log").read_text().startswith("input_uw = 99")
-    assert (signoff / "steady_cap1.2ns.log").read_text() == STEADY_LOG
+    assert (signoff / "steady_cap0.8ns.log").read_text().startswith("input_uw = 99")
+    assert (signoff / "steady_cap1.0ns.log").read_text() == STEADY_LOG
 
 
 def test_ladder_stopped_at_every_cap_fails(signoff, monkeypatch):
     caps = fake_ngspice(monkeypatch, [(STOP_LOG, 0)] * 3)
     with pytest.raises(MeasureError, match="every step cap"):
         whole_bench.ladder("steady", steady_bench(), signoff)
-    assert caps == [1.0, 1.2, 0.8]
+    assert caps == [0.8, 1.0, 1.2]
 
 
 @pytest.mark.parametrize("log, code", [
@@ -92,7 +91,7 @@ def test_other_ngspice_failure_fails_without_a_rerun(signoff, monkeypatch, log, 
     caps = fake_ngspice(monkeypatch, [(log, code), (STEADY_LOG, 0)])
     with pytest.raises(MeasureError):
         whole_bench.ladder("steady", steady_bench(), signoff)
-    assert caps == [1.0]
+    assert caps == [0.8]
 
 
 def test_missing_figure_fails(signoff, monkeypatch):
@@ -110,9 +109,9 @@ def test_stopped_attempt_table_is_not_measured(signoff, monkeypatch):
         return (STOP_LOG, 0) if tables else ("", 0)
 
     monkeypatch.setattr(spicerun, "execute", execute)
-    assert whole_bench.ladder("startup", bench, signoff)[:2] == (1.2, 1)
+    assert whole_bench.ladder("startup", bench, signoff)[:2] == (1.0, 1)
     assert (signoff / "startup.txt").read_text() == "whole"
-    assert (signoff / "startup_cap1.0ns_startup.txt").read_text() == "partial"
+    assert (signoff / "startup_cap0.8ns_startup.txt").read_text() == "partial"
 
 
 def test_deck_sets_the_cap_once(signoff):
@@ -122,69 +121,6 @@ def test_deck_sets_the_cap_once(signoff):
     assert lines[0].startswith("Yersub oscillator trim")
     assert lines[1:4] == [f".include {signoff / 'header.spice'}", f".include {signoff / 'cells.spice'}",
                           ".include cells_of_the_kit.spice"]
-
-
-def test_gated_steady_efficiency():
-    printed = whole_bench.printed_figures(STEADY_LOG)
-    # 2 uW through the header over the 25 us window adds 50 pJ to the 250 pJ taken
-    result = whole_bench.gated_steady(printed, 2.0)
-    assert result["input_uw"] == pytest.approx(12, rel=1e-9)
-    assert result["converter_pct"] == pytest.approx(100 * 175 / 300, rel=1e-9)
-    assert result["total_pct"] == pytest.approx(100 * 100 / 300, rel=1e-9)
-    assert result["logic_off_uw"] == 2.0
-    assert result["vout_mvpp"] == 1.1
-    assert whole_bench.gated_steady(printed, 0.0)["converter_pct"] == pytest.approx(70, rel=1e-9)
-
-
-def test_gated_steady_with_energies_that_disagree_fails():
-    printed = whole_bench.printed_figures(STEADY_LOG) | {"input_pj": 500}
-    with pytest.raises(MeasureError):
-        whole_bench.gated_steady(printed, 2.0)
-
-
-def test_gated_quiescent_power():
-    result = whole_bench.gated_quiescent({"power_uw": 2.375, "replica_na": 10.4}, 0.065)
-    assert result["power_uw"] == pytest.approx(2.44, rel=1e-9)
-    assert result["logic_off_uw"] == 0.065
-    assert result["replica_na"] == 10.4
-
-
-def stand_in(monkeypatch, figures):
-    module = types.ModuleType("logic_off_stand_in")
-    module.measure = lambda folder: figures
-    monkeypatch.setitem(sys.modules, "logic_off_stand_in", module)
-    monkeypatch.setattr(whole_bench, "LOGIC_OFF_MODULE", "logic_off_stand_in")
-
-
-def test_steady_and_quiescent_add_the_logic_draw(signoff, monkeypatch):
-    stand_in(monkeypatch, {"header_uw": 2.0, "latch_uw": 0.01})
-    caps = fake_ngspice(monkeypatch, [(STEADY_LOG, 0)])
-    figures = whole_bench.measure("steady", signoff)
-    assert caps == [1.0]
-    assert figures["converter_pct"] == pytest.approx(58.3333333, rel=1e-7)
-    assert figures["total_pct"] == pytest.approx(33.3333333, rel=1e-7)
-    assert figures["input_uw"] == pytest.approx(12, rel=1e-9)
-    assert figures["logic_off_uw"] == 2.0
-    assert (figures["step_cap_ns"], figures["stopped_attempts"]) == (1.0, 0)
-    assert not {"input_pj", "converter_pj", "load_pj"} & set(figures)
-
-    fake_ngspice(monkeypatch, [(STOP_LOG, 0), ("vout_v = 0.38\npower_uw = 2.375\nreplica_na = 10.4\n", 0)])
-    figures = whole_bench.measure("quiescent", signoff)
-    assert figures["power_uw"] == pytest.approx(4.375, rel=1e-9)
-    assert (figures["step_cap_ns"], figures["stopped_attempts"]) == (1.2, 1)
-
-
-@pytest.mark.parametrize("figures", [{}, {"header_uw": -0.1}, {"header_uw": float("nan")}, None])
-def test_unusable_logic_draw_fails(signoff, monkeypatch, figures):
-    stand_in(monkeypatch, figures)
-    with pytest.raises(MeasureError):
-        whole_bench.logic_off_uw(signoff)
-
-
-def test_missing_logic_off_module_fails(signoff, monkeypatch):
-    monkeypatch.setattr(whole_bench, "LOGIC_OFF_MODULE", "nomodule_logic_off")
-    with pytest.raises(MeasureError, match="missing"):
-        whole_bench.logic_off_uw(signoff)
 
 
 def test_unknown_bench_fails(signoff):
