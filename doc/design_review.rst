@@ -200,3 +200,85 @@ covers it.
      - The flying arrays have 15 units, and the output capacitors are sg13_lv_pmos accumulation devices
        under the MIM arrays.
      - DRC of ``signoff/yersub_powerstage.toml``; ``output_resistance`` at ss_cold.
+   * - F15
+     - The trim logic runs from vin and nothing switches it off after done. Its routed netlist leaks 2.11 uW
+       at ff_hot as kit-cell SPICE, which d_cosim never draws, so converter efficiency at ff_hot would be
+       54.9% with it counted.
+     - high
+     - Partly built. The code is held in always-on latches on transistors and a two-device pMOS header cuts
+       the logic's rail after done (circuits/yersub_hold.sp), and done rises one gated clock after the last
+       code write. The block is not yet in the whole-circuit benches, and the logic_off bench, its row and
+       its planted fault are not finished.
+     - The ``hold`` block testbench at three corners; open in signoff/pending (``hold_in_whole_circuit``,
+       ``logic_off_power``, ``gated_draw_in_steady``, ``fault_hold_header``).
+   * - F16
+     - Whole-circuit runs stop in ngspice at an osc edge, at a time fixed by the netlist and the step cap.
+     - high
+     - Every whole-circuit bench is a command bench (scripts/whole_bench.py) that reruns a stopped run at
+       the next cap of a fixed ladder (0.8, 1.0 and 1.2 ns) and prints ``step_cap_ns`` and
+       ``stopped_attempts``. Any other ngspice error fails at once.
+     - Every whole-circuit bench at every corner. The agreement pair of steady runs across caps is open
+       (``cap_agreement``).
+   * - F17
+     - CI took 102 minutes, over the 60 required.
+     - high
+     - The start-up run ends once its last window is read (250 us, from 350 us), and the release rows moved
+       to the replica bench.
+     - The final CI run's wall time; ``ci_time`` stays in signoff/pending while it is over 60 minutes.
+   * - F18
+     - The model's trim residual chooses and judges the code at the corner's own temperature and supply.
+     - medium
+     - Not yet built. model_parameters still measures the one-hot trim table at the corner only.
+     - Open in signoff/pending (``model_trim_drift``).
+   * - F19
+     - The IP holds 172,207 um² of MIM, 98.5% of the kit's recommended 174,800 um² for a chip.
+     - medium
+     - The README gives the IP's MIM area against that limit and says that the 100 pF on vout must be
+       MOS capacitance on the chip.
+     - Reading the README.
+   * - F20
+     - step_dip at ff_hot had 0.47 mV of margin on the Thevenin equivalent.
+     - medium
+     - Not yet built: the whole-circuit step at ff_hot and a wider margin by design.
+     - Open in signoff/pending (``step_dip_margin``).
+   * - F21
+     - Records that the netlists contradict (datasheet typ column, labels, stale descriptions).
+     - low
+     - Not yet corrected.
+     - Open in signoff/pending (``stale_records``).
+   * - F22
+     - A 20 uA to zero release lifts V_OUT with no row to judge it.
+     - medium
+     - The replica bench releases the load after its step and prints ``release_overshoot_mv`` for every
+       corner and draw, beside the release undershoot and replica rows that moved there from the start-up.
+     - ``replica`` at three corners and ten draws; no limit, datasheet entry or fast path yet
+       (``release_overshoot`` in signoff/pending).
+   * - P1
+     - done comes from the gated rail, so it cannot hold the latches or the header once the rail falls.
+     - high
+     - An always-on set-reset bit on vin, set by done and cleared only by rst_n low, closes the latches and
+       then, after an always-on delay, the header.
+     - The ``hold`` block testbench, whose logic stand-in falls with the rail.
+   * - P2
+     - The last code bit and done changed on one clock edge, so a latch closing on done raced the bit.
+     - high
+     - done rises one gated clock after the last code write.
+     - The ``logic_bench`` case "code steady from the edge that raises done", which fails on the previous RTL.
+   * - P3
+     - The locked rows name steady and osc_trim as benches, and the search's 213 us is the floor of every
+       whole-circuit run.
+     - high
+     - Both benches stay. Every run ends after its last window, and the release rows moved to the replica
+       bench.
+     - The final CI run's wall time.
+   * - P4
+     - A ladder's first cap that stops the longest run near its end wastes most of a run.
+     - high
+     - Each whole-circuit bench's time-out covers a late stop and a full rerun. The first cap is that of the
+       last full CI run, not one chosen from full-length runs of the final netlist at every corner.
+     - ``stopped_attempts`` of every whole-circuit run in CI.
+   * - P5
+     - Figures from different caps are compared only where the margin is large.
+     - medium
+     - Not run yet: steady at tt and ff_hot at the first and last caps of the ladder, side by side.
+     - Open in signoff/pending (``cap_agreement``).

@@ -24,7 +24,38 @@ CMOS Smart Sensor LSIs" (Hirose, Asai and Amemiya), sections II and III.
 | `yersub_powerstage` | circuits/yersub_powerstage.sp | two 2:1 series-parallel dividers in antiphase, 127 pF flying MIM arrays over pMOS output capacitors |
 | `yersub_regulator` | circuits/yersub_regulator.sp | 800 um pMOS pass device, replica stack, 4-bit reference trim, replica-mirrored standing sink |
 | `yersub` | circuits/yersub.sp | top level; ties vsense to vout |
+| `yersub_hold` | circuits/yersub_hold.sp | always-on latches that hold the trim code after done, a set-reset bit, and a two-pMOS header that cuts the logic's rail |
 | `osc_trim` | rtl/osc_trim.sv | 4-bit successive approximation of the oscillator bias against clk_ref |
+
+Every block takes vin except the regulator, which takes vll_reg, and the load domain on vout. The trim
+logic is meant to run on vlogic, the rail behind the hold block's header. After done the hold block's
+set-reset bit closes the latches, and about half a microsecond later it turns the header off, so the
+logic's rail falls to where the header's off current carries the logic's leakage. rst_n low clears the
+bit, turns the header on and opens the latches, and a new search runs once rst_n rises. rst_n must be low
+at power-up. Without clk_ref done never rises, the header stays on and the logic keeps counting osc, so
+the IP then draws the logic's searching power as well (9.9 uW at the flow's fast corner, from
+`make logic_flow` on the present RTL). The hold block is built and has its own testbench, but the
+whole-circuit benches still run the logic's port cells on vin with no hold block, and d_cosim draws no
+supply current, so no whole-circuit figure counts the logic's power yet (see signoff/pending).
+
+The hold testbench (`make block BENCH=hold CORNER=ff_hot`, benches/blocks/hold.sp) runs the block with a
+stand-in logic of kit cells on vlogic whose outputs fall with the rail, through a search, done, a 40 ms
+hold, an rst_n pulse and a second search. The figures below come from its runs at commit 65b471b (ss_cold
+on the same circuit before a comment edit); the draw after done is integrated from 30 to 40 ms after done.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| held code's worst error while the rail is down (mV) | 0.00075 | 0.00016 | 0.022 |
+| header drop at an 8 uA search current (mV) | 14.3 | 15.6 | 15.3 |
+| latches closed to header off (us) | 0.51 | 0.69 | 0.41 |
+| vlogic after done (V) | 0.0035 | 0.051 | 0.0007 |
+| header's off draw from vin (nW) | 0.027 | 0.0018 | 0.85 |
+| latches, bit and delay from vin (nW) | 0.26 | 0.045 | 3.76 |
+| rail back after rst_n low (us) | 0.040 | 0.050 | 0.040 |
+
+The stand-in logic carries 64 sg13g2_decap_8 where the routed logic has 798 sg13g2_decap_8 and 76
+sg13g2_decap_4, so the bench's rail falls faster than the chip's, and its search current is a behavioural
+8 uA sink, not switching cells.
 
 ## Pins of `yersub`
 
@@ -95,6 +126,12 @@ Before trim, the replica current at code 1000 was off by 0.2 to 8.6% at tt, 1.0 
 0.3 to 8.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
 0.4 to 1.4%, 1.7 to 4.6% and 3.1 to 5.6% after trim.
 
+The IP holds 172,531 um² of MIM: the two flying arrays (30 units of 75 by 75 um, 168,750 um²), the
+regulator's Miller capacitor (3,329 um²), the bias filters (128 um²) and the hold block's delay capacitor
+(324 um²), summed from the circuit files. That is 98.7% of the 174,800 um² that the kit recommends for a
+whole chip (rule MIM.gR), so the 100 pF on vout must be built from MOS capacitance on the chip, even though
+the testbenches draw it as MIM.
+
 The power stage as drawn covers 516 by 485 um (250,312 um²). Its own configuration,
 signoff/yersub_powerstage.toml, passes DRC, LVS and its output resistance row (1065 Ohm at ss_cold on the
 extraction, 1030 Ohm on the schematic, from `make layout`). Converter efficiency on the schematic power
@@ -136,9 +173,12 @@ listed in `signoff/pending`.
 
 Every whole-circuit deck includes the one harness, benches/lib/whole.sp (supply through 0.5 Ohm, bench
 reference, clk_ref, reset and the regulator's trim pins), and benches/lib/chip.sp (Yersub, its logic and
-its load). Power is energy that the simulator integrates, never a sampled average of v·i. The harness caps
-the time step at 0.8 ns, because a longer step across an osc edge can let Newton diverge in the kit's PSP
-models (the record of design failures has the runs). The replica and loop benches run the bias and the
+its load). Power is energy that the simulator integrates, never a sampled average of v·i. Each whole-circuit bench
+is a command bench, scripts/whole_bench.py, that runs its plain deck at a step cap of 0.8 ns. Across an
+osc edge Newton can diverge in the kit's PSP models, and ngspice then stops with 'Timestep too small' at a
+time fixed by the netlist and the cap. A stopped run is therefore run again at 1.0 ns and then at 1.2 ns,
+and a run that stops at every cap fails. Every bench prints the cap that gave its figures (step_cap_ns)
+and the attempts that stopped (stopped_attempts). The replica and loop benches run the bias and the
 regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
 phases held low, and say so in their output.
 

@@ -117,6 +117,22 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 **A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The windows are now bounded alternately by the rising and the falling edges of clk_ref, so after a code change the next window opens half a reference period later and holds the new code's edges only. The three missed cases pass, with four more just above the threshold after a fall of the code, and the search ends near 213 us instead of 165 us.
 
+**The last code bit and done changed on one clock edge.** In the search's last step code[0] and done were written together, so a latch closing on done could capture either value of the bit (0101 for 0100 runs at 1.085 MHz). done now rises one gated clock after the last code write, and a logic_bench case counts any code change on or after the edge that raises done. That case reads 20 late changes on the previous RTL and none on the present one.
+
+## Hold block
+
+**An inverter chain after the starved delay node stopped ngspice.** The first header delay drove the header gates through three inverters behind a starved node, and the hold testbench stopped with "Timestep too small" at ff_hot at 31.25 us, where all three stages flipped inside one step of about 30 ns. The starved pMOS now charges the header gates directly, and no fast stage follows the slow node.
+
+**Long devices drew 81 nW at ff_hot through their gates.** With 1 um devices everywhere, gate tunnelling of the devices that are on dominated (36 nA in a 30 um starved nMOS stack gated by q, 5.6 nA for each latch). On the kit's models at ff, 70 C and 1.3 V an on nMOS tunnels about 4 nA per um² of gate and a pMOS about 0.4 nA, while an off 0.15 um nMOS leaks 0.3 nA at 0.13 um but 3.7 nA at 1 um. The nMOS are now minimum size, the pMOS 1 um long, the starved device a pMOS and the delay capacitor held at no bias, which gives 3.8 nW for the always-on part.
+
+**The hold testbench stopped at power-up at tt.** The 64 identical stand-in flip-flops resolved together on the rising rail at 3.67 us. Their RESET_B now comes from rst_n, as in the logic.
+
+**A pMOS delay capacitor to vin held the rail down at ss_cold.** It lifted the header gates with vin during the ramp, so the rail stayed low while vin was below threshold, and the testbench stopped at 1.6 to 3.1 us. The delay capacitor is now a MIM to gnd, so the header conducts from the start of the ramp.
+
+**The rail at ss_cold had not settled 2 ms after done.** It sat at 0.52 V and still fell 47 mV every 500 us, so the draw after done is read from 30 to 40 ms.
+
+**The hold block stopped every whole-circuit run within 28 us.** With the hold block in the whole circuit and only the logic's port cells and clock gate on vlogic, steady stopped with "Timestep too small" at ff_hot at 10.70, 14.20 and 28.12 us (caps 1.0, 1.2 and 0.8 ns) and at tt at every cap too, in `signoff sim` on commit cc60ac8. The rail then has a few femtofarads behind the header, so each cell's edge moves it inside one step. A plain ngspice copy of the ff_hot deck with 40 sg13g2_decap_8 on vlogic (the routed logic has 798 of them and 76 decap_4) ran 40 us at a 1.0 ns cap without a stop, with V_LL over 30 to 40 us equal to a copy without the hold block (0.63905 V both). The hold block stays out of the whole-circuit benches until full-length runs with that decap have ended at every corner.
+
 ## Testbenches
 
 **Replica trim read before the loop recovered.** The replica testbench switches the regulator's trim pins inside one transient. Switching the mirror's units disturbs the error node, and the loop slews back through the Miller capacitor, so 20 us after a switch from code 1000 to 0110 the replica current read 0.7 nA instead of about 9.5 nA. The search then chooses from wrong readings. The windows must be long enough for that recovery (about 60 us), which the CI time cannot afford at the present simulation speed, so the row stays open.
@@ -165,4 +181,10 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 **osc_trim at ff_hot stopped after the new clock load.** With osc loaded by the clock gate alone, `signoff sim signoff/yersub.toml osc_trim` on commit 9604371 ran to its end at tt (0.986 MHz, code 0111) and at ss_cold (1.009 MHz, code 0101), where the CI run of 1a47fee had stopped, but stopped at ff_hot at 209.9 us, at an osc edge. Every change to the netlist moves which run stops, so the stop stays a lottery at each edge.
 
 **Start-up at ff_hot stopped in CI.** In the CI run of commit 3ae52fd, the first with the pull-down limit in the regulator and the new osc load, startup at ff_hot stopped at 45.0 us with "Timestep too small", with osc falling through 0.9 V at the last time points written, so at an osc edge like every stop before. osc_trim at ff_hot stopped at 209.9 us, as in `signoff sim` on commit 9604371, and the nine other whole-circuit runs (steady, startup, osc_trim, quiescent and the model bench's) ran to their end. The rows that startup gives at ff_hot have no figure there.
+
+**Command benches lost the measures that carry their window.** spicerun's figure pattern accepts only a line that ends after the number, while ngspice prints averages as `vll_v = ... from= ... to= ...`. A command bench built on it would have lost vll_v and vout_v, which the vout_typical and vll_typical rows judge. scripts/whole_bench.py reads printed values with the window allowed, and a test checks vll_v.
+
+**A stopped attempt still writes its table.** After "Timestep too small" the deck's wrdata still writes a partial table, which a later attempt could read. The ladder deletes the table before each attempt and renames a stopped attempt's table.
+
+**The ladder's first rerun.** `signoff sim signoff/yersub.toml startup --corner ff_hot` on the ladder's first commit (62ff878, the 350 us start-up with its release) stopped at 153.086 us under the 1.0 ns cap, as the kit notes record, and ended at 1.2 ns with 23.4 us of settling, 346.9 mV of clearance and 77.85% at 20 uA. osc_trim at ff_hot ended at 1.0 ns (1.0149 MHz, code 1001, 2.05 ns edges, 37.9 ns dead time), before the hold block was in the netlist.
 
