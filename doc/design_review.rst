@@ -215,7 +215,7 @@ covers it.
      - Whole-circuit runs stop in ngspice at an osc edge, at a time fixed by the netlist and the step cap.
      - high
      - Every whole-circuit bench is a command bench (scripts/whole_bench.py) that reruns a stopped run at
-       the next cap of a fixed ladder (0.8, 1.0 and 1.2 ns) and prints ``step_cap_ns`` and
+       the next cap of a fixed ladder (steady from 0.8 ns, the other three from 1.0 ns) and prints ``step_cap_ns`` and
        ``stopped_attempts``. Any other ngspice error fails at once.
      - Every whole-circuit bench at every corner. The agreement pair of steady runs across caps is open
        (``cap_agreement``).
@@ -274,8 +274,8 @@ covers it.
    * - P4
      - A ladder's first cap that stops the longest run near its end wastes most of a run.
      - high
-     - Each whole-circuit bench's time-out covers a late stop and a full rerun. The first cap is that of the
-       last full CI run, not one chosen from full-length runs of the final netlist at every corner.
+     - Each whole-circuit bench's time-out covers a late stop and a full rerun. Each bench's first cap is the
+       one that ended most of its full-length runs at every corner in the CI run of commit a5385b2.
      - ``stopped_attempts`` of every whole-circuit run in CI.
    * - P5
      - Figures from different caps are compared only where the margin is large.

@@ -14,17 +14,19 @@ import waveform
 from waveform import MeasureError
 
 # Step caps in ns, in the order tried. A stop is fixed by the netlist and the cap, so only another cap can
-# end a stopped run. 0.8 ns ended ten of the twelve whole-circuit runs of the last full CI run and keeps
-# its efficiency figures; 1.0 and 1.2 ns each ended a run that stopped at 0.8 ns.
+# end a stopped run. Each bench starts at the cap that ended most of its full-length runs of the present
+# netlist in CI (commit a5385b2): steady ended at 0.8 ns at every corner, while osc_trim, startup and
+# quiescent stopped at 0.8 ns in five of seven runs and four of those ended at 1.0 ns.
 LADDER_NS = (0.8, 1.0, 1.2)
+LATE_LADDER_NS = (1.0, 1.2, 0.8)
 
 
-def caps():
-    """The ladder, or the one cap that a run made with `signoff sim ... --at step_cap=NS` asks for, which
-    compares figures across caps and never stands in CI."""
+def caps(ladder_ns=LADDER_NS):
+    """The bench's ladder, or the one cap that a run made with `signoff sim ... --at step_cap=NS` asks for,
+    which compares figures across caps and never stands in CI."""
     asked = os.environ.get("SIGNOFF_STEP_CAP")
     if asked is None:
-        return LADDER_NS
+        return ladder_ns
     try:
         cap = float(asked.removesuffix("n"))
     except ValueError:
@@ -38,8 +40,6 @@ ATTEMPT_MINUTES = 240
 
 STOPPED = re.compile(r"timestep too small[^\n]*", re.I)
 STOP_TIME = re.compile(r"time\s*=\s*([-+0-9.eE]+)")
-# ngspice's printed values and measures, some with their window after the number, as signoff reads them
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[\s,].*)?$")
 
 @dataclasses.dataclass(frozen=True)
 class Bench:
@@ -48,6 +48,7 @@ class Bench:
     table: str = ""
     hidden: tuple = ()
     finish: object = None
+    ladder: tuple = LADDER_NS
 
 
 def finish_plain(folder, printed):
@@ -68,9 +69,10 @@ BENCHES = {
                     printed=("vll_v", "vout_v", "vout_mvpp", "vll_mvpp", "input_uw", "converter_pct", "total_pct",
                              "window_us", "input_pj", "converter_pj", "load_pj"),
                     hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_plain),
-    "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup),
-    "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim),
-    "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_plain),
+    "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup, ladder=LATE_LADDER_NS),
+    "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim, ladder=LATE_LADDER_NS),
+    "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_plain,
+                       ladder=LATE_LADDER_NS),
 }
 
 
@@ -85,7 +87,7 @@ def attempt_deck(relative, cap_ns):
 def printed_figures(log):
     figures = {}
     for line in log.splitlines():
-        if match := PRINTED.match(line):
+        if match := spicerun.FIGURE.match(line):
             figures[match[1]] = float(match[2])
     return figures
 
@@ -94,7 +96,7 @@ def ladder(name, bench, folder):
     """Run the bench's deck at each cap of the ladder until one run ends. Returns the cap in ns, the number
     of stopped attempts and the figures that the run that ended printed."""
     stopped = 0
-    ladder_ns = caps()
+    ladder_ns = caps(bench.ladder)
     for cap in ladder_ns:
         attempt = f"{name}_cap{cap:.1f}ns"
         table = folder / bench.table if bench.table else None

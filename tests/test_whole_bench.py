@@ -139,3 +139,13 @@ def test_one_cap_asked_for(monkeypatch):
             whole_bench.caps()
     monkeypatch.delenv("SIGNOFF_STEP_CAP")
     assert whole_bench.caps() == whole_bench.LADDER_NS
+
+
+def test_late_benches_start_at_their_own_cap(signoff, monkeypatch):
+    bench = whole_bench.BENCHES["quiescent"]
+    caps = fake_ngspice(monkeypatch, [(STOP_LOG, 0), ("vout_v = 0.38\npower_uw = 2.4\nreplica_na = 10.5\n", 0)])
+    cap, stopped, printed = whole_bench.ladder("quiescent", bench, signoff)
+    assert caps == [1.0, 1.2]
+    assert (cap, stopped) == (1.2, 1)
+    assert printed["power_uw"] == 2.4
+    assert whole_bench.BENCHES["steady"].ladder[0] == 0.8

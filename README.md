@@ -174,10 +174,11 @@ listed in `signoff/pending`.
 Every whole-circuit deck includes the one harness, benches/lib/whole.sp (supply through 0.5 Ohm, bench
 reference, clk_ref, reset and the regulator's trim pins), and benches/lib/chip.sp (Yersub, its logic and
 its load). Power is energy that the simulator integrates, never a sampled average of v·i. Each whole-circuit bench
-is a command bench, scripts/whole_bench.py, that runs its plain deck at a step cap of 0.8 ns. Across an
-osc edge Newton can diverge in the kit's PSP models, and ngspice then stops with 'Timestep too small' at a
-time fixed by the netlist and the cap. A stopped run is therefore run again at 1.0 ns and then at 1.2 ns,
-and a run that stops at every cap fails. Every bench prints the cap that gave its figures (step_cap_ns)
+is a command bench, scripts/whole_bench.py, that runs its plain deck at a first step cap and reruns a
+stopped run at the next cap of its ladder. Across an osc edge Newton can diverge in the kit's PSP models,
+and ngspice then stops with 'Timestep too small' at a time fixed by the netlist and the cap. steady tries
+0.8, 1.0 and 1.2 ns, and osc_trim, startup and quiescent try 1.0, 1.2 and 0.8 ns, the caps that ended
+their runs in the CI run of commit a5385b2. A run that stops at every cap fails. Every bench prints the cap that gave its figures (step_cap_ns)
 and the attempts that stopped (stopped_attempts). The replica and loop benches run the bias and the
 regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
 phases held low, and say so in their output.

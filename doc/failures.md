@@ -188,3 +188,7 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 **The ladder's first rerun.** `signoff sim signoff/yersub.toml startup --corner ff_hot` on the ladder's first commit (62ff878, the 350 us start-up with its release) stopped at 153.086 us under the 1.0 ns cap, as the kit notes record, and ended at 1.2 ns with 23.4 us of settling, 346.9 mV of clearance and 77.85% at 20 uA. osc_trim at ff_hot ended at 1.0 ns (1.0149 MHz, code 1001, 2.05 ns edges, 37.9 ns dead time), before the hold block was in the netlist.
 
+**The ladder's first full CI run.** In the CI run of commit a5385b2, with every whole-circuit bench starting at 0.8 ns, five of twelve runs stopped and were rerun: startup at ss_cold at 241.4 us (ended at 1.0 ns), startup at ff_hot at 45.0 us and at 153.1 us under 1.0 ns (ended at 1.2 ns), osc_trim at tt at 226.6 us and at ff_hot at 209.9 us (both ended at 1.0 ns), and quiescent at tt at 216.7 us (ended at 1.0 ns). Stops near the end cost most of a run, and CI took 146 minutes. osc_trim, startup and quiescent now start at 1.0 ns. steady, which ended at 0.8 ns at every corner, still starts there, which keeps its efficiency figures on the cap they were read at before.
+
+**The logic's rail leaks through its decap cells.** The first cut of the logic_off bench (not yet on main) wrote the routed logic with the DEF's physical cells. Its 798 decap_8 and 76 decap_4 tunnel about 4.9 of the 6.92 uW that the rail draws at ff_hot, so the 2.11 uW of the Verilog's cells alone understated the logic's leakage threefold. The header cuts the decap cells off too.
+
