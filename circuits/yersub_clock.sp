@@ -3,7 +3,8 @@
 
 * ring
 * Starve devices of stages 2 to 5 carry about 0.6 of the trimmed current, which puts code 1000 near 1 MHz.
-* Stage 1 is starved twice as hard, so r1 trails r5 by about half a stage; that lag is the dead time.
+* Stage 1's starve devices are twice as wide, so it gets twice the current and r1 trails r5 by about
+* half a stage; that lag is the dead time.
 * Switches are 0.5 um long to add gate load and keep leakage down at fast and hot.
 XR1PS r1p vp vin vin sg13_lv_pmos w=1.2u l=2u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XR1P r1 r5 r1p vin sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u

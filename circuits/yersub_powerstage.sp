@@ -21,7 +21,7 @@ XC14 plus minus cap_cmim w=75u l=75u
 XC15 plus minus cap_cmim w=75u l=75u
 .ends yersub_powerstage_flying
 
-* pMOS accumulation capacitors under the flying array, gate on vll, source,
+* pMOS capacitors in depletion under the flying array, gate on vll, source,
 * drain and n-well on gnd. At VIN/2 the 16 devices hold 193 pF at ss_cold,
 * 215 pF at tt and 255 pF at ff_hot, so the output capacitor stays above the
 * flying array at every corner. An lv nMOS in inversion would leak about 200

@@ -20,10 +20,11 @@ covers it.
      - At tt and zero load a plain inverter on a starved ring node (about 120 ns edges) burns about 1 uW of
        crowbar current, which puts quiescent power at 3.7 to 4.9 uW and converter efficiency at 54 to 61%.
      - high
-     - Every gate on a starved node limits its own current. Edges are squared by starved inverters at four
-       and sixteen times the trimmed current, then a long-channel limited inverter, before any plain gate.
-       The plan's starved Schmitt stage was built first and dropped, because its regenerative trip stopped
-       the simulator (see the record of design failures).
+     - Every gate on a starved node limits its own current. Each of the two ring taps is squared by one
+       starved inverter at eight times the trimmed current, then an inverter 2 um long, before any plain
+       gate. A second starved stage (the first cut's pair at four and sixteen times) and the plan's starved
+       Schmitt stage were both built and dropped, because they stopped the simulator (see the record of
+       design failures).
      - ``osc_trim`` edge times and clock power at every corner (rows ``clock_edges`` and ``clock_dead_time``),
        ``quiescent`` and ``steady``.
    * - R2
@@ -47,9 +48,11 @@ covers it.
    * - R5
      - At ff_hot a draw that reads 30% high leaves 7.1% of error after trim.
      - medium
-     - Reference-chain devices of 25 to 30 um², a trim range of 0.86 to 1.18 in steps of about 2.1%, and the
-       nearest code.
-     - ``replica`` at every corner; the 200-draw trim record of the model (not built yet).
+     - Reference-chain devices of 28 to 56 um² (the 20 nA diode's two 28 um² fingers, the mirror's 30 um²
+       fixed side), a trim of 40 plus code fingers against 94, which spans 0.85 to 1.17 of 10 nA in steps
+       of 1/47 (2.1%), and the nearest code, chosen at 27 C and 1.2 V.
+     - ``replica_current`` over ten draws at every corner, and ``model_trim_residual`` over 200 model draws
+       with the code chosen on the table read at 27 C and 1.2 V.
    * - R6
      - Keeping a bit at 61 edges or fewer rounds down, to −7.6% at code 0000.
      - medium
@@ -85,8 +88,10 @@ covers it.
    * - R11
      - A circuit fault on the replica row reruns 30 runs and takes CI to about 40 minutes.
      - medium
-     - Planted circuit faults go on three-corner rows.
-     - The CI wall time of each run (faults are not built yet).
+     - Planted circuit faults go on short three-corner rows: the regulator's sink off fails
+       ``phase_margin_zero_load`` (loop bench) and a wrong trim unit fails ``model_trim_residual``; no
+       fault reruns the sampled replica rows.
+     - The faults check of CI (three of three caught in 826 s in the CI run of commit a5385b2).
    * - W1
      - At tt and zero load V_OUT overshoots after power-up, the replica drives the pass gate to vin, and V_OUT
        collapses for about 300 us. A 20 uA to zero release winds up the same way.
@@ -197,7 +202,7 @@ covers it.
      - The four MIM arrays of 18 units held 405,000 um² of MIM against the kit's recommended 174,800 um² a
        chip (rule MIM.gR).
      - high
-     - The flying arrays have 15 units, and the output capacitors are sg13_lv_pmos accumulation devices
+     - The flying arrays have 15 units, and the output capacitors are sg13_lv_pmos devices in depletion
        under the MIM arrays.
      - DRC of ``signoff/yersub_powerstage.toml``; ``output_resistance`` at ss_cold.
    * - F15
@@ -228,8 +233,11 @@ covers it.
    * - F18
      - The model's trim residual chooses and judges the code at the corner's own temperature and supply.
      - medium
-     - Not yet built. model_parameters still measures the one-hot trim table at the corner only.
-     - Open in signoff/pending (``model_trim_drift``).
+     - model_parameters also reads the one-hot table at 27 C and 1.2 V on the corner's process, and the
+       model chooses the code on it and judges it at the corner. With the drift in, the residual read 5.91%
+       at ff_hot and 2.52% at ss_cold (``signoff sim signoff/yersub.toml model_parameters`` at each corner,
+       before commit of this change), against 1.14 and 1.10% without it.
+     - ``model_trim_residual`` at every corner.
    * - F19
      - The IP holds 172,207 um² of MIM, 98.5% of the kit's recommended 174,800 um² for a chip.
      - medium

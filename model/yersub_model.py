@@ -620,7 +620,8 @@ def replica_trim(params, draws=DRAWS, seed=SEED):
 
     A draw scales the replica current at every code by exp(e), e normal with replica_sigma_rel at the
     corner's temperature. In weak inversion e comes from threshold offsets, so it scales with 1/T.
-    The code is chosen at 27 C when tables at other temperatures are given and held at each of them;
+    The code is chosen at 27 C when tables at other temperatures are given (the bench reads the 27 C one at
+    1.2 V too, where the trim runs) and held at each of them;
     otherwise it is chosen and judged on the corner's own table, with no drift term.
     """
     corner_table = trim_table(params.replica_by_code)

@@ -19,11 +19,22 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "yersub.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLIST = "transistors (extracted power stage, schematic bias, clock and regulator)"
+# benches that simulate the bias and regulator alone, V_LL from the converter's Thevenin equivalent
+BENCH_NETLISTS = {"replica": "transistors (bias and regulator, V_LL from the converter's Thevenin equivalent)",
+                  "loop": "transistors (bias and regulator, V_LL from the converter's Thevenin equivalent)",
+                  "model_parameters": "model on block parameters of the corner",
+                  "logic_off": "transistors (routed logic as the kit's cells, hold block)"}
 LOGIC_ROWS = {"logic_bench": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow_violations": "routed netlist",
               "flow_setup_slack": "routed netlist", "flow_hold_slack": "routed netlist"}
 # rows of the project's own that a user of the IP reads
 MAIN_OWN_ROWS = ("clock_edges", "clock_dead_time", "phase_margin_zero_load", "replica_clearance", "step_dip",
                  "step_overshoot", "release_undershoot")
+
+
+# figures a bench prints that no row judges, each given after the row named
+UNJUDGED = {"step_overshoot": {"name": "release_overshoot", "figure": "replica.release_overshoot_mv", "unit": "mV",
+                               "about": "V_OUT above its final value after a 20 uA to zero release, after trim, "
+                                        "for every mismatch draw", "unjudged": True, "worst": max}}
 
 
 class DatasheetError(RuntimeError):
@@ -75,6 +86,30 @@ def printed_values(run_folder, rows, values, status):
     return read
 
 
+def bench_printed(run_folder, figure):
+    """A figure that a command bench printed in each of its runs, by corner: {corner: [values]}."""
+    bench, _, name = figure.partition(".")
+    folder = Path(run_folder) / "spec" / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: missing, so {figure} has no figures")
+    found = {}
+    for run in sorted(folder.iterdir()):
+        corner = run.name.split("_sample_")[0].split("_iload_")[0]
+        if corner not in CORNERS:
+            raise DatasheetError(f"{run}: no corner of {', '.join(CORNERS)}")
+        log = run / "command.log"
+        printed = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text()) if log.is_file() else []
+        if len(printed) != 1:
+            raise DatasheetError(f"{log}: {name} is printed {len(printed)} times, not once")
+        try:
+            found.setdefault(corner, []).append(float(printed[0]))
+        except ValueError:
+            raise DatasheetError(f"{log}: {name} = {printed[0]} is not a number") from None
+    if not found:
+        raise DatasheetError(f"{folder}: no runs, so {figure} has no figures")
+    return found
+
+
 def read_status(run_folder):
     path = Path(run_folder) / "report.json"
     if not path.is_file():
@@ -85,13 +120,25 @@ def read_status(run_folder):
     return {item["name"]: item for item in report["checks"]["spec"]["items"]}
 
 
-def spread(values):
-    """Least, typical (tt) and greatest over the corners and draws; None where a corner has no figure."""
+def tt_figure(row, draws):
+    """The figure the row is judged on at tt: the one run, or over mismatch draws the draw nearest its limit."""
+    if not draws:
+        return None
+    if len(draws) == 1:
+        return draws[0]
+    if "worst" in row:
+        return row["worst"](draws)
+    if "min" not in row and "max" not in row:
+        raise DatasheetError(f"{row['name']}: draws at tt but no limit to pick the worst by")
+    return results_table.worst(row, draws)
+
+
+def spread(values, row):
+    """Least, typical (the tt figure) and greatest over the corners and draws; None where a corner has no figure."""
     everything = [value for corner in CORNERS for value in values.get(corner, [])]
     if not everything:
         return None, None, None
-    typical = values.get("tt")
-    return min(everything), (float(np.median(typical)) if typical else None), max(everything)
+    return min(everything), tt_figure(row, values.get("tt")), max(everything)
 
 
 def number(value):
@@ -102,12 +149,14 @@ def electrical_table(rows, values, status, printed=None):
     lines = ["| parameter | row | min | typ | max | unit | limit | simulated on | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        low, typical, high = spread(values.get(row["name"], {}))
+        low, typical, high = spread(values.get(row["name"], {}), row)
         corners = [corner for corner in CORNERS if values.get(row["name"], {}).get(corner)]
         item = status.get(row["name"], {})
         state = {"pass": "met", "fail": "missed", "error": "a run gave no value"}.get(item.get("status"), item.get("status", "not run"))
         if item.get("pending"):
             state += ", open"
+        if row.get("unjudged"):
+            state = "no row judges it"
         if row.get("stretch"):
             everything = [value for corner in CORNERS for value in values.get(row["name"], {}).get(corner, [])]
             met = everything and all(row.get("min", -np.inf) <= value <= row.get("max", np.inf) for value in everything)
@@ -118,10 +167,12 @@ def electrical_table(rows, values, status, printed=None):
             state += f" (figures at {', '.join(corners)} only)"
         if (printed or {}).get(row["name"]):
             state += f", {' and '.join(printed[row['name']])} read from the bench's own output"
-        netlist = "model against transistors" if row["name"] == "model_agreement" else LOGIC_ROWS.get(row["name"], NETLIST)
+        bench = row.get("figure", "").partition(".")[0]
+        netlist = ("model against transistors" if row["name"] == "model_agreement"
+                   else LOGIC_ROWS.get(row["name"], BENCH_NETLISTS.get(bench, NETLIST)))
         about = row.get("about", row["name"]).split(" (design review")[0]
         lines.append(f"| {about} | {row['name']} | {number(low)} | {number(typical)} | {number(high)} | "
-                     f"{row.get('unit', '')} | {results_table.limit_text(row)} | {netlist} | {state} |")
+                     f"{row.get('unit', '')} | {'none' if row.get('unjudged') else results_table.limit_text(row)} | {netlist} | {state} |")
     return "\n".join(lines)
 
 
@@ -221,6 +272,10 @@ def main():
     locked_names = {row["name"] for row in locked}
     shown = locked + [row for row in rows if row["name"] in MAIN_OWN_ROWS and row["name"] not in locked_names]
     printed = printed_values(run_folder, rows, values, status)
+    for after, extra in UNJUDGED.items():
+        place = next(index for index, row in enumerate(shown) if row["name"] == after)
+        shown.insert(place + 1, extra)
+        values[extra["name"]] = bench_printed(run_folder, extra["figure"])
 
     startup_corners = startup_plot(run_folder, run_name, values, plot_folder / "startup.png")
     loop_curves = loop_plot(run_folder, run_name, plot_folder / "loop.png")
@@ -253,7 +308,7 @@ def main():
         "",
         f"Figures from {run_name}, simulated at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C) and ff_hot (1.3 V, "
         "70 C). Min and max are taken over the three corners, their loads and mismatch draws, and typ is the tt "
-        "figure. A row with figures at fewer corners than it names lost a run, and signoff/pending says why.",
+        "figure (for a row over mismatch draws, the draw at tt nearest the limit). A row with figures at fewer corners than it names lost a run, and signoff/pending says why.",
         "",
         electrical_table(shown, values, status, printed),
         "",

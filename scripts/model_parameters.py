@@ -44,6 +44,8 @@ LIGHT_LOAD = 1e-6
 # Sections of the kit's corner libraries that carry a mismatch twin, as a sampled sign-off run loads them.
 STATISTICAL = re.compile(r"(?im)^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$")
 SEED = re.compile(r"(?im)^(\.option\s+seed=)\d+")
+TEMP_LINE = re.compile(r"(?im)^\.temp\s+\S+\s*$")
+VDD_LINE = re.compile(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$")
 
 
 def figures_named(log, names):
@@ -73,6 +75,24 @@ def mismatch_header(text, seed):
     if seeds != 1:
         raise waveform.MeasureError(f"the header sets the seed on {seeds} lines, not one")
     return text
+
+
+def header_param(text, name):
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if len(found) != 1:
+        raise waveform.MeasureError(f"the header sets {name} on {len(found)} lines, not one")
+    return float(found[0])
+
+
+def trim_header(text):
+    """signoff's corner header moved to the trim conditions (ttrim and vtrim, 27 C and 1.2 V) at the corner's
+    own process, where the trim search chooses its code. Returns the header and the two conditions."""
+    ttrim, vtrim = header_param(text, "ttrim"), header_param(text, "vtrim")
+    text, temps = TEMP_LINE.subn(f".temp {ttrim:g}", text)
+    text, supplies = VDD_LINE.subn(f".param vdd={vtrim:g}", text)
+    if temps != 1 or supplies != 1:
+        raise waveform.MeasureError(f"the header sets the temperature on {temps} and vdd on {supplies} lines, not one each")
+    return text, ttrim, vtrim
 
 
 def relative_sigma(values):
@@ -210,7 +230,21 @@ def regulator(folder, naming):
     for name in ["replica_loaded_a"] + [f"replica_code_{code}" for code in ONE_HOT]:
         positive(name, found[name], *REPLICA_RANGE)
     spectrum = waveform.read_table(folder / "noise.txt")
+
+    # The same one-hot table at the trim conditions: the trim chooses its code there and holds it at the corner.
+    header = Path(spicerun.environment("header"))
+    moved, ttrim, vtrim = trim_header(header.read_text())
+    (folder / "header_trim.spice").write_text(moved)
+    text = block_deck("benches/model/regulator.sp", values, naming).replace(str(header), str(folder / "header_trim.spice"))
+    trim_names = [f"{kind}_code_{code}" for code in ONE_HOT for kind in ("replica", "light_load")]
+    at_trim = figures_named(spicerun.run_log(text, "regulator_trim", folder, 5), trim_names)
+    for code in ONE_HOT:
+        positive(f"light_load_code_{code} at the trim conditions", at_trim[f"light_load_code_{code}"], 0.99 * LIGHT_LOAD, 1.01 * LIGHT_LOAD)
+        positive(f"replica_code_{code} at the trim conditions", at_trim[f"replica_code_{code}"], *REPLICA_RANGE)
+
     return {
+        "replica_a_by_code_by_temp_c": {f"{ttrim:g}": {str(code): at_trim[f"replica_code_{code}"] for code in ONE_HOT}},
+        "replica_trim_vin_v": vtrim,
         "i_vin_a": positive("regulator_vin_a", found["regulator_vin_a"], 0.0, 1e-5),
         "i_vll_overhead_a": positive("vll overhead", found["regulator_vll_a"] - found["load_a"], 0.0, 1e-4),
         "replica_a_by_code": {str(code): found[f"replica_code_{code}"] for code in ONE_HOT},
@@ -330,6 +364,8 @@ def report(parameters, oscillator, regulation, stage, cpu):
         "regulator_vin_na": regulation["i_vin_a"] * 1e9,
         "vll_overhead_na": regulation["i_vll_overhead_a"] * 1e9,
         **{f"replica_code{code}_na": value * 1e9 for code, value in regulation["replica_a_by_code"].items()},
+        **{f"replica_trim_code{code}_na": value * 1e9
+           for table in regulation["replica_a_by_code_by_temp_c"].values() for code, value in table.items()},
         "replica_sigma_pct": regulation["replica_sigma_rel"] * 100,
         "noise_uvrms": regulation["noise_vrms"] * 1e6,
         "cpu_s": cpu,

@@ -185,3 +185,23 @@ def test_net_names():
         mp.net_names(".subckt yersub_bias vin gnd\n.ends\n")
     with pytest.raises(MeasureError):
         mp.net_names(".subckt yersub_powerstage vin gnd vll phi1 phi2\nX0 top bottom cap_cmim\n.ends\n")
+
+
+TRIM_HEADER = HEADER + ".param vtrim=1.2\n.param ttrim=27\n"
+
+
+def test_trim_header_moves_temperature_and_supply_only():
+    text, ttrim, vtrim = mp.trim_header(TRIM_HEADER)
+    assert (ttrim, vtrim) == (27.0, 1.2)
+    assert ".temp 27\n" in text and ".temp 0" not in text
+    assert ".param vdd=1.2\n" in text and "vdd=1.1" not in text
+    assert "cornerMOSlv.lib mos_ss" in text and "res_wcs" in text
+
+
+def test_trim_header_without_conditions_fails():
+    with pytest.raises(MeasureError, match="ttrim"):
+        mp.trim_header(HEADER + ".param vtrim=1.2\n")
+    with pytest.raises(MeasureError, match="vtrim"):
+        mp.trim_header(TRIM_HEADER.replace(".param vtrim=1.2\n", ".param vtrim=1.2\n.param vtrim=1.3\n"))
+    with pytest.raises(MeasureError, match="temperature"):
+        mp.trim_header(TRIM_HEADER.replace(".temp 0\n", ""))

@@ -17,19 +17,40 @@ def write_values(folder, lines):
     return folder
 
 
+REPLICA_ROW = {"name": "replica_current", "max": 6}
+
+
 def test_spread_over_corners_and_draws(tmp_path):
     lines = ["replica_current,tt sample 1,1.5,%,schematic", "replica_current,tt sample 2,0.5,%,schematic",
              "replica_current,ff_hot sample 1,5.5,%,schematic", "replica_current,ss_cold sample 1,0.2,%,schematic"]
     values = datasheet.read_values(write_values(tmp_path / "a", lines))
-    assert datasheet.spread(values["replica_current"]) == (0.2, 1.0, 5.5)
+    assert datasheet.spread(values["replica_current"], REPLICA_ROW) == (0.2, 1.5, 5.5)
     # the same figures in the other order give the same spread
     values = datasheet.read_values(write_values(tmp_path / "b", lines[::-1]))
-    assert datasheet.spread(values["replica_current"]) == (0.2, 1.0, 5.5)
+    assert datasheet.spread(values["replica_current"], REPLICA_ROW) == (0.2, 1.5, 5.5)
+
+
+def test_tt_figure_is_the_draw_nearest_the_limit():
+    assert datasheet.tt_figure({"name": "clearance", "min": 15}, [40.0, 22.0, 31.0]) == 22.0
+    assert datasheet.tt_figure({"name": "clearance", "min": 15}, [22.0, 40.0]) == 22.0
+    both = {"name": "release_replica", "min": 7.5, "max": 12.5}
+    assert datasheet.tt_figure(both, [9.8, 12.1, 8.0]) == 12.1
+    assert datasheet.tt_figure(both, [8.0, 12.1, 9.8]) == 12.1
+    assert datasheet.tt_figure(both, [7.7, 12.1]) == 7.7
+    assert datasheet.tt_figure(both, [4.2]) == 4.2
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.tt_figure({"name": "unlimited"}, [1.0, 2.0])
 
 
 def test_spread_without_typical():
-    assert datasheet.spread({"ss_cold": [38.1], "ff_hot": [24.6]}) == (24.6, None, 38.1)
-    assert datasheet.spread({}) == (None, None, None)
+    assert datasheet.spread({"ss_cold": [38.1], "ff_hot": [24.6]}, {"name": "startup", "max": 300}) == (24.6, None, 38.1)
+    assert datasheet.spread({}, {"name": "startup", "max": 300}) == (None, None, None)
+
+
+def test_bias_and_regulator_rows_are_labelled_so():
+    row = {"name": "phase_margin", "figure": "loop.pm_deg", "min": 45, "unit": "deg"}
+    line = datasheet.electrical_table([row], {"phase_margin": {"tt": [62.0]}}, {"phase_margin": {"status": "pass"}}).splitlines()[-1]
+    assert "bias and regulator" in line and "clock" not in line and "extracted" not in line
 
 
 def test_garbled_or_missing_values_fail(tmp_path):
@@ -128,3 +149,32 @@ def test_transistor_points_from_a_run(tmp_path):
     assert efficiency["converter_pct"] == [70.5, 77.9]
     # the temperatures stay in order, 0 C first
     assert temperature["tt"]["vout_v"] == pytest.approx([0.4, 0.373, 0.33])
+
+
+def write_printed(folder, runs):
+    for run, text in runs.items():
+        (folder / "spec" / "replica" / run).mkdir(parents=True, exist_ok=True)
+        (folder / "spec" / "replica" / run / "command.log").write_text(text)
+    return folder
+
+
+def test_unjudged_figure_from_each_draw(tmp_path):
+    runs = {"tt_sample_1": "release_overshoot_mv = 79.5\n", "tt_sample_2": "x = 1\nrelease_overshoot_mv = 81.25\n",
+            "ff_hot_sample_1": "release_overshoot_mv = 92.3\n"}
+    found = datasheet.bench_printed(write_printed(tmp_path, runs), "replica.release_overshoot_mv")
+    assert found == {"tt": [79.5, 81.25], "ff_hot": [92.3]}
+    row = datasheet.UNJUDGED["step_overshoot"]
+    line = datasheet.electrical_table([row], {row["name"]: found}, {}).splitlines()[-1]
+    assert "| 79.5 | 81.25 | 92.3 | mV | none |" in line and "no row judges it" in line
+
+
+def test_unjudged_figure_missing_twice_or_garbled_fails(tmp_path):
+    for number, text in enumerate(["", "release_overshoot_mv = 1\nrelease_overshoot_mv = 2\n", "release_overshoot_mv = high\n"]):
+        folder = write_printed(tmp_path / str(number), {"tt_sample_1": text})
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.bench_printed(folder, "replica.release_overshoot_mv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_printed(tmp_path / "nothing", "replica.release_overshoot_mv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_printed(write_printed(tmp_path / "odd", {"nokit_sample_1": "release_overshoot_mv = 1\n"}),
+                                "replica.release_overshoot_mv")

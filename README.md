@@ -63,7 +63,7 @@ sg13g2_decap_4, so the bench's rail falls faster than the chip's, and its search
 |---|---|---|---|
 | vin | supply | 1.1 to 1.3 V | the 1.2 V rail |
 | gnd | ground | 0 V | chip ground |
-| iref | input, current | 100 nA sunk, diode near 0.35 V below vin | the chip's reference current |
+| iref | input, current | 100 nA sunk into two stacked nMOS diodes, about 0.5 V above gnd | the chip's reference current |
 | osc_trim_3 to osc_trim_0 | input | 0 or vin | the code of the osc_trim logic |
 | reg_trim_3 to reg_trim_0 | input, static | 0 or vin | fuses or a register, code chosen at 27 C and 1.2 V |
 | osc | output | 0 to vin, 1 MHz after trim | the osc_trim logic's clock |
@@ -122,7 +122,7 @@ The model at tt, on block parameters made in the same run, gives 73.4% against 7
 the model's code. signoff/pending lists every open row with its reason, and doc/datasheet.md has the same
 run in a datasheet's form.
 
-Before trim, the replica current at code 1000 was off by 0.2 to 8.6% at tt, 1.0 to 10.6% at ss_cold and
+Before trim, read at 27 C and 1.2 V on each corner's process, where the trim runs, the replica current at code 1000 was off by 0.2 to 8.6% at tt, 1.0 to 10.6% at ss_cold and
 0.3 to 8.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
 0.4 to 1.4%, 1.7 to 4.6% and 3.1 to 5.6% after trim.
 

@@ -14,3 +14,13 @@ After power-up the oscillator starts at code 1000, the converter brings V_LL to 
 a few tens of microseconds, and the regulator's pass gate starts low, so V_OUT follows V_LL until the
 replica current pulls the gate up. The oscillator search ends about 190 us after reset is released, and
 its logic then stops its own clock.
+
+The trim logic runs from its own rail, vlogic, behind a header in the hold block. Once done rises, an
+always-on set-reset bit closes four latches on the code and about half a microsecond later turns the
+header off, so after the search the logic draws only the header's off current (row logic_off_power).
+rst_n low opens the header again and starts a new search. Without clk_ref, done never rises and the logic
+stays clocked on its rail. It then draws its searching power on top of the figures below, 9.9 uW at
+the flow's fast corner by its power report (`make logic_flow`).
+
+The IP holds 172,531 um² of MIM, 98.7% of the 174,800 um² that the kit recommends for a whole chip (rule
+MIM.gR), so the 100 pF on vout must be built from MOS capacitance on the chip.

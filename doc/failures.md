@@ -24,7 +24,7 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **A second starved stage made Newton run away.** On the clock testbench with no step cap (20 ns largest step), the previous clock stopped with "Timestep too small" within 10 to 12 us at every corner, with 19 to 35 rejected time points and 1600 to 7700 Newton iterations per osc edge. Copies of the clock cut down stage by stage showed the cause: the ring with one starved squaring inverter followed by a plain driver ran all 55 us at tt, ss_cold and ff_hot at about 250 iterations per edge, while a second starved stage (the 4x then 16x pair) or a current-limited inverter behind the first stopped within 8 to 43 us. A stop always came in the middle of an edge, after the step had already been cut to a fraction of a nanosecond. The clock now squares each ring tap with one starved inverter and follows it with gates that are not starved.
 
-**The dead-time delay chain was a second fast path.** The delayed copy of osc passed through five more stages, which flipped 35 to 130 ns after the first chain. The dead time now comes from the ring itself: stage 1 is starved twice as hard as the others, r1 trails r5 by about half a stage, and the phases are NOR gates of r5 and r1 after squaring. The clock testbench (2 ns cap) gives 31 to 171 ns of dead time at vin/2 over every corner and trim code, and edges of 1.0 to 2.4 ns.
+**The dead-time delay chain was a second fast path.** The delayed copy of osc passed through five more stages, which flipped 35 to 130 ns after the first chain. The dead time now comes from the ring itself: stage 1 gets twice the current of the others, r1 trails r5 by about half a stage, and the phases are NOR gates of r5 and r1 after squaring. The clock testbench (2 ns cap) gives 31 to 171 ns of dead time at vin/2 over every corner and trim code, and edges of 1.0 to 2.4 ns.
 
 **Plain inverters after the squarers cost 0.5 uW at ff_hot.** With minimum inverters on the squarers' 7 to 14 ns edges the clock drew 1.05 uW at ff_hot (0.41 uW at tt), of which about 0.5 uW was crowbar in those inverters. Inverters 2 um long bring it to 0.91 uW at ff_hot and 0.41 uW at tt, against 0.60 and 0.34 uW for the previous clock in the same testbench. Longer inverters cost Newton robustness again (with no step cap the clock testbench then stopped at tt and ff_hot), so the 2 um length is a compromise and the extra 0.3 uW at ff_hot is still open.
 
@@ -48,7 +48,7 @@ Each entry is a failure met while building Yersub, with its cause and the fix th
 
 **Notch at the guard ring tie of S2 and S3.** The Metal1 patch under the tie via stopped 0.02 um short of the ring's corner, which the deck read as a notch (M1.b) and as a via without an end-cap enclosure (V1.c1). The patch now runs on into the corner.
 
-**MIM area above the PDK's recommended limit.** The four arrays held 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). Cutting every array to 7 units was not enough on its own, because the output resistance testbench then read 1530 Ohm at ss_cold and 20 uA on the schematic, against the 1250 Ohm budget. The output capacitors are now pMOS accumulation capacitors in the front end under the flying arrays, 16 sg13_lv_pmos of 80 x 38 um for each divider with the gate on vll and source, drain and n-well on gnd. The flying arrays keep 15 units each, 168,750 um² in all. An lv nMOS in inversion would give more capacitance but leaks about 200 times more gate current. The capacitor testbench (powerstage_outcap, plain ngspice on the schematic with each corner's model sections) reads at VIN/2:
+**MIM area above the PDK's recommended limit.** The four arrays held 72 units of 75 x 75 um, 405,000 um² of MIM, and the KLayout deck, which signoff runs with its recommended rules, allows 174,800 um² for a whole chip (MIM.gR). Cutting every array to 7 units was not enough on its own, because the output resistance testbench then read 1530 Ohm at ss_cold and 20 uA on the schematic, against the 1250 Ohm budget. The output capacitors are now pMOS capacitors in the front end, working in depletion, under the flying arrays, 16 sg13_lv_pmos of 80 x 38 um for each divider with the gate on vll and source, drain and n-well on gnd. The flying arrays keep 15 units each, 168,750 um² in all. An lv nMOS in inversion would give more capacitance but leaks about 200 times more gate current. The capacitor testbench (powerstage_outcap, plain ngspice on the schematic with each corner's model sections) reads at VIN/2:
 
 | corner | output capacitor | flying array | gate leakage of the output capacitor |
 |---|---|---|---|
@@ -72,7 +72,7 @@ S2 and S3 stay at 24 um. The output resistance testbench, run the same way on th
 
 **Still 3.6% at ff_hot.** Gate tunnelling current of the pass device (about 0.46 nA over its gate swing) loaded the 10 nA error node. The error stage now runs at 20 nA, which halves the error.
 
-**Uneven trim steps at ff_hot (1.4 to 3.7%).** Off-state leakage of short trim switches added to the mirror. The switches are now 0.3 um wide and 2 um long.
+**Uneven trim steps at ff_hot (1.4 to 3.7%).** Off-state leakage of short trim switches added to the mirror. The switches are now 0.3 um wide and 4 um long.
 
 **Second stable state.** A follower biased from the replica mirror could sit with the cascode off and no current anywhere, and one ss_cold draw stayed at 0.2 nA for 250 us. The follower is now biased from the reference.
 

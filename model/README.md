@@ -74,7 +74,9 @@ lowest and highest codes that any phase allows. A window under 16 edges stops th
 `model_osc_done` is then 0.
 
 The trim chooses the code at 27 C and holds it at every temperature given in
-`replica_a_by_code_by_temp_c`. A threshold offset in weak inversion moves ln(I) by ΔV_T/(n·kT/q), so
+`replica_a_by_code_by_temp_c`. The model parameters bench writes there the one-hot table read at 27 C
+and 1.2 V on the corner's own process (`replica_trim_vin_v` gives the supply), so the residual at a
+corner carries the drift in both temperature and supply, as the trim on the chip does. A threshold offset in weak inversion moves ln(I) by ΔV_T/(n·kT/q), so
 a draw's ε scales with 1/T. Without tables at other temperatures, the code is chosen and judged on the
 corner's own table, the drift term is left out, and the model says so on stderr. Before trim, the
 error is taken at code 1000, the code at which the replica bench reads it.
