@@ -235,8 +235,8 @@ covers it.
      - medium
      - model_parameters also reads the one-hot table at 27 C and 1.2 V on the corner's process, and the
        model chooses the code on it and judges it at the corner. With the drift in, the residual read 5.91%
-       at ff_hot and 2.52% at ss_cold (``signoff sim signoff/yersub.toml model_parameters`` at each corner,
-       before commit of this change), against 1.14 and 1.10% without it.
+       at ff_hot and 2.52% at ss_cold (``signoff sim signoff/yersub.toml model_parameters`` at each corner
+       on commit 66692f9), against 1.14 and 1.10% without it.
      - ``model_trim_residual`` at every corner.
    * - F19
      - The IP holds 172,207 um² of MIM, 98.5% of the kit's recommended 174,800 um² for a chip.
