@@ -49,6 +49,7 @@ class Bench:
     hidden: tuple = ()
     finish: object = None
     ladder: tuple = LADDER_NS
+    gated: bool = False
 
 
 def finish_plain(folder, printed):
@@ -68,12 +69,32 @@ BENCHES = {
     "steady": Bench("benches/steady.sp",
                     printed=("vll_v", "vout_v", "vout_mvpp", "vll_mvpp", "input_uw", "converter_pct", "total_pct",
                              "window_us", "input_pj", "converter_pj", "load_pj"),
-                    hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_plain),
+                    hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_plain, gated=True),
     "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup, ladder=LATE_LADDER_NS),
     "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim, ladder=LATE_LADDER_NS),
     "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_plain,
-                       ladder=LATE_LADDER_NS),
+                       ladder=LATE_LADDER_NS, gated=True),
 }
+
+
+def count_gated(name, figures, logic_off_uw):
+    """The figures with the draw through the header after done added to the input. d_cosim puts no load on
+    the gated rail, so the whole circuit's header carries almost nothing; the draw comes from the logic_off
+    bench's gated run of the routed logic at the same corner."""
+    if not (logic_off_uw >= 0 and logic_off_uw < 1e3):
+        raise MeasureError(f"the gated draw {logic_off_uw!r} uW is no power")
+    needed = {"steady": ("input_uw", "input_pj", "converter_pj", "load_pj", "window_us"), "quiescent": ("power_uw",)}[name]
+    if missing := [figure for figure in needed if figure not in figures]:
+        raise MeasureError(f"no {', '.join(missing)} to add the gated draw to")
+    counted = dict(figures) | {"logic_off_uw": logic_off_uw}
+    if name == "quiescent":
+        counted["power_uw"] = figures["power_uw"] + logic_off_uw
+        return counted
+    input_pj = figures["input_pj"] + logic_off_uw * figures["window_us"]
+    counted["input_uw"] = figures["input_uw"] + logic_off_uw
+    counted["converter_pct"] = 100 * figures["converter_pj"] / input_pj
+    counted["total_pct"] = 100 * figures["load_pj"] / input_pj
+    return counted
 
 
 def attempt_deck(relative, cap_ns):
@@ -131,6 +152,10 @@ def measure(name, folder):
     bench = BENCHES[name]
     cap, stopped, printed = ladder(name, bench, folder)
     figures = bench.finish(folder, printed)
+    if bench.gated:
+        import logic_off_bench
+
+        figures = count_gated(name, figures, logic_off_bench.gated_draw_uw(folder))
     figures = {figure: value for figure, value in figures.items() if figure not in bench.hidden}
     return figures | {"step_cap_ns": cap, "stopped_attempts": stopped}
 

@@ -149,3 +149,26 @@ def test_late_benches_start_at_their_own_cap(signoff, monkeypatch):
     assert (cap, stopped) == (1.2, 1)
     assert printed["power_uw"] == 2.4
     assert whole_bench.BENCHES["steady"].ladder[0] == 0.8
+
+
+def test_gated_draw_is_added_to_the_input():
+    figures = whole_bench.printed_figures(STEADY_LOG)
+    counted = whole_bench.count_gated("steady", figures, 2.5)
+    # 250 pJ plus 2.5 uW over 25 us is 312.5 pJ in
+    assert counted["input_uw"] == pytest.approx(12.5)
+    assert counted["converter_pct"] == pytest.approx(56.0)
+    assert counted["total_pct"] == pytest.approx(32.0)
+    assert counted["logic_off_uw"] == 2.5 and counted["vll_v"] == pytest.approx(0.59)
+    assert whole_bench.count_gated("steady", figures, 0.0)["converter_pct"] == pytest.approx(70.0)
+    assert whole_bench.count_gated("quiescent", {"power_uw": 2.4, "replica_na": 10.4}, 0.1)["power_uw"] == pytest.approx(2.5)
+
+
+def test_gated_draw_without_its_figures_or_garbled_fails():
+    figures = whole_bench.printed_figures(STEADY_LOG)
+    with pytest.raises(MeasureError, match="window_us"):
+        whole_bench.count_gated("steady", {name: value for name, value in figures.items() if name != "window_us"}, 1.0)
+    with pytest.raises(MeasureError, match="power_uw"):
+        whole_bench.count_gated("quiescent", {"replica_na": 10.4}, 1.0)
+    for bad in (-0.1, float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            whole_bench.count_gated("steady", figures, bad)
