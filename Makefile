@@ -10,7 +10,7 @@ RTL      := rtl/osc_trim.sv
 CELLS    := rtl/models/sg13g2_lgcp_1.sv
 COSIM    := $(LOGIC)/osc_trim_cosim.so
 
-.PHONY: all build lock typ test pytest signoff logic_bench logic_reset logic_flow trim block layout layout-gds crossings model sweeps datasheet clean
+.PHONY: all build lock typ test pytest signoff logic_bench logic_reset logic_flow logic_spice trim block layout layout-gds crossings model sweeps datasheet clean
 
 all: build
 
@@ -41,6 +41,11 @@ logic_reset: $(LOGIC)/osc_trim_reset
 # stock ORFS flow on the logic, in build/flow
 logic_flow:
 	bash flow/run_flow.sh
+
+# the routed logic as kit-cell SPICE, from the flow's results (make logic_flow first)
+ROUTED   := $(BUILD)/flow/results/ihp-sg13g2/osc_trim/base
+logic_spice:
+	$(PYTHON) scripts/logic_spice.py $(ROUTED)/6_final.v $(ROUTED)/6_final.def flow/osc_trim_routed.sp
 
 # Trim search in ngspice through d_cosim with Verilator, then the reset test and the flow.
 # Every step runs even if one before it fails.
