@@ -192,3 +192,9 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 **The logic's rail leaks through its decap cells.** The first cut of the logic_off bench (not yet on main) wrote the routed logic with the DEF's physical cells. Its 798 decap_8 and 76 decap_4 tunnel about 4.9 of the 6.92 uW that the rail draws at ff_hot, so the 2.11 uW of the Verilog's cells alone understated the logic's leakage threefold. The header cuts the decap cells off too.
 
+
+**The logic_off bench's meters stopped it at the reset release.** The first logic_off deck integrated the hold block's and the header's draw at 1 V per pJ from the operating point on. At tt its on run stopped with "Timestep too small" at rst_n's release (20.49 us under a 20 ns cap with a 1 us ramp, 20.50 us under 5 ns, 20.0026 us with a 5 ns edge), while the same deck released at 1 us, the routed logic without the hold block and a copy without the meters all ran through (plain ngspice copies of the signoff deck at tt). By 20 us those meters stood near 15 V, and the release's current spike moved them by volts in a step. The on run's meters now read 1 V per nJ, and only the gated run, which has no edge, reads 1 V per pJ. The on run at tt then ran to its end (`signoff sim signoff/yersub.toml logic_off --corner tt`, 7.5 minutes).
+
+**The logic's operating point at ss_cold was no reset state.** With those meters the on run still stopped at the release at ss_cold (20.50 us). The port buffer and the two synchroniser flops alone, solved at the operating point at ss_cold with rst_n low and no clock, left the second flop's inner nodes at 0.02 to 0.18 V, and its output rose 3 ns after the release with no clock edge. In the routed logic that output releases the reset of every other register at once. The same cells powered up from zero with rst_n low stayed low at the release. The on run now powers up from zero with rst_n low, as the chip must, and takes no operating point at full supply.
+
+**A slow reset edge stopped the logic_off bench at ff_hot.** With the release ramped over 1 us, the on run at ff_hot stopped at 20.47 us from the operating point and at 20.48 us after the power-up, each time with rst_n at the port buffer's threshold. From the operating point with a 5 ns edge the same deck released cleanly (a plain ngspice copy, release at 2 us), so rst_n now has a 5 ns edge through 1 kOhm, as in the whole-circuit harness. With the power-up and that edge the on run ended at the first cap at tt and ff_hot. At ss_cold it stopped in the power-up ramp at 5.39 us under 20 ns and ended at 10 ns, so the bench reruns a stopped run on a ladder of caps (20, 10, 30 and 5 ns), and a stop in the ramp costs about a minute.
