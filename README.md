@@ -277,6 +277,52 @@ design holds 63 registers, not about twenty. After done osc drives only the clos
 leakage remains, and that is over the 0.02 uW of the budget too. d_cosim draws no supply current, so no
 bench carries either figure. Both are open items in signoff/pending.
 
+### The logic's rail after done
+
+d_cosim draws no supply current, so the logic's leakage is taken from the routed netlist on the kit's own
+cells. `make logic_spice` runs scripts/logic_spice.py on the flow's 6_final.v and 6_final.def and writes
+flow/osc_trim_routed.sp, one subcircuit on vlogic and gnd with every instance of the DEF, the physical
+cells too, in the pin order of the kit's cell netlist, and each routed net's length at the platform's
+0.173 fF/um. It fails if a port reaches anything but a gate, because a junction there would forward-bias
+into the collapsed rail. From the flow run of this tree it holds 1415 instances: 351 logic cells (64
+sg13g2_dfrbpq_1), 798 sg13g2_decap_8, 76 sg13g2_decap_4, 91 sg13g2_fill_1 and 99 sg13g2_fill_2. Each input
+port drives one cell, on a gate only: clk_ref and rst_n an sg13g2_buf_1 each, osc the clock gate.
+
+The logic_off bench (benches/logic_off.sp, run by scripts/logic_off_bench.py) puts that subcircuit behind
+the hold block, with vin at the corner's supply through 0.5 Ohm, every input through 1 kOhm and the bias
+block's trim inverters on the held code. osc and clk_ref sit low. Its on run powers up from zero with
+rst_n low, releases rst_n at 20 us and raises the hold block's done input at 70 us. Its gated run has done
+high from the start and takes its operating point with the header off. The figures are read as:
+
+| figure | what it is | window |
+|---|---|---|
+| logic_on_uw | draw through the header with the rail on, times vin | 40 to 70 us of the on run |
+| held_code_error_mv | worst departure of osc_trim_3 to osc_trim_0 from the code at done | 72 to 80 us of the on run |
+| logic_off_uw | the hold block's whole draw from vin after done, its header included | 1 to 5 us of the gated run |
+| header_off_uw | the part of it that passes the header | same |
+| port_current_na | current into the logic's three input ports | same |
+
+The logic_off_power row holds logic_off_uw to 0.1 uW. scripts/logic_off_bench.py also gives
+`gated_draw_uw(folder)`, which runs the gated run alone (under a minute) and returns header_off_uw for a
+whole-circuit bench to add to its input power. From `signoff sim signoff/yersub.toml logic_off --corner
+CORNER` on the working tree of commit 6d50aa8 (ss_cold with the as_printed key, which signoff needs to
+judge a figure this small):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| logic_on_uw | 0.7392 | 0.0958 | 6.966 |
+| logic_off_uw | 0.000305 | 0.0000986 | 0.00444 |
+| header_off_uw | 0.0000276 | 0.0000020 | 0.000846 |
+| port_current_na | 0.0153 | 0.0041 | 0.123 |
+| held_code_error_mv | 0.00075 | 0.00017 | 0.022 |
+| latches closed to header off (us) | 0.500 | 0.691 | 0.410 |
+| wall minutes | 6.5 | 13.8 | 6.4 |
+
+At ss_cold the on run stopped in the power-up ramp at 5.39 us under the ladder's first cap of 20 ns and
+ended at 10 ns. A header left on after done (the planted fault tests/faults/hold_header_on.patch, applied with
+`patch -p1` to a copy and run at tt) read 0.740 uW and missed the row. At ss_cold the ungated logic leaks
+only 0.096 uW, under the row's 0.1 uW, so that corner alone would not catch the fault.
+
 `make trim` on a fresh clone of commit 9604371 took 27 minutes 40 seconds, with other simulations on the
 machine. Its trim search in ngspice, the whole osc_trim bench at tt, chose code 0111 for 0.986 MHz (1.99 ns
 edges, 53.5 ns dead time, done at 215.4 us), and its reset test and flow gave the figures above.
