@@ -154,11 +154,12 @@ def gated_figures(table):
     }
 
 
-def gated_draw_uw(folder):
-    """The draw through the header after done at the environment's corner, in uW, for the whole-circuit
-    benches, whose logic (d_cosim) loads no rail: only the gated run, a few microseconds long."""
+def gated_draw_uw(folder, header_only=True):
+    """The draw after done at the environment's corner, in uW, for the whole-circuit benches, whose logic
+    (d_cosim) loads no rail: only the gated run, a few microseconds long. A bench that holds the hold block
+    on transistors takes the header's draw alone, and one without it the whole block's."""
     table, cap, stopped = simulate(GATED, folder)
-    return gated_figures(table)["header_off_uw"]
+    return gated_figures(table)["header_off_uw" if header_only else "logic_off_uw"]
 
 
 def measure(folder):

@@ -78,9 +78,8 @@ BENCHES = {
 
 
 def count_gated(name, figures, logic_off_uw):
-    """The figures with the draw through the header after done added to the input. d_cosim puts no load on
-    the gated rail, so the whole circuit's header carries almost nothing; the draw comes from the logic_off
-    bench's gated run of the routed logic at the same corner."""
+    """The figures with the logic's draw after done added to the input. d_cosim puts no load on a rail, so
+    the draw comes from the logic_off bench's gated run of the routed logic at the same corner."""
     if not (logic_off_uw >= 0 and logic_off_uw < 1e3):
         raise MeasureError(f"the gated draw {logic_off_uw!r} uW is no power")
     needed = {"steady": ("input_uw", "input_pj", "converter_pj", "load_pj", "window_us"), "quiescent": ("power_uw",)}[name]
@@ -155,7 +154,8 @@ def measure(name, folder):
     if bench.gated:
         import logic_off_bench
 
-        figures = count_gated(name, figures, logic_off_bench.gated_draw_uw(folder))
+        # The whole-circuit decks do not carry the hold block, so its latches, bit and header all count.
+        figures = count_gated(name, figures, logic_off_bench.gated_draw_uw(folder, header_only=False))
     figures = {figure: value for figure, value in figures.items() if figure not in bench.hidden}
     return figures | {"step_cap_ns": cap, "stopped_attempts": stopped}
 
