@@ -34,9 +34,10 @@ logic's rail falls to where the header's off current carries the logic's leakage
 bit, turns the header on and opens the latches, and a new search runs once rst_n rises. rst_n must be low
 at power-up. Without clk_ref done never rises, the header stays on and the logic keeps counting osc, so
 the IP then draws the logic's searching power as well (9.9 uW at the flow's fast corner, from
-`make logic_flow` on the present RTL). The hold block is built and has its own testbench, but the
-whole-circuit benches still run the logic's port cells on vin with no hold block, and d_cosim draws no
-supply current, so no whole-circuit figure counts the logic's power yet (see signoff/pending).
+`make logic_flow` on the present RTL). The whole-circuit benches run the logic's port cells on vin with no
+hold block, because with the block and the rail's decap on transistors ngspice stopped at more step caps
+than the ladder holds (see the record of design failures). d_cosim draws no supply current, so steady and
+quiescent add the hold block's draw after done from the logic_off bench at the same corner (see below).
 
 The hold testbench (`make block BENCH=hold CORNER=ff_hot`, benches/blocks/hold.sp) runs the block with a
 stand-in logic of kit cells on vlogic whose outputs fall with the rail, through a search, done, a 40 ms
@@ -303,8 +304,9 @@ high from the start and takes its operating point with the header off. The figur
 | port_current_na | current into the logic's three input ports | same |
 
 The logic_off_power row holds logic_off_uw to 0.1 uW. scripts/logic_off_bench.py also gives
-`gated_draw_uw(folder)`, which runs the gated run alone (under a minute) and returns header_off_uw for a
-whole-circuit bench to add to its input power. From `signoff sim signoff/yersub.toml logic_off --corner
+`gated_draw_uw(folder)`, which runs the gated run alone (under a minute) and returns header_off_uw, or
+logic_off_uw for a bench that does not carry the hold block. The steady and quiescent benches do not carry
+it, so they add logic_off_uw at their own corner to their input power and print it beside their figures. From `signoff sim signoff/yersub.toml logic_off --corner
 CORNER` on the working tree of commit 6d50aa8 (ss_cold with the as_printed key, which signoff needs to
 judge a figure this small):
 
