@@ -73,6 +73,7 @@ BENCHES = {
     "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim, ladder=LATE_LADDER_NS),
     "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_plain,
                        ladder=LATE_LADDER_NS),
+    "step": Bench("benches/step.sp", printed=("vout_light_v", "step_dip_mv"), finish=finish_plain),
 }
 
 

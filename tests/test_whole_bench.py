@@ -149,3 +149,23 @@ def test_late_benches_start_at_their_own_cap(signoff, monkeypatch):
     assert (cap, stopped) == (1.2, 1)
     assert printed["power_uw"] == 2.4
     assert whole_bench.BENCHES["steady"].ladder[0] == 0.8
+
+
+STEP_LOG = """vout_light_v        =  2.800000e-01 from=  4.000000e-05 to=  5.000000e-05
+vout_least          =  2.520000e-01 from=  5.000000e-05 to=  6.000000e-05
+step_dip_mv = 28
+"""
+
+
+def test_step_bench_reads_level_and_dip(signoff, monkeypatch):
+    caps = fake_ngspice(monkeypatch, [(STEP_LOG, 0)])
+    cap, stopped, printed = whole_bench.ladder("step", whole_bench.BENCHES["step"], signoff)
+    assert (cap, stopped) == (0.8, 0)
+    assert printed["vout_light_v"] == pytest.approx(0.28)
+    assert printed["step_dip_mv"] == 28
+
+
+def test_step_bench_without_its_dip_fails(signoff, monkeypatch):
+    fake_ngspice(monkeypatch, [(STEP_LOG.replace("step_dip_mv = 28\n", ""), 0)])
+    with pytest.raises(MeasureError):
+        whole_bench.ladder("step", whole_bench.BENCHES["step"], signoff)

@@ -1,14 +1,21 @@
 # Yersub at the crossings
 
 The specification's ranges allow combinations that no CI corner holds. We run the shortest bench of each
-block at three of them, from `crossings/yersub_crossings.toml`, which lives outside signoff/ because CI runs
-every configuration there whole.
+block at three of them, and the whole-circuit load step at ff_hot, from `crossings/yersub_crossings.toml`,
+which lives outside signoff/ because CI runs every configuration there whole.
 
 | crossing | process | supply | temperature | passives | why |
 |---|---|---|---|---|---|
 | ss_cold_bcs | ss | 1.1 V | 0 C | bcs | the headroom case with the smallest capacitors |
 | ff_hot_low | ff | 1.1 V | 70 C | bcs | heat and low supply meet the regulator code held from 27 C and 1.2 V |
 | ff_cold_high | ff | 1.3 V | 0 C | bcs | fast transistors at high supply and low temperature |
+| ff_hot | ff | 1.3 V | 70 C | bcs | the locked fast corner, for the load step on the whole circuit only |
+
+The step bench (benches/step.sp through scripts/whole_bench.py, with its ladder of step caps) runs the
+whole circuit with the oscillator code held at 1001 and the regulator's code at 1000, and steps the load
+from 1 to 20 uA with a 1 us edge at 50 us. It is the same step as the replica bench's, on the converter
+itself with its clock and V_LL ripple, and runs at ff_hot alone, where the replica bench's dip has the
+least margin. Every other row names the three crossings.
 
 `make crossings` runs them and writes the table below, failures too. A row that a crossing misses gets a
 fix or a line in signoff/pending.

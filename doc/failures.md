@@ -113,6 +113,25 @@ Figures of commit 4a01de1 at each corner. The block testbench rows come from `si
 
 The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 35.1 and 39.5 mV), so step_dip keeps its small margin at tt and ff_hot.
 
+**Step dip margin, not widened yet.** We tried to bring the worst 1 to 20 uA dip to 36 mV or less at every corner. Most attempts were judged on plain ngspice copies of the replica bench's corner run (the same bias, regulator and extracted power stage on the converter's Thevenin equivalent, the code held, the step at 60 us), at ff_hot with the mismatch seeds of the bench's samples 5, 6 and 9, in build/dev of the working tree. Sample 5 (code 1001) is the CI run's worst draw, 39.5 mV on the copy as in CI. Sample 9 (code 0110) trips first, with a 22.4 mV dip and a 36.2 mV overshoot on the copy. The trip point spreads between draws: when sense_high has fallen 50 mV, V_OUT has fallen 9.2 mV in sample 9 and 20.1 mV in sample 5. After that sense_high still needs 100 to 140 ns to fall the further 70 to 120 mV that turns XMIP on, because only a few nanoamps of shortfall discharge it. A late trip deepens the dip and an early one lifts the overshoot, so moving the trip point only trades one row for the other.
+
+| attempt | sample 5 dip | sample 9 dip and overshoot | what went wrong |
+|---|---|---|---|
+| none (the present netlist) | 39.5 mV | 22.4 and 36.2 mV | |
+| XMDN 10% wider, for an earlier trip | | 18.2 and 40.7 mV | overshoot over the row, replica at rest moved from 10.49 to 11.11 nA |
+| XMDN 20% wider | | 68.9 mV | sample 9 tripped at rest (replica 32 nA) |
+| XMDD and XMDM four times the area (4 by 1 um), XMDN 10% wider | 39.3 mV | 23.9 and 29.0 mV | the mirror's capacitance on sense_high slowed the trip as much as the lower trip point helped |
+| the same mirror, two times the area | 36.2 mV | 21.6 and 38.3 mV | replica at rest moved 3%, overshoot near the row |
+| XMDD trimmed by reg_trim like the replica mirror, so the trip point no longer follows the code | 39.4 mV | 32.5 and 24.8 mV | the 0.15 um fingers slowed the trip |
+| XMIP four times wider | | 22.8 and 23.0 mV | pull_gate idled at 0.15 V and the replica at rest moved 3% |
+| XMIP four times wider and XMIN four times weaker | | 26.9 and 22.0 mV | pull_gate idled at 0.18 to 0.22 V and the replica at rest moved 9 to 19% |
+| XMIP and XMIN both four times wider | | 27.4 and 24.8 mV | XMIP's gate slowed sense_high (sample 6 at code 0110 went from 38.6 to 44.2 mV) |
+| XMIN half as wide | 39.0 mV | 23.7 and 24.6 mV | no gain |
+| a pMOS cascode on follow_gate between XMDM and sense_high | 37.4 mV | 61.6 mV | the cascode starved XMDM and the path tripped at rest (replica 18 to 46 nA) |
+| pull-down stack twice as wide | 39.8 mV | 22.6 and 38.4 mV | no gain |
+
+The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` on the working tree: step_dip 24.1 to 39.43 mV (sample 5), step_overshoot at most 30.7 mV (sample 9), replica_current at most 5.60%, release_replica 10.41 to 10.67 nA, release_undershoot at most 1.52 mV, and 5.3 nA more from vin at ff_hot. It gained nothing on the worst draw, so the netlist was left as it was. The spread of the trip point has to narrow, or sense_high has to slew faster without more standing current, before the trip can move. The part of the spread that the mirror does not carry was not traced to its devices, but the replica's own threshold sigma (2.6 mV) is the largest single term left.
+
 ## Trim logic
 
 **A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The windows are now bounded alternately by the rising and the falling edges of clk_ref, so after a code change the next window opens half a reference period later and holds the new code's edges only. The three missed cases pass, with four more just above the threshold after a fall of the code, and the search ends near 213 us instead of 165 us.
