@@ -37,6 +37,12 @@ From `make crossings` at commit d1fe1bb, 2026-12-23. Each figure is the worst ov
 | step_overshoot | at most 40 mV | 0.7391 | 8.996 | 13.46 | mixed | met |
 <!-- end of results -->
 
+The step bench is not in that run. `signoff sim crossings/yersub_crossings.toml step --corner ff_hot`,
+run on the netlists and bench of commit a7e4740, read a 34.27 mV dip from 0.2784 V at 1 uA with no
+mismatch, at the 0.8 ns cap with no stopped attempt, in 4.6 CPU-minutes. A plain ngspice copy of the
+replica bench's corner run at ff_hot with the same code and no mismatch reads 34.24 mV, so on this one
+nominal run the converter's clock and ripple move the dip by 0.03 mV.
+
 osc_trim at ff_cold_high stopped in ngspice at 215.2 us, at an osc edge under the 0.8 ns step cap, so
 signoff records no oscillator figure at any crossing (simulation_stops in signoff/pending). The other two
 osc_trim runs ended: 1.009 MHz, 2.24 ns edges and 56.0 ns of dead time at ss_cold_bcs, and 0.974 MHz,

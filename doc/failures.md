@@ -129,8 +129,10 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 | XMIN half as wide | 39.0 mV | 23.7 and 24.6 mV | no gain |
 | a pMOS cascode on follow_gate between XMDM and sense_high | 37.4 mV | 61.6 mV | the cascode starved XMDM and the path tripped at rest (replica 18 to 46 nA) |
 | pull-down stack twice as wide | 39.8 mV | 22.6 and 38.4 mV | no gain |
+| a latch on the trip: a short nMOS gated by pull_gate and a 10 nA long nMOS from sense_high | 32.6 mV | 16.2 and 48.8 mV | the trip comes sooner in every draw, so the earliest draw's overshoot passes the row |
+| two 80 by 38 um pMOS capacitors on vout, gate on vout and the rest on gnd | 36.9 mV | 19.9 and 35.6 mV | 2.6 mV off the worst draw for 6,080 um² of gate, and it only adds to the chip's own decoupling |
 
-The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` on the working tree: step_dip 24.1 to 39.43 mV (sample 5), step_overshoot at most 30.7 mV (sample 9), replica_current at most 5.60%, release_replica 10.41 to 10.67 nA, release_undershoot at most 1.52 mV, and 5.3 nA more from vin at ff_hot. It gained nothing on the worst draw, so the netlist was left as it was. The spread of the trip point has to narrow, or sense_high has to slew faster without more standing current, before the trip can move. The part of the spread that the mirror does not carry was not traced to its devices, but the replica's own threshold sigma (2.6 mV) is the largest single term left.
+The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` on the working tree: step_dip 24.1 to 39.43 mV (sample 5), step_overshoot at most 30.7 mV (sample 9), replica_current at most 5.60%, release_replica 10.41 to 10.67 nA, release_undershoot at most 1.52 mV, and 5.3 nA more from vin at ff_hot. It gained nothing on the worst draw, so the netlist was left as it was. The spread of the trip point has to narrow, or sense_high has to slew faster without more standing current, before the trip can move. The latch is the strongest lever found for the late draw. It pulls the pass gate down to the limit's level (about 0.44 V at ff_hot) even when the trip comes while the load is still near 8 uA, so it needs a stop that ends an early trip near the load's current instead, which was not built. The part of the spread that the mirror does not carry was not traced to its devices, but the replica's own threshold sigma (2.6 mV) is the largest single term left.
 
 ## Trim logic
 
