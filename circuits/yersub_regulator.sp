@@ -95,20 +95,11 @@ XMDN sense_high iref_reg gnd gnd sg13_lv_nmos w=2.8u l=40u ng=4 as=0.5075p ad=0.
 * trip stage and pull-down
 * pull_gate idles at ground, so the pull-down takes nothing from the error node. Long lv nMOS leak
 * about 2 nA at ff_hot with their gate at ground, so the pull-down is a stack of short devices
-* (under 0.1 nA there), and nine of them in series also limit its current. XEN at the foot opens
+* (under 0.1 nA there), and six of them in series also limit its current. XEN at the foot opens
 * the stack once the pass device carries more than the limit below.
-* Once pull_gate starts to rise, XLT adds about 10 nA to the sink on sense_high, so the trip completes
-* 60 to 90 ns sooner instead of waiting for sense_high to slew on a few nanoamps. It lets go when the
-* sense stack carries about 50 nA again, a few millivolts below V_OUT's level. The trip then comes sooner
-* in every draw, and the longer stack keeps the earliest draw's overshoot near where it was.
 XMIP pull_gate sense_high vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ trips after a small fall of sense_high
 XMIN pull_gate iref_reg gnd gnd sg13_lv_nmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XLT sense_high pull_gate latch_mid gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ short, off at pull_gate's idle level
-XLS2 latch_mid iref_reg gnd gnd sg13_lv_nmos w=0.7u l=40u ng=1 as=0.2p ad=0.2p ps=2u pd=2u $ one finger of the sink's, about 10 nA
-XMPD9 pgate pull_gate pull_s8 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMPD8 pull_s8 pull_gate pull_s7 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMPD7 pull_s7 pull_gate pull_s6 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMPD6 pull_s6 pull_gate pull_s5 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMPD6 pgate pull_gate pull_s5 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPD5 pull_s5 pull_gate pull_s4 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPD4 pull_s4 pull_gate pull_s3 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMPD3 pull_s3 pull_gate pull_s2 gnd sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -176,6 +167,5 @@ CW8 sense_high gnd 2f
 CW9 pull_gate gnd 2f
 CW10 limit gnd 2f
 CW11 enable gnd 2f
-CW12 latch_mid gnd 1f
 
 .ends yersub_regulator
