@@ -113,7 +113,7 @@ Figures of commit 4a01de1 at each corner. The block testbench rows come from `si
 
 The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 35.1 and 39.5 mV), so step_dip keeps its small margin at tt and ff_hot.
 
-**Step dip margin, and the overshoot it moves to.** We tried to bring the worst 1 to 20 uA dip to 36 mV or less at every corner. Most attempts were judged on plain ngspice copies of the replica bench's corner run (the same bias, regulator and extracted power stage on the converter's Thevenin equivalent, the code held, the step at 60 us), at ff_hot with the mismatch seeds of the bench's samples 5, 6 and 9, in build/dev of the working tree. Sample 5 (code 1001) is the CI run's worst draw, 39.5 mV on the copy as in CI. Sample 9 (code 0110) trips first, with a 22.4 mV dip and a 36.2 mV overshoot on the copy. The trip point spreads between draws: when sense_high has fallen 50 mV, V_OUT has fallen 9.2 mV in sample 9 and 20.1 mV in sample 5. After that sense_high still needs 100 to 140 ns to fall the further 70 to 120 mV that turns XMIP on, because only a few nanoamps of shortfall discharge it. A late trip deepens the dip and an early one lifts the overshoot, so moving the trip point only trades one row for the other.
+**Step dip margin, not widened yet.** We tried to bring the worst 1 to 20 uA dip to 36 mV or less at every corner. Most attempts were judged on plain ngspice copies of the replica bench's corner run (the same bias, regulator and extracted power stage on the converter's Thevenin equivalent, the code held, the step at 60 us), at ff_hot with the mismatch seeds of the bench's samples 5, 6 and 9, in build/dev of the working tree. Sample 5 (code 1001) is the CI run's worst draw, 39.5 mV on the copy as in CI. Sample 9 (code 0110) trips first, with a 22.4 mV dip and a 36.2 mV overshoot on the copy. The trip point spreads between draws: when sense_high has fallen 50 mV, V_OUT has fallen 9.2 mV in sample 9 and 20.1 mV in sample 5. After that sense_high still needs 100 to 140 ns to fall the further 70 to 120 mV that turns XMIP on, because only a few nanoamps of shortfall discharge it. A late trip deepens the dip and an early one lifts the overshoot, so moving the trip point only trades one row for the other.
 
 | attempt | sample 5 dip | sample 9 dip and overshoot | what went wrong |
 |---|---|---|---|
@@ -130,10 +130,10 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 | a pMOS cascode on follow_gate between XMDM and sense_high | 37.4 mV | 61.6 mV | the cascode starved XMDM and the path tripped at rest (replica 18 to 46 nA) |
 | pull-down stack twice as wide | 39.8 mV | 22.6 and 38.4 mV | no gain |
 | a latch on the trip: a short nMOS gated by pull_gate and a 10 nA long nMOS from sense_high | 32.6 mV | 16.2 and 48.8 mV | the trip comes sooner in every draw, so the earliest draw's overshoot passes the row |
-| the same latch with nine devices in the pull-down stack | 32.9 mV | 16.2 and 35.1 mV | kept |
+| the same latch with nine devices in the pull-down stack | 32.9 mV | 16.2 and 35.1 mV | ngspice stopped at the step at tt in one draw, see below |
 | two 80 by 38 um pMOS capacitors on vout, gate on vout and the rest on gnd | 36.9 mV | 19.9 and 35.6 mV | 2.6 mV off the worst draw for 6,080 um² of gate, and it only adds to the chip's own decoupling |
 
-The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` on the working tree: step_dip 24.1 to 39.43 mV (sample 5), step_overshoot at most 30.7 mV (sample 9), replica_current at most 5.60%, release_replica 10.41 to 10.67 nA, release_undershoot at most 1.52 mV, and 5.3 nA more from vin at ff_hot. It gained nothing on the worst draw, so the netlist was left as it was. The spread of the trip point has to narrow, or sense_high has to slew faster without more standing current, before the trip can move. The latch is the strongest lever found for the late draw. It pulls the pass gate down to the limit's level (about 0.44 V at ff_hot) even when the trip comes while the load is still near 8 uA, so on its own it lifts the early draw's overshoot. A stack of nine devices instead of six slows the pull-down enough to hold that overshoot on the copy, and this pair is now in the netlist (commit e87cf88). On that netlist `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` read step_dip from 16.5 to 32.72 mV (sample 5), step_overshoot from 13.8 to 38.81 mV (sample 9, against 30.2 mV before), replica_current at most 5.49%, clearance at least 341.4 mV, release_undershoot at most 1.50 mV, release_replica from 10.41 to 10.66 nA and release_overshoot from 91.3 to 93.5 mV, and `signoff sim signoff/yersub.toml loop --corner ff_hot` read 80.28 degrees at zero load. The overshoot's margin at ff_hot fell from 9.8 to 1.2 mV, so at the earliest draw the margin has moved from one row to the other. A stop that ends an early trip near the load's current, instead of at the limit's, is still needed. The part of the spread that the mirror does not carry was not traced to its devices, but the replica's own threshold sigma (2.6 mV) is the largest single term left.
+The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` on the working tree: step_dip 24.1 to 39.43 mV (sample 5), step_overshoot at most 30.7 mV (sample 9), replica_current at most 5.60%, release_replica 10.41 to 10.67 nA, release_undershoot at most 1.52 mV, and 5.3 nA more from vin at ff_hot. It gained nothing on the worst draw, so the netlist was left as it was. The spread of the trip point has to narrow, or sense_high has to slew faster without more standing current, before the trip can move. The latch is the strongest lever found for the late draw. It pulls the pass gate down to the limit's level (about 0.44 V at ff_hot) even when the trip comes while the load is still near 8 uA, so on its own it lifts the early draw's overshoot. A stack of nine devices instead of six slows the pull-down enough to hold that overshoot on the copy, and this pair went into the netlist in commit e87cf88 and out again in its revert. On that netlist `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` read step_dip from 16.5 to 32.72 mV (sample 5), step_overshoot from 13.8 to 38.81 mV (sample 9, against 30.2 mV before), replica_current at most 5.49%, clearance at least 341.4 mV, release_undershoot at most 1.50 mV, release_replica from 10.41 to 10.66 nA and release_overshoot from 91.3 to 93.5 mV, and `signoff sim signoff/yersub.toml loop --corner ff_hot` read 80.28 degrees at zero load. At ss_cold the same command with `--corner ss_cold` read step_dip from 13.9 to 35.07 mV (sample 5, 35.55 mV before), step_overshoot at most 17.4 mV, replica_current at most 4.57%, clearance at least 51.1 mV, release_undershoot at most 0.88 mV, release_replica from 9.75 to 10.08 nA and release_overshoot from 59.2 to 63.9 mV. The overshoot's margin at ff_hot fell from 9.8 to 1.2 mV, so at the earliest draw the margin has moved from one row to the other. At tt, `--corner tt --samples 6` read 28.1 to 36.14 mV (sample 5, so 3.86 mV of margin there), and sample 3 stopped with "Timestep too small" at 100.555 us of the corner run, right at the load step, with "trouble with node vin" as in the kit notes. The latch flips sense_high and pull_gate together inside one step, which is the kind of fast regenerative edge that makes the kit's PSP models run away in ngspice, so a replica run can no longer be trusted to end. The latch was taken out again. It needs a non-regenerative form, such as a sink that follows pull_gate's level without flipping it, and a stop that ends an early trip near the load's current instead of at the limit's. The part of the spread that the mirror does not carry was not traced to its devices, but the replica's own threshold sigma (2.6 mV) is the largest single term left.
 
 ## Trim logic
 
