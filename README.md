@@ -34,9 +34,14 @@ logic's rail falls to where the header's off current carries the logic's leakage
 bit, turns the header on and opens the latches, and a new search runs once rst_n rises. rst_n must be low
 at power-up. Without clk_ref done never rises, the header stays on and the logic keeps counting osc, so
 the IP then draws the logic's searching power as well (9.9 uW at the flow's fast corner, from
-`make logic_flow` on the present RTL). The hold block is built and has its own testbench, but the
-whole-circuit benches still run the logic's port cells on vin with no hold block, and d_cosim draws no
-supply current, so no whole-circuit figure counts the logic's power yet (see signoff/pending).
+`make logic_flow` on the present RTL). The whole-circuit benches carry the hold block. The logic's port
+cells and clock gate sit on vlogic, and so do the routed layout's 874 decap cells (benches/lib/logic_rail.sp,
+one nMOS and one pMOS of the kit with the cells' summed width), so the decap's leakage is drawn from vin
+through the header while the search runs. d_cosim draws no supply current, so the leakage of the logic's
+own cells is not counted yet (see signoff/pending). The rail falls slowly after done, because the decap's
+gate leakage drains it and that leakage falls steeply with the voltage. In `signoff sim
+signoff/yersub.toml steady` on commit 8b472ea, vlogic still read 0.90 V at tt, 1.01 V at ss_cold and
+0.64 V at ff_hot at the end of the run, about 35 us after done.
 
 The hold testbench (`make block BENCH=hold CORNER=ff_hot`, benches/blocks/hold.sp) runs the block with a
 stand-in logic of kit cells on vlogic whose outputs fall with the rail, through a search, done, a 40 ms

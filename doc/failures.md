@@ -133,6 +133,10 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 **The hold block stopped every whole-circuit run within 28 us.** With the hold block in the whole circuit and only the logic's port cells and clock gate on vlogic, steady stopped with "Timestep too small" at ff_hot at 10.70, 14.20 and 28.12 us (caps 1.0, 1.2 and 0.8 ns) and at tt at every cap too, in `signoff sim` on commit cc60ac8. The rail then has a few femtofarads behind the header, so each cell's edge moves it inside one step. A plain ngspice copy of the ff_hot deck with 40 sg13g2_decap_8 on vlogic (the routed logic has 798 of them and 76 decap_4) ran 40 us at a 1.0 ns cap without a stop, with V_LL over 30 to 40 us equal to a copy without the hold block (0.63905 V both). The hold block stays out of the whole-circuit benches until full-length runs with that decap have ended at every corner.
 
+**The rail's own load.** The whole-circuit benches now carry the hold block, with the routed logic's decap as the load of vlogic (benches/lib/logic_rail.sp). The layout's 798 sg13g2_decap_8 and 76 sg13g2_decap_4 are written as one lv nMOS and one lv pMOS with the cells' summed width, fingers and junctions and their 1 um length, beside 0.65 pF of estimated grid and 2 Ohm of feed from the header. Against the 874 kit cells, an .op and a 1 MHz .ac of that pair at each corner's models read 1 to 2% more leakage (4.04 against 3.96 uA at ff_hot and 1.3 V, 0.575 against 0.566 uA at tt, 83.6 against 82.8 nA at ss_cold) and 30.0 against 30.4 pF. With it, `signoff sim signoff/yersub.toml steady` on commit 8b472ea ended under the 0.8 ns cap at tt, ss_cold and ff_hot, and under 1.2 ns at ff_hot. Stops at an osc edge came back at tt, though (see the stops with the hold block under Testbenches).
+
+**vlogic had not collapsed by the end of the steady window.** In the same runs vlogic read 0.898 V at tt, 1.010 V at ss_cold and 0.645 V at ff_hot at 250 us, about 35 us after done, and osc_trim at ff_hot read it falling from 1.29 V at done to 0.75 V at 235 us, with the held code within 0.4 mV of 1001. The header is off, and the rail falls only as the decap's own gate leakage drains it. That leakage falls steeply with the voltage (7.7 nA at 0.3 V against 4.0 uA at 1.3 V at ff_hot), so the rail takes milliseconds to come down, as in the hold testbench. The charge it loses was drawn from vin before done, so the window's input power does not carry it, and no weak path was added. The logic's own cells, which d_cosim leaves out, would drain it about 1.4 times faster near 1.3 V at ff_hot.
+
 ## Testbenches
 
 **Replica trim read before the loop recovered.** The replica testbench switches the regulator's trim pins inside one transient. Switching the mirror's units disturbs the error node, and the loop slews back through the Miller capacitor, so 20 us after a switch from code 1000 to 0110 the replica current read 0.7 nA instead of about 9.5 nA. The search then chooses from wrong readings. The windows must be long enough for that recovery (about 60 us), which the CI time cannot afford at the present simulation speed, so the row stays open.
@@ -191,4 +195,32 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 **The ladder's first full CI run.** In the CI run of commit a5385b2, with every whole-circuit bench starting at 0.8 ns, five of twelve runs stopped and were rerun: startup at ss_cold at 241.4 us (ended at 1.0 ns), startup at ff_hot at 45.0 us and at 153.1 us under 1.0 ns (ended at 1.2 ns), osc_trim at tt at 226.6 us and at ff_hot at 209.9 us (both ended at 1.0 ns), and quiescent at tt at 216.7 us (ended at 1.0 ns). Stops near the end cost most of a run, and CI took 146 minutes. osc_trim, startup and quiescent now start at 1.0 ns. steady, which ended at 0.8 ns at every corner, still starts there, which keeps its efficiency figures on the cap they were read at before.
 
 **The logic's rail leaks through its decap cells.** The first cut of the logic_off bench (not yet on main) wrote the routed logic with the DEF's physical cells. Its 798 decap_8 and 76 decap_4 tunnel about 4.9 of the 6.92 uW that the rail draws at ff_hot, so the 2.11 uW of the Verilog's cells alone understated the logic's leakage threefold. The header cuts the decap cells off too.
+
+**Cap agreement of steady at ff_hot.** `signoff sim signoff/yersub.toml steady --corner ff_hot --at step_cap=0.8` and `--at step_cap=1.2` on commit 8b472ea, the hold block and the rail's decap in the netlist, both ended.
+
+| figure | 0.8 ns | 1.2 ns | difference |
+|---|---|---|---|
+| V_LL (V) | 0.639455 | 0.639435 | 0.02 mV |
+| V_OUT (V) | 0.278413 | 0.278414 | 0.001 mV |
+| converter efficiency (%) | 66.992 | 66.804 | 0.19 point |
+| total efficiency (%) | 28.015 | 27.937 | 0.08 point |
+| input power (uW) | 9.9380 | 9.9659 | 0.28% |
+| power into the regulator (uW) | 6.6577 | 6.6576 | 0.002% |
+| osc over the window (MHz, 25 periods) | 1.01606 | 1.01473 | 0.13% |
+| input energy a period (pJ) | 9.781 | 9.821 | 0.41% |
+
+V_LL and V_OUT agree well within 2 mV and the efficiency within the 0.2 point of the agreement pair (design review P5), but only just. Both windows hold exactly 25 osc periods, so the window does not cause the difference, and the converter's output energy agrees to 0.002%. The whole difference is in the energy drawn from vin, 0.032 pJ a period (1% of the loss) more at 1.2 ns, while the ring runs 0.13% slower. The input meter integrates the supply current at the circuit's own time points with the circuit's own method, so it reads what the circuit was solved to draw, and the extra charge is in the solution at the coarser step, at the switching edges of the clock and the stage's drivers. Which of the two takes it was not split.
+
+**Stops with the hold block in.** On commit 8b472ea (`signoff sim signoff/yersub.toml BENCH --corner CORNER`, with `--at step_cap=NS` where one cap was asked for), every run at ff_hot and ss_cold ended at some cap, but at tt only steady at 0.8 ns did.
+
+| bench and corner | ended at | stopped at |
+|---|---|---|
+| steady, tt | 0.8 ns | 0.9 ns at 26.093 us, 1.0 ns at 56.059 us, 1.1 ns at 23.689 us, 1.2 ns at 61.391 us, 1.3 ns at 169.799 us |
+| quiescent, tt | none of its ladder | 1.0 ns at 63.792 us, 1.2 ns at 17.888 us, 0.8 ns at 119.134 us |
+| steady, ff_hot | 0.8 and 1.2 ns | |
+| steady, ss_cold | 0.8 ns | |
+| osc_trim, ff_hot | 1.2 ns | 1.0 ns at 169.602 us |
+| startup, ff_hot | 0.8 ns | 1.0 ns at 237.083 us, 1.2 ns at 103.248 us |
+
+The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's came before done. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder.
 
