@@ -133,7 +133,7 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 **The hold block stopped every whole-circuit run within 28 us.** With the hold block in the whole circuit and only the logic's port cells and clock gate on vlogic, steady stopped with "Timestep too small" at ff_hot at 10.70, 14.20 and 28.12 us (caps 1.0, 1.2 and 0.8 ns) and at tt at every cap too, in `signoff sim` on commit cc60ac8. The rail then has a few femtofarads behind the header, so each cell's edge moves it inside one step. A plain ngspice copy of the ff_hot deck with 40 sg13g2_decap_8 on vlogic (the routed logic has 798 of them and 76 decap_4) ran 40 us at a 1.0 ns cap without a stop, with V_LL over 30 to 40 us equal to a copy without the hold block (0.63905 V both). The hold block stays out of the whole-circuit benches until full-length runs with that decap have ended at every corner.
 
-**The rail's own load.** The whole-circuit benches now carry the hold block, with the routed logic's decap as the load of vlogic (benches/lib/logic_rail.sp). The layout's 798 sg13g2_decap_8 and 76 sg13g2_decap_4 are written as one lv nMOS and one lv pMOS with the cells' summed width, fingers and junctions and their 1 um length, beside 0.65 pF of estimated grid and 2 Ohm of feed from the header. Against the 874 kit cells, an .op and a 1 MHz .ac of that pair at each corner's models read 1 to 2% more leakage (4.04 against 3.96 uA at ff_hot and 1.3 V, 0.575 against 0.566 uA at tt, 83.6 against 82.8 nA at ss_cold) and 30.0 against 30.4 pF. With it, `signoff sim signoff/yersub.toml steady` on commit 8b472ea ended under the 0.8 ns cap at tt, ss_cold and ff_hot, and under 1.2 ns at ff_hot. Stops at an osc edge came back at tt, though (see the stops with the hold block under Testbenches).
+**The rail's own load.** The whole-circuit benches now carry the hold block, with the routed logic's decap as the load of vlogic (benches/lib/logic_rail.sp). The layout's 798 sg13g2_decap_8 and 76 sg13g2_decap_4 are written as one lv nMOS and one lv pMOS with the cells' summed width, fingers and junctions and their 1 um length, beside 0.65 pF of estimated grid and 2 Ohm of feed from the header. Against the 874 kit cells, an .op and a 1 MHz .ac of that pair at each corner's models read 1 to 2% more leakage (4.04 against 3.96 uA at ff_hot and 1.3 V, 0.575 against 0.566 uA at tt, 83.6 against 82.8 nA at ss_cold) and 30.0 against 30.4 pF. With it, `signoff sim signoff/yersub.toml steady` on commit 8b472ea ended under the 0.8 ns cap at tt, ss_cold and ff_hot, and under 1.2 ns at ff_hot. Stops at an osc edge came back at tt, though (see the stops with the hold block under Testbenches). A plain copy of steady at tt under 1.1 ns with the 874 kit cells in place of the pair stopped too, at 41.090 us against 23.689 us with the pair, and took about eight times the CPU time a microsecond, so the pair stays.
 
 **vlogic had not collapsed by the end of the steady window.** In the same runs vlogic read 0.898 V at tt, 1.010 V at ss_cold and 0.645 V at ff_hot at 250 us, about 35 us after done, and osc_trim at ff_hot read it falling from 1.29 V at done to 0.75 V at 235 us, with the held code within 0.4 mV of 1001. The header is off, and the rail falls only as the decap's own gate leakage drains it. That leakage falls steeply with the voltage (7.7 nA at 0.3 V against 4.0 uA at 1.3 V at ff_hot), so the rail takes milliseconds to come down, as in the hold testbench. The charge it loses was drawn from vin before done, so the window's input power does not carry it, and no weak path was added. The logic's own cells, which d_cosim leaves out, would drain it about 1.4 times faster near 1.3 V at ff_hot.
 
@@ -216,11 +216,11 @@ V_LL and V_OUT agree well within 2 mV and the efficiency within the 0.2 point of
 | bench and corner | ended at | stopped at |
 |---|---|---|
 | steady, tt | 0.8 ns | 0.9 ns at 26.093 us, 1.0 ns at 56.059 us, 1.1 ns at 23.689 us, 1.2 ns at 61.391 us, 1.3 ns at 169.799 us |
-| quiescent, tt | none of its ladder | 1.0 ns at 63.792 us, 1.2 ns at 17.888 us, 0.8 ns at 119.134 us |
+| quiescent, tt | none of its ladder (0.7 and 0.9 ns asked for alone) | 1.0 ns at 63.792 us, 1.2 ns at 17.888 us, 0.8 ns at 119.134 us |
 | steady, ff_hot | 0.8 and 1.2 ns | |
 | steady, ss_cold | 0.8 ns | |
 | osc_trim, ff_hot | 1.2 ns | 1.0 ns at 169.602 us |
 | startup, ff_hot | 0.8 ns | 1.0 ns at 237.083 us, 1.2 ns at 103.248 us |
 
-The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's came before done. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder.
+The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's came before done. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us and quiescent at tt under 1.2 ns at 68.156 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder. Outside the ladder, quiescent at tt ended under 0.7 ns (2.3544 uW, 10.464 nA, V_OUT 0.37973 V) and under 0.9 ns (2.3560 uW, 10.464 nA, 0.37973 V).
 
