@@ -211,16 +211,19 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 V_LL and V_OUT agree well within 2 mV and the efficiency within the 0.2 point of the agreement pair (design review P5), but only just. Both windows hold exactly 25 osc periods, so the window does not cause the difference, and the converter's output energy agrees to 0.002%. The whole difference is in the energy drawn from vin, 0.032 pJ a period (1% of the loss) more at 1.2 ns, while the ring runs 0.13% slower. The input meter integrates the supply current at the circuit's own time points with the circuit's own method, so it reads what the circuit was solved to draw, and the extra charge is in the solution at the coarser step, at the switching edges of the clock and the stage's drivers. Which of the two takes it was not split.
 
+At tt no cap from 0.9 to 1.3 ns ended steady (see the stops below), so the tt side was made at 0.7 and 0.8 ns on the same commit: V_LL 0.590081 against 0.590093 V, V_OUT 0.379429 against 0.379432 V, converter efficiency 73.135 against 73.118%, total 45.187 against 45.177%, input power 8.3969 against 8.3988 uW. The netlist before the hold block (commit 7f0ee61) ended steady at tt under 1.2 ns with 0.590072 V, 0.379427 V, 72.912% and 8.4225 uW.
+
 **Stops with the hold block in.** On commit 8b472ea (`signoff sim signoff/yersub.toml BENCH --corner CORNER`, with `--at step_cap=NS` where one cap was asked for), every run at ff_hot and ss_cold ended at some cap, but at tt only steady at 0.8 ns did.
 
 | bench and corner | ended at | stopped at |
 |---|---|---|
-| steady, tt | 0.8 ns | 0.9 ns at 26.093 us, 1.0 ns at 56.059 us, 1.1 ns at 23.689 us, 1.2 ns at 61.391 us, 1.3 ns at 169.799 us |
+| steady, tt | 0.8 ns, and 0.7 ns asked for alone | 0.9 ns at 26.093 us, 1.0 ns at 56.059 us, 1.1 ns at 23.689 us, 1.2 ns at 61.391 us, 1.3 ns at 169.799 us |
 | quiescent, tt | none of its ladder (0.7 and 0.9 ns asked for alone) | 1.0 ns at 63.792 us, 1.2 ns at 17.888 us, 0.8 ns at 119.134 us |
 | steady, ff_hot | 0.8 and 1.2 ns | |
 | steady, ss_cold | 0.8 ns | |
 | osc_trim, ff_hot | 1.2 ns | 1.0 ns at 169.602 us |
 | startup, ff_hot | 0.8 ns | 1.0 ns at 237.083 us, 1.2 ns at 103.248 us |
+| osc_trim, ss_cold | not ended when this was written (0.8 ns running) | 1.0 ns at 153.337 us, 1.2 ns at 225.318 us |
 
-The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's came before done. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us and quiescent at tt under 1.2 ns at 68.156 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder. Outside the ladder, quiescent at tt ended under 0.7 ns (2.3544 uW, 10.464 nA, V_OUT 0.37973 V) and under 0.9 ns (2.3560 uW, 10.464 nA, 0.37973 V).
+The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's at 1.0 ns and osc_trim's at ss_cold under 1.2 ns came before done, and in that last one the partial table shows an osc edge with vlogic at 1.070 V and the held code 0101 within 0.22 mV. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us and quiescent at tt under 1.2 ns at 68.156 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder. Outside the ladder, quiescent at tt ended under 0.7 ns (2.3544 uW, 10.464 nA, V_OUT 0.37973 V) and under 0.9 ns (2.3560 uW, 10.464 nA, 0.37973 V).
 
