@@ -213,7 +213,7 @@ V_LL and V_OUT agree well within 2 mV and the efficiency within the 0.2 point of
 
 At tt no cap from 0.9 to 1.3 ns ended steady (see the stops below), so the tt side was made at 0.7 and 0.8 ns on the same commit: V_LL 0.590081 against 0.590093 V, V_OUT 0.379429 against 0.379432 V, converter efficiency 73.135 against 73.118%, total 45.187 against 45.177%, input power 8.3969 against 8.3988 uW. The netlist before the hold block (commit 7f0ee61) ended steady at tt under 1.2 ns with 0.590072 V, 0.379427 V, 72.912% and 8.4225 uW.
 
-**Stops with the hold block in.** On commit 8b472ea (`signoff sim signoff/yersub.toml BENCH --corner CORNER`, with `--at step_cap=NS` where one cap was asked for), every run at ff_hot and ss_cold ended at some cap, but at tt only steady at 0.8 ns did.
+**Stops with the hold block in.** On commit 8b472ea (`signoff sim signoff/yersub.toml BENCH --corner CORNER`, with `--at step_cap=NS` where one cap was asked for), every run at ff_hot and steady at ss_cold ended at some cap, but at tt only steady at 0.8 ns did.
 
 | bench and corner | ended at | stopped at |
 |---|---|---|
@@ -223,7 +223,7 @@ At tt no cap from 0.9 to 1.3 ns ended steady (see the stops below), so the tt si
 | steady, ss_cold | 0.8 ns | |
 | osc_trim, ff_hot | 1.2 ns | 1.0 ns at 169.602 us |
 | startup, ff_hot | 0.8 ns | 1.0 ns at 237.083 us, 1.2 ns at 103.248 us |
-| osc_trim, ss_cold | not ended when this was written (0.8 ns running) | 1.0 ns at 153.337 us, 1.2 ns at 225.318 us |
+| osc_trim, ss_cold | not ended (the 0.8 ns attempt was stopped unfinished) | 1.0 ns at 153.337 us, 1.2 ns at 225.318 us |
 
 The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's at 1.0 ns and osc_trim's at ss_cold under 1.2 ns came before done, and in that last one the partial table shows an osc edge with vlogic at 1.070 V and the held code 0101 within 0.22 mV. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us and quiescent at tt under 1.2 ns at 68.156 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder. Outside the ladder, quiescent at tt ended under 0.7 ns (2.3544 uW, 10.464 nA, V_OUT 0.37973 V) and under 0.9 ns (2.3560 uW, 10.464 nA, 0.37973 V).
 
