@@ -155,6 +155,10 @@ The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim 
 
 **The hold block stopped every whole-circuit run within 28 us.** With the hold block in the whole circuit and only the logic's port cells and clock gate on vlogic, steady stopped with "Timestep too small" at ff_hot at 10.70, 14.20 and 28.12 us (caps 1.0, 1.2 and 0.8 ns) and at tt at every cap too, in `signoff sim` on commit cc60ac8. The rail then has a few femtofarads behind the header, so each cell's edge moves it inside one step. A plain ngspice copy of the ff_hot deck with 40 sg13g2_decap_8 on vlogic (the routed logic has 798 of them and 76 decap_4) ran 40 us at a 1.0 ns cap without a stop, with V_LL over 30 to 40 us equal to a copy without the hold block (0.63905 V both). The hold block stays out of the whole-circuit benches until full-length runs with that decap have ended at every corner.
 
+**The rail's own load.** The whole-circuit benches now carry the hold block, with the routed logic's decap as the load of vlogic (benches/lib/logic_rail.sp). The layout's 798 sg13g2_decap_8 and 76 sg13g2_decap_4 are written as one lv nMOS and one lv pMOS with the cells' summed width, fingers and junctions and their 1 um length, beside 0.65 pF of estimated grid and 2 Ohm of feed from the header. Against the 874 kit cells, an .op and a 1 MHz .ac of that pair at each corner's models read 1 to 2% more leakage (4.04 against 3.96 uA at ff_hot and 1.3 V, 0.575 against 0.566 uA at tt, 83.6 against 82.8 nA at ss_cold) and 30.0 against 30.4 pF. With it, `signoff sim signoff/yersub.toml steady` on commit 8b472ea ended under the 0.8 ns cap at tt, ss_cold and ff_hot, and under 1.2 ns at ff_hot. Stops at an osc edge came back at tt, though (see the stops with the hold block under Testbenches). A plain copy of steady at tt under 1.1 ns with the 874 kit cells in place of the pair stopped too, at 41.090 us against 23.689 us with the pair, and took about eight times the CPU time a microsecond, so the pair stays.
+
+**vlogic had not collapsed by the end of the steady window.** In the same runs vlogic read 0.898 V at tt, 1.010 V at ss_cold and 0.645 V at ff_hot at 250 us, about 35 us after done, and osc_trim at ff_hot read it falling from 1.29 V at done to 0.75 V at 235 us, with the held code within 0.4 mV of 1001. The header is off, and the rail falls only as the decap's own gate leakage drains it. That leakage falls steeply with the voltage (7.7 nA at 0.3 V against 4.0 uA at 1.3 V at ff_hot), so the rail takes milliseconds to come down, as in the hold testbench. The charge it loses was drawn from vin before done, so the window's input power does not carry it, and no weak path was added. The logic's own cells, which d_cosim leaves out, would drain it about 1.4 times faster near 1.3 V at ff_hot.
+
 ## Testbenches
 
 **Replica trim read before the loop recovered.** The replica testbench switches the regulator's trim pins inside one transient. Switching the mirror's units disturbs the error node, and the loop slews back through the Miller capacitor, so 20 us after a switch from code 1000 to 0110 the replica current read 0.7 nA instead of about 9.5 nA. The search then chooses from wrong readings. The windows must be long enough for that recovery (about 60 us), which the CI time cannot afford at the present simulation speed, so the row stays open.
@@ -220,3 +224,36 @@ The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim 
 **The logic's operating point at ss_cold was no reset state.** With those meters the on run still stopped at the release at ss_cold (20.50 us). The port buffer and the two synchroniser flops alone, solved at the operating point at ss_cold with rst_n low and no clock, left the second flop's inner nodes at 0.02 to 0.18 V, and its output rose 3 ns after the release with no clock edge. In the routed logic that output releases the reset of every other register at once. The same cells powered up from zero with rst_n low stayed low at the release. The on run now powers up from zero with rst_n low, as the chip must, and takes no operating point at full supply.
 
 **A slow reset edge stopped the logic_off bench at ff_hot.** With the release ramped over 1 us, the on run at ff_hot stopped at 20.47 us from the operating point and at 20.48 us after the power-up, each time with rst_n at the port buffer's threshold. From the operating point with a 5 ns edge the same deck released cleanly (a plain ngspice copy, release at 2 us), so rst_n now has a 5 ns edge through 1 kOhm, as in the whole-circuit harness. With the power-up and that edge the on run ended at the first cap at tt and ff_hot. At ss_cold it stopped in the power-up ramp at 5.39 us under 20 ns and ended at 10 ns, so the bench reruns a stopped run on a ladder of caps (20, 10, 30 and 5 ns), and a stop in the ramp costs about a minute.
+
+**Cap agreement of steady at ff_hot.** `signoff sim signoff/yersub.toml steady --corner ff_hot --at step_cap=0.8` and `--at step_cap=1.2` on commit 8b472ea, the hold block and the rail's decap in the netlist, both ended.
+
+| figure | 0.8 ns | 1.2 ns | difference |
+|---|---|---|---|
+| V_LL (V) | 0.639455 | 0.639435 | 0.02 mV |
+| V_OUT (V) | 0.278413 | 0.278414 | 0.001 mV |
+| converter efficiency (%) | 66.992 | 66.804 | 0.19 point |
+| total efficiency (%) | 28.015 | 27.937 | 0.08 point |
+| input power (uW) | 9.9380 | 9.9659 | 0.28% |
+| power into the regulator (uW) | 6.6577 | 6.6576 | 0.002% |
+| osc over the window (MHz, 25 periods) | 1.01606 | 1.01473 | 0.13% |
+| input energy a period (pJ) | 9.781 | 9.821 | 0.41% |
+
+V_LL and V_OUT agree well within 2 mV and the efficiency within the 0.2 point of the agreement pair (design review P5), but only just. Both windows hold exactly 25 osc periods, so the window does not cause the difference, and the converter's output energy agrees to 0.002%. The whole difference is in the energy drawn from vin, 0.032 pJ a period (1% of the loss) more at 1.2 ns, while the ring runs 0.13% slower. The input meter integrates the supply current at the circuit's own time points with the circuit's own method, so it reads what the circuit was solved to draw, and the extra charge is in the solution at the coarser step, at the switching edges of the clock and the stage's drivers. Which of the two takes it was not split.
+
+At tt no cap from 0.9 to 1.3 ns ended steady (see the stops below), so the tt side was made at 0.7 and 0.8 ns on the same commit: V_LL 0.590081 against 0.590093 V, V_OUT 0.379429 against 0.379432 V, converter efficiency 73.135 against 73.118%, total 45.187 against 45.177%, input power 8.3969 against 8.3988 uW. The netlist before the hold block (commit 7f0ee61) ended steady at tt under 1.2 ns with 0.590072 V, 0.379427 V, 72.912% and 8.4225 uW.
+
+**Stops with the hold block in.** On commit 8b472ea (`signoff sim signoff/yersub.toml BENCH --corner CORNER`, with `--at step_cap=NS` where one cap was asked for), every run at ff_hot and steady at ss_cold ended at some cap, but at tt only steady at 0.8 ns did.
+
+| bench and corner | ended at | stopped at |
+|---|---|---|
+| steady, tt | 0.8 ns, and 0.7 ns asked for alone | 0.9 ns at 26.093 us, 1.0 ns at 56.059 us, 1.1 ns at 23.689 us, 1.2 ns at 61.391 us, 1.3 ns at 169.799 us |
+| quiescent, tt | none of its ladder (0.7 and 0.9 ns asked for alone) | 1.0 ns at 63.792 us, 1.2 ns at 17.888 us, 0.8 ns at 119.134 us |
+| steady, ff_hot | 0.8 and 1.2 ns | |
+| steady, ss_cold | 0.8 ns | |
+| osc_trim, ff_hot | 1.2 ns | 1.0 ns at 169.602 us |
+| startup, ff_hot | 0.8 ns | 1.0 ns at 237.083 us, 1.2 ns at 103.248 us |
+| osc_trim, ss_cold | not ended (the 0.8 ns attempt was stopped unfinished) | 1.0 ns at 153.337 us, 1.2 ns at 225.318 us |
+
+The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's at 1.0 ns and osc_trim's at ss_cold under 1.2 ns came before done, and in that last one the partial table shows an osc edge with vlogic at 1.070 V and the held code 0101 within 0.22 mV. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us and quiescent at tt under 1.2 ns at 68.156 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder. Outside the ladder, quiescent at tt ended under 0.7 ns (2.3544 uW, 10.464 nA, V_OUT 0.37973 V) and under 0.9 ns (2.3560 uW, 10.464 nA, 0.37973 V).
+
+**The hold block left the whole-circuit benches again.** With the block and the rail's decap in the netlist (commit 8b472ea, above), quiescent at tt ended at no cap of its ladder, and osc_trim and startup at tt and ss_cold had no full-length run that ended, so a CI run on that netlist could stop at every cap of a ladder and give no figure. Before that, only the port cells on vlogic stopped every run within 28 us (commit cc60ac8), and a 40 us copy with 40 decap cells ran through, so this is the third attempt. The whole-circuit benches therefore keep the netlist that ended every run in the CI run of commit 7f0ee61, and steady and quiescent add the hold block's whole draw after done from the logic_off bench's gated run at their own corner. `signoff sim signoff/yersub.toml steady --corner ff_hot` on commit 10244cc read 0.00444 uW for it and 66.29% of converter efficiency with it counted, at a 0.8 ns cap with no stop.
