@@ -3,7 +3,7 @@ Trim logic off after done: the routed logic on the kit's cells behind the hold b
 * scripts/logic_off_bench.py sets the run below. gated=0 is the on run (power-up with rst_n low,
 * released at t_release, done at t_done), gated=1 the gated run (done high throughout, the header off
 * from the operating point on).
-.param supply={vdd} gated=0 t_release=20u t_done=70u t_stop=80u step_cap=20n
+.param supply={vdd} gated=0 t_release=15u t_done=30u t_stop=40u step_cap=20n
 .param ramp=10u release_edge=5n done_edge=20n meter_scale=1e3
 .csparam t_stop={t_stop}
 .csparam step_cap={step_cap}

@@ -142,9 +142,11 @@ covers it.
    * - F6
      - A 20 uA to zero release dipped 30.4 mV at ss_cold, and a 1 to 20 uA step dipped about 120 mV.
      - medium
-     - A fast pull-down of the pass gate, tripped by a wide replica stack when vout falls. It leaves an
-       overshoot of 50 to 240 mV after the step, which is listed as open.
-     - ``release_undershoot`` at every corner and ``step_dip`` (at most 40 mV) per draw at every corner.
+     - A fast pull-down of the pass gate: a sense stack six times as wide as the replica, against twice
+       the reference, trips a stack of six short nMOS when V_OUT falls about 15 mV. A copy of the pass
+       device (1/167 of it) opens the stack's foot once it carries more than the load, which bounds the
+       overshoot after the step (``step_overshoot``, at most 40 mV).
+     - ``release_undershoot``, ``step_dip`` and ``step_overshoot`` per draw at every corner (replica bench).
    * - F7
      - The harness was written three times, two command benches held SPICE in Python strings, and the block
        testbenches had no entry point.
@@ -210,12 +212,14 @@ covers it.
        at ff_hot as kit-cell SPICE, which d_cosim never draws, so converter efficiency at ff_hot would be
        54.9% with it counted.
      - high
-     - Partly built. The code is held in always-on latches on transistors and a two-device pMOS header cuts
-       the logic's rail after done (circuits/yersub_hold.sp), and done rises one gated clock after the last
-       code write. The block is not yet in the whole-circuit benches, and the logic_off bench, its row and
-       its planted fault are not finished.
-     - The ``hold`` block testbench at three corners; open in signoff/pending (``hold_in_whole_circuit``,
-       ``logic_off_power``, ``gated_draw_in_steady``, ``fault_hold_header``).
+     - The code is held in always-on latches on transistors and a two-device pMOS header cuts the logic's
+       rail after done (circuits/yersub_hold.sp), and done rises one gated clock after the last code
+       write. scripts/logic_spice.py writes the routed logic, its decap and fill cells too, as the kit's
+       cells, and the logic_off bench runs it behind the block. steady and quiescent add the block's draw
+       after done from that bench's gated run at their corner. The block itself is not in the
+       whole-circuit decks, because with it quiescent at tt stopped at every cap of its ladder.
+     - ``logic_off_power`` at every corner and its planted fault (header left on); ``converter_efficiency``
+       with ``logic_off_uw`` counted; the ``hold`` block testbench; ``hold_in_whole_circuit`` stays open.
    * - F16
      - Whole-circuit runs stop in ngspice at an osc edge, at a time fixed by the netlist and the step cap.
      - high
@@ -241,26 +245,30 @@ covers it.
    * - F19
      - The IP holds 172,207 um² of MIM, 98.5% of the kit's recommended 174,800 um² for a chip.
      - medium
-     - The README gives the IP's MIM area against that limit and says that the 100 pF on vout must be
-       MOS capacitance on the chip.
-     - Reading the README.
+     - The README and the datasheet give the IP's MIM area (172,531 um² with the hold block's delay
+       capacitor, 98.7%) against that limit and say that the 100 pF on vout must be MOS capacitance on
+       the chip.
+     - Reading the README and doc/datasheet_intro.md.
    * - F20
      - step_dip at ff_hot had 0.47 mV of margin on the Thevenin equivalent.
      - medium
-     - Not yet built: the whole-circuit step at ff_hot and a wider margin by design.
-     - Open in signoff/pending (``step_dip_margin``).
+     - The whole-circuit step at ff_hot read 34.27 mV at code 1000 with no mismatch, against 34.24 mV on
+       the Thevenin equivalent (doc/crossings.md). No design tried widened the margin without costing
+       another row; the record of design failures lists them.
+     - ``step_dip_whole`` in the crossings; open in signoff/pending (``step_dip_margin``).
    * - F21
      - Records that the netlists contradict (datasheet typ column, labels, stale descriptions).
      - low
-     - Not yet corrected.
-     - Open in signoff/pending (``stale_records``).
+     - Each corrected in the README, the netlists' comments, this table (R1, R5, R11, F6) and the
+       datasheet's generator, which now gives the tt figure as typ and labels the bias-and-regulator rows.
+     - Reading the files; the datasheet is written anew from each CI run (``stale_records`` until it is).
    * - F22
      - A 20 uA to zero release lifts V_OUT with no row to judge it.
      - medium
      - The replica bench releases the load after its step and prints ``release_overshoot_mv`` for every
        corner and draw, beside the release undershoot and replica rows that moved there from the start-up.
-     - ``replica`` at three corners and ten draws; no limit, datasheet entry or fast path yet
-       (``release_overshoot`` in signoff/pending).
+     - ``replica`` at three corners and ten draws, and the datasheet beside ``step_overshoot``; no limit
+       or fast path yet (``release_overshoot`` in signoff/pending).
    * - P1
      - done comes from the gated rail, so it cannot hold the latches or the header once the rail falls.
      - high
@@ -288,5 +296,8 @@ covers it.
    * - P5
      - Figures from different caps are compared only where the margin is large.
      - medium
-     - Not run yet: steady at tt and ff_hot at the first and last caps of the ladder, side by side.
-     - Open in signoff/pending (``cap_agreement``).
+     - Run with the hold block in the netlist (commit 8b472ea): at ff_hot 0.8 against 1.2 ns agreed within
+       0.02 mV and 0.19 point, the difference all in the energy drawn from vin at the switching edges. At
+       tt no cap from 0.9 to 1.3 ns ended, and 0.7 against 0.8 ns agreed within 0.017 point.
+     - The record of design failures; open in signoff/pending (``cap_agreement``) because the pair was not
+       made on the final netlist and tt has no 1.2 ns side.

@@ -14,11 +14,11 @@ from waveform import MeasureError
 
 DECK = "benches/logic_off.sp"
 
-# on run: reset low from the operating point, released at 20 us, done at 70 us
-T_RELEASE = 20e-6
-T_DONE = 70e-6
-T_STOP = 80e-6
-ON_WINDOW = (40e-6, 70e-6)
+# on run: power-up with reset low, released at 15 us, done at 30 us
+T_RELEASE = 15e-6
+T_DONE = 30e-6
+T_STOP = 40e-6
+ON_WINDOW = (20e-6, 30e-6)
 HELD_FROM = T_DONE + 2e-6
 
 # gated run: done high from the operating point, with the header off

@@ -12,11 +12,12 @@ from waveform import MeasureError  # noqa: E402
 SUPPLY = 1.2
 
 
-def on_table(rail_uw=0.74, code=(1, 0, 0, 0), droop=0.0, closed_at=70.1e-6, cut_at=70.6e-6):
-    """An on run: the rail meter integrating rail_uw from 20 us, the code at done held after it, the hold
-    bit and the header gate rising at closed_at and cut_at."""
+def on_table(rail_uw=0.74, code=(1, 0, 0, 0), droop=0.0, closed_after=0.1e-6, cut_after=0.6e-6):
+    """An on run: the rail meter integrating rail_uw from the release, the code at done held after it, the
+    hold bit and the header gate rising closed_after and cut_after done."""
+    closed_at, cut_at = bench.T_DONE + closed_after, bench.T_DONE + cut_after
     time = np.linspace(0, bench.T_STOP, 8001)
-    energy = np.where(time > 20e-6, (time - 20e-6) * rail_uw * 1e-6, 0) / bench.RAIL_JOULES_PER_VOLT
+    energy = np.where(time > bench.T_RELEASE, (time - bench.T_RELEASE) * rail_uw * 1e-6, 0) / bench.RAIL_JOULES_PER_VOLT
     table = {"time": time, "v(rail_energy)": energy, "v(vlogic)": np.full_like(time, SUPPLY - 0.001),
              "v(xhold.q)": SUPPLY * np.clip((time - closed_at) / 10e-9 + 0.5, 0, 1),
              "v(xhold.gate)": SUPPLY * np.clip((time - cut_at) / 10e-9 + 0.5, 0, 1)}
@@ -57,7 +58,7 @@ def test_held_code_error_in_both_directions():
 
 
 def test_header_cut_before_the_bit_is_negative():
-    figures = bench.on_figures(on_table(closed_at=70.6e-6, cut_at=70.1e-6), SUPPLY)
+    figures = bench.on_figures(on_table(closed_after=0.6e-6, cut_after=0.1e-6), SUPPLY)
     assert figures["header_delay_us"] == pytest.approx(-0.5, rel=1e-3)
 
 

@@ -292,13 +292,13 @@ port drives one cell, on a gate only: clk_ref and rst_n an sg13g2_buf_1 each, os
 The logic_off bench (benches/logic_off.sp, run by scripts/logic_off_bench.py) puts that subcircuit behind
 the hold block, with vin at the corner's supply through 0.5 Ohm, every input through 1 kOhm and the bias
 block's trim inverters on the held code. osc and clk_ref sit low. Its on run powers up from zero with
-rst_n low, releases rst_n at 20 us and raises the hold block's done input at 70 us. Its gated run has done
+rst_n low, releases rst_n at 15 us and raises the hold block's done input at 30 us. Its gated run has done
 high from the start and takes its operating point with the header off. The figures are read as:
 
 | figure | what it is | window |
 |---|---|---|
-| logic_on_uw | draw through the header with the rail on, times vin | 40 to 70 us of the on run |
-| held_code_error_mv | worst departure of osc_trim_3 to osc_trim_0 from the code at done | 72 to 80 us of the on run |
+| logic_on_uw | draw through the header with the rail on, times vin | 20 to 30 us of the on run |
+| held_code_error_mv | worst departure of osc_trim_3 to osc_trim_0 from the code at done | 32 to 40 us of the on run |
 | logic_off_uw | the hold block's whole draw from vin after done, its header included | 1 to 5 us of the gated run |
 | header_off_uw | the part of it that passes the header | same |
 | port_current_na | current into the logic's three input ports | same |
