@@ -307,18 +307,22 @@ The logic_off_power row holds logic_off_uw to 0.1 uW. scripts/logic_off_bench.py
 `gated_draw_uw(folder)`, which runs the gated run alone (under a minute) and returns header_off_uw, or
 logic_off_uw for a bench that does not carry the hold block. The steady and quiescent benches do not carry
 it, so they add logic_off_uw at their own corner to their input power and print it beside their figures. From `signoff sim signoff/yersub.toml logic_off --corner
-CORNER` on the working tree of commit 6d50aa8 (ss_cold with the as_printed key, which signoff needs to
-judge a figure this small):
+CORNER --out build/signoff/lo_CORNER` on commit 28b58cc, the three corners side by side (ss_cold's on
+run stopped in the power-up ramp under 20 ns and ended under 10 ns):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| logic_on_uw | 0.7392 | 0.0958 | 6.966 |
+| logic_on_uw | 0.7393 | 0.0959 | 6.966 |
 | logic_off_uw | 0.000305 | 0.0000986 | 0.00444 |
 | header_off_uw | 0.0000276 | 0.0000020 | 0.000846 |
 | port_current_na | 0.0153 | 0.0041 | 0.123 |
 | held_code_error_mv | 0.00075 | 0.00017 | 0.022 |
 | latches closed to header off (us) | 0.500 | 0.691 | 0.410 |
-| wall minutes | 6.5 | 13.8 | 6.4 |
+| wall minutes | 4.1 | 8.3 | 4.1 |
+
+The planted fault tests/faults/hold_header_on.patch ties the header's gates to gnd, so the rail stays on
+after done and logic_off_uw reads the ungated leakage. That is caught at tt and ff_hot, but at ss_cold the
+ungated leakage (0.096 uW) is itself under the row's 0.1 uW.
 
 At ss_cold the on run stopped in the power-up ramp at 5.39 us under the ladder's first cap of 20 ns and
 ended at 10 ns. A header left on after done (the planted fault tests/faults/hold_header_on.patch, applied with
