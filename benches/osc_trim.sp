@@ -16,7 +16,7 @@ vclock_meter vin vin_clock 0
 xbias vin_bias 0 iref osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 vp vn iref_reg yersub_bias
 xclock vin_clock 0 vp vn phi1 phi2 osc yersub_clock
 xpower vin 0 vll phi1 phi2 yersub_powerstage
-xlogic vin 0 clk_ref rst_n osc osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 done osc_trim_logic
+xlogic vin 0 clk_ref rst_n osc osc_trim_3 osc_trim_2 osc_trim_1 osc_trim_0 done vlogic osc_trim_logic
 
 * regulator input: its reference diode and the load current it passes on
 xreference iref_reg iref_reg 0 0 sg13_lv_nmos w=5u l=5u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u
@@ -31,10 +31,10 @@ cbias_energy bias_energy 0 1u
 rbias_energy bias_energy 0 1g
 
 .control
-save v(phi1) v(phi2) v(osc) v(done) v(osc_trim_3) v(osc_trim_2) v(osc_trim_1) v(osc_trim_0) v(clock_energy) v(bias_energy)
+save v(phi1) v(phi2) v(osc) v(done) v(vlogic) v(osc_trim_3) v(osc_trim_2) v(osc_trim_1) v(osc_trim_0) v(clock_energy) v(bias_energy)
 tran 10n $&stop 0 $&step_cap
 set wr_singlescale
 set wr_vecnames
-wrdata osc_trim.txt v(phi1) v(phi2) v(osc) v(done) v(osc_trim_3) v(osc_trim_2) v(osc_trim_1) v(osc_trim_0) v(clock_energy) v(bias_energy)
+wrdata osc_trim.txt v(phi1) v(phi2) v(osc) v(done) v(vlogic) v(osc_trim_3) v(osc_trim_2) v(osc_trim_1) v(osc_trim_0) v(clock_energy) v(bias_energy)
 .endc
 .end

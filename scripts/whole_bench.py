@@ -68,7 +68,7 @@ def finish_osc_trim(folder, printed):
 BENCHES = {
     "steady": Bench("benches/steady.sp",
                     printed=("vll_v", "vout_v", "vout_mvpp", "vll_mvpp", "input_uw", "converter_pct", "total_pct",
-                             "window_us", "input_pj", "converter_pj", "load_pj"),
+                             "vlogic_v", "window_us", "input_pj", "converter_pj", "load_pj"),
                     hidden=("input_pj", "converter_pj", "load_pj"), finish=finish_plain, gated=True),
     "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup, ladder=LATE_LADDER_NS),
     "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim, ladder=LATE_LADDER_NS),

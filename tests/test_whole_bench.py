@@ -21,6 +21,7 @@ vll_mvpp = 6.2
 input_uw = 10
 converter_pct = 70
 total_pct = 40
+vlogic_v            =  3.500000e-03
 window_us = 25
 input_pj = 250
 converter_pj = 175

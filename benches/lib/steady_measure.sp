@@ -6,13 +6,14 @@
 * Energy is read between the first and last rising edge of osc in the window. The stage takes most of
 * its charge at the edges, so a window cut mid-period would count one edge more or less.
 .control
-save v(vll) v(vout) v(osc) v(input_energy) v(converter_energy) v(load_energy)
+save v(vll) v(vout) v(osc) v(vlogic) v(input_energy) v(converter_energy) v(load_energy)
 tran 20n $&window_stop 0 $&step_cap
 
 meas tran vll_v avg v(vll) from=$&window_start to=$&window_stop
 meas tran vout_v avg v(vout) from=$&window_start to=$&window_stop
 meas tran vout_pp pp v(vout) from=$&window_start to=$&window_stop
 meas tran vll_pp pp v(vll) from=$&window_start to=$&window_stop
+meas tran vlogic_v find v(vlogic) at=$&window_stop
 meas tran edge_first when v(osc)=$&osc_threshold rise=1 td=$&window_start
 meas tran edge_last when v(osc)=$&osc_threshold rise=last
 meas tran input_start find v(input_energy) at=edge_first
