@@ -226,6 +226,13 @@ check at 87 minutes. The longest run, startup, takes over an hour by itself, so 
 much below that without a faster simulation. Every bench has a `minutes` time-out of at least three
 times its run in that CI.
 
+The CI run of commit 7f0ee61 took 97 minutes. The whole-circuit decks have not changed since, and a stop is
+fixed by the netlist and the cap, so those runs end at the same caps again. Before the final run we
+estimated it from there: the logic_off bench at three corners (4 to 8 minutes each, measured side by side)
+and again for its planted fault, the gated runs of steady and quiescent (under a minute each) and the
+second regulator run of model_parameters (seconds) add about 10 minutes, so 100 to 110 minutes in all,
+over the 60 required.
+
 ## Trim logic
 
 The trim logic, rtl/osc_trim.sv, runs on osc and stops its own clock once done is asserted. The gate is the
