@@ -107,15 +107,6 @@ def test_short_run_fails():
         bench.gated_figures(table)
 
 
-@pytest.fixture
-def signoff(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr(spicerun, "kit_cells", lambda: ".include cells_of_the_kit.spice")
-    return tmp_path
-
-
 def write_table(path, table):
     names = list(table)
     rows = np.column_stack([table[name] for name in names])

@@ -28,15 +28,6 @@ load_pj = 100
 """
 
 
-@pytest.fixture
-def signoff(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr(spicerun, "kit_cells", lambda: ".include cells_of_the_kit.spice")
-    return tmp_path
-
-
 def fake_ngspice(monkeypatch, outcomes):
     """ngspice replaced by one (log, exit code) a call; returns the caps in ns that were tried."""
     caps, outcomes = [], list(outcomes)
