@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import logic_off_bench as bench  # noqa: E402
+import spicerun  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 SUPPLY = 1.2

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import spicerun  # noqa: E402
 import whole_bench  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
