@@ -226,14 +226,14 @@ covers it.
      - Every whole-circuit bench is a command bench (scripts/whole_bench.py) that reruns a stopped run at
        the next cap of a fixed ladder (steady from 0.8 ns, the other three from 1.0 ns) and prints ``step_cap_ns`` and
        ``stopped_attempts``. Any other ngspice error fails at once.
-     - Every whole-circuit bench at every corner. The agreement pair of steady runs across caps is open
-       (``cap_agreement``).
+     - Every whole-circuit bench at every corner: in the CI run of commit a784c45 eleven of the twelve runs
+       ended at their first cap and startup at ff_hot at its second.
    * - F17
      - CI took 102 minutes, over the 60 required.
      - high
      - The start-up run ends once its last window is read (250 us, from 350 us), and the release rows moved
        to the replica bench.
-     - The final CI run's wall time; ``ci_time`` stays in signoff/pending while it is over 60 minutes.
+     - The CI run of commit a784c45 took 47 minutes (README, Benches and CI time).
    * - F18
      - The model's trim residual chooses and judges the code at the corner's own temperature and supply.
      - medium
@@ -286,7 +286,7 @@ covers it.
      - high
      - Both benches stay. Every run ends after its last window, and the release rows moved to the replica
        bench.
-     - The final CI run's wall time.
+     - The CI run of commit a784c45: 47 minutes, 37 of them in the spec check.
    * - P4
      - A ladder's first cap that stops the longest run near its end wastes most of a run.
      - high
@@ -299,5 +299,6 @@ covers it.
      - Run with the hold block in the netlist (commit 8b472ea): at ff_hot 0.8 against 1.2 ns agreed within
        0.02 mV and 0.19 point, the difference all in the energy drawn from vin at the switching edges. At
        tt no cap from 0.9 to 1.3 ns ended, and 0.7 against 0.8 ns agreed within 0.017 point.
-     - The record of design failures; open in signoff/pending (``cap_agreement``) because the pair was not
-       made on the final netlist and tt has no 1.2 ns side.
+       On the final decks, 0.8 against 1.2 ns agreed within 0.02 mV and 0.15 point at ff_hot and 0.03 point
+       at tt.
+     - The record of design failures (cap agreement on the final netlist).

@@ -28,7 +28,7 @@ LOGIC_ROWS = {"logic_bench": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flo
               "flow_setup_slack": "routed netlist", "flow_hold_slack": "routed netlist"}
 # rows of the project's own that a user of the IP reads
 MAIN_OWN_ROWS = ("clock_edges", "clock_dead_time", "phase_margin_zero_load", "replica_clearance", "step_dip",
-                 "step_overshoot", "release_undershoot")
+                 "step_overshoot", "release_undershoot", "release_replica", "logic_off_power")
 
 
 # figures a bench prints that no row judges, each given after the row named

@@ -27,7 +27,9 @@ GATED_WINDOW = (1e-6, 5e-6)
 
 # Step caps in ns, tried in order; a run that stops in ngspice is rerun at the next cap. A stop in the
 # power-up ramp costs a minute, one at the release about three.
-LADDER_NS = (20, 10, 30, 5)
+# 7 ns ended the ss_cold run of the planted header-on fault, which stopped in the ramp at 20, 10 and 30 ns
+# and at the release at 5 ns.
+LADDER_NS = (20, 10, 30, 7, 5)
 ATTEMPT_MINUTES = 60
 STOPPED = re.compile(r"timestep too small[^\n]*", re.I)
 

@@ -76,52 +76,51 @@ sg13g2_decap_4, so the bench's rail falls faster than the chip's, and its search
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
-From `bash .ci/run` in a fresh clone of commit 3ae52fd with an empty HOME (102 minutes on 8 cores). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
+From `bash .ci/run` in a fresh clone of commit a784c45 with an empty HOME (47 minutes on 8 cores; yersub ended SIGNOFF FAIL on its planted header-on fault alone, see below). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
 | vout_typical | at least 0.36 and at most 0.44 V | 0.3794 |  |  | mixed | met |
 | vll_typical | at least 0.54 and at most 0.66 V | 0.5901 |  |  | mixed | met |
-| headroom | at least 0 mV |  |  |  |  | error |
-| converter_efficiency | at least 65 % | 72.89 | 75.08 | 66.44 | mixed | met |
-| vout_ripple | at most 10 mVpp | 1.088 | 0.7467 | 1.06 | mixed | met |
+| headroom | at least 0 mV | 196.7 | 55.1 | 346.9 | mixed | met |
+| converter_efficiency | at least 65 % | 72.89 | 75.08 | 66.29 | mixed | met |
+| vout_ripple | at most 10 mVpp | 1.088 | 0.7448 | 1.059 | mixed | met |
 | replica_current | at most 6 % | 1.4 | 4.602 | 5.597 | mixed | met |
-| oscillator_frequency | at least 0.92 and at most 1.08 MHz |  |  |  |  | open (pending) |
-| startup | at most 300 us |  |  |  |  | error |
+| oscillator_frequency | at least 0.92 and at most 1.08 MHz | 0.9864 | 1.009 | 1.015 | mixed | met |
+| startup | at most 300 us | 34.65 | 63.33 | 23.38 | mixed | met |
 | phase_margin | at least 45 deg | 81.42 | 82.03 | 80.77 | mixed | met |
-| quiescent_power | at most 3 uW | 2.375 |  |  | mixed | met |
+| quiescent_power | at most 3 uW | 2.383 |  |  | mixed | met |
 | converter_efficiency_stretch | at least 80 % | 72.89 |  |  | mixed | stretch, missed or not measured |
 | total_efficiency | at least 60 % | 45.03 |  |  | mixed | stretch, missed or not measured |
 | model_agreement | at most 3 points | 0.4466 |  |  | mixed | met |
 | logic_bench | at most 0 | 0 |  |  | no block | met |
 | logic_reset | at most 0 | 0 |  |  | no block | met |
 | flow_violations | at most 0 | 0 |  |  | no block | met |
-| flow_setup_slack | at least 0 ns | 330.4 |  |  | no block | met |
+| flow_setup_slack | at least 0 ns | 330.3 |  |  | no block | met |
 | flow_hold_slack | at least 0 ns | 0.11 |  |  | no block | met |
-| clock_edges | at most 3 ns |  |  |  |  | open (pending) |
-| clock_dead_time | at least 30 ns |  |  |  |  | open (pending) |
+| clock_edges | at most 3 ns | 2.059 | 2.279 | 2.052 | mixed | met |
+| clock_dead_time | at least 30 ns | 53.5 | 56.1 | 37.87 | mixed | met |
 | phase_margin_zero_load | at least 45 deg | 80.15 | 80.67 | 80.27 | mixed | met |
 | replica_clearance | at least 15 mV | 189.6 | 51.19 | 341.3 | mixed | met |
 | step_dip | at most 40 mV | 38.97 | 35.55 | 39.53 | mixed | met |
-| step_overshoot | at most 40 mV | 21.2 | 12.17 | 30.21 | mixed | met |
-| startup_clearance | at least 15 mV |  |  |  |  | error |
+| step_overshoot | at most 40 mV | 19.37 | 8.549 | 28.03 | mixed | met |
+| startup_clearance | at least 15 mV | 196.7 | 55.1 | 346.9 | mixed | met |
 | zero_load_replica | at least 7.5 and at most 12.5 nA | 10.46 |  |  | mixed | met |
-| release_replica | at least 7.5 and at most 12.5 nA |  |  |  |  | error |
-| release_undershoot | at most 20 mV |  |  |  |  | error |
-| model_trim_residual | at most 6 % | 1.105 | 1.101 | 1.137 | mixed | met |
+| release_replica | at least 7.5 and at most 12.5 nA | 10.11 | 9.751 | 10.67 | mixed | met |
+| release_undershoot | at most 20 mV | 1.361 | 0.8702 | 1.515 | mixed | met |
+| model_trim_residual | at most 6 % | 1.105 | 2.52 | 5.905 | mixed | met |
+| logic_off_power | at most 0.1 uW | 0.0003048 | 9.861e-05 | 0.004441 | mixed | met |
 <!-- end of results -->
 
-Two whole-circuit runs stopped in ngspice at an osc edge under the 0.8 ns step cap: startup at ff_hot at
-45.0 us and osc_trim at ff_hot at 209.9 us. signoff records no figure for a row that misses one corner, so
-the rows those two benches give are blank above, although tt and ss_cold ran to their end. startup read
-34.6 and 63.3 us to settle, 196.8 and 55.1 mV of clearance, 10.45 and 10.53 nA after the release and 0.52
-and 0.22 mV of release dip (tt, ss_cold). osc_trim read 0.986 and 1.009 MHz (codes 0111 and 0101), 1.99
-and 2.22 ns edges and 53.5 and 56.1 ns of dead time. The five start-up rows marked error were not yet in
-signoff/pending when the run started, so yersub ended SIGNOFF FAIL. They are now, so the same results give
-SIGNOFF OPEN. The efficiency at 20 uA before the start-up bench's release was 82.3 and 83.2% (tt, ss_cold).
-The model at tt, on block parameters made in the same run, gives 73.4% against 72.9% on transistors at
-the model's code. signoff/pending lists every open row with its reason, and doc/datasheet.md has the same
-run in a datasheet's form.
+Every row is met at every corner it names. The whole-circuit runs ended at their ladder's first cap but
+one: startup at ff_hot stopped at 153.1 us under 1.0 ns and ended under 1.2 ns. converter_efficiency and
+quiescent_power count the hold block's draw after done from the logic_off bench (0.0044 uW at ff_hot),
+because the whole-circuit decks do not carry the block. The one failure of the run was the planted
+header-on fault, which stopped at every cap of the logic_off ladder at ss_cold and so gave an error
+instead of a miss there. The ladder now holds a 7 ns cap that ends that run, and the design's own figures
+are unchanged by it. The model at tt, on block parameters made in the same run, gives the efficiency
+within 0.45 points of the transistors at the model's code. signoff/pending lists every open item with
+its reason, and doc/datasheet.md has the same run in a datasheet's form.
 
 Before trim, read at 27 C and 1.2 V on each corner's process, where the trim runs, the replica current at code 1000 was off by 0.2 to 8.6% at tt, 1.0 to 10.6% at ss_cold and
 0.3 to 8.7% at ff_hot over the ten draws (untrimmed_error_pct of the replica bench, same run), against
@@ -203,35 +202,30 @@ where the logic's clock gate is closed as after done). With no search to wait fo
 before the window at 75 to 100 us. `signoff sim signoff/yersub.toml model --corner tt` on commit 9604371
 read 72.73% on transistors at code 0111 against 73.23% from the model, 0.51 points, in 19 minutes.
 
-The table gives what the CI run of commit 3ae52fd took, with eight runs sharing the machine. A
-whole-circuit microsecond cost about 11 CPU-seconds under the 0.8 ns cap there, and the whole-circuit
-benches held 2.9 ms of transient in all.
+The table gives what the CI run of commit a784c45 took, with eight runs sharing the machine. The
+whole-circuit benches held 2.86 ms of transient in 172 CPU-minutes, about 60 a simulated millisecond
+(steady about 78).
 
 | bench | runs | simulated time each | CPU-minutes a run |
 |---|---|---|---|
-| steady | 3 | 250 us | 46 to 47 |
-| startup (with the release) | 3 | 350 us | 64 to 65 (the ff_hot run stopped at 45.0 us) |
-| osc_trim | 3 | 235 us | 28 (the ff_hot run stopped at 209.9 us) |
-| quiescent | 1 | 250 us | 40 |
-| model (block parameters at tt, then 100 us with the code held) | 1 | 100 us | 22 |
-| model_parameters (block runs) | 3, and 3 more for the planted fault | none of the whole circuit | 7 to 10 |
-| replica (bias and regulator) | 30 | 420 us | 2.4 to 3.4 |
+| steady | 3 | 250 us | 19 to 20 |
+| startup | 3 | 250 us | 16, and 24 at ff_hot with its stop at 153.1 us under 1.0 ns |
+| osc_trim | 3 | 235 us | 10 |
+| quiescent | 1 | 250 us | 17 |
+| model (block parameters at tt, then 100 us with the code held) | 1 | 100 us | 10 |
+| model_parameters (block runs) | 3, and 3 more for the planted fault | none of the whole circuit | 3.5 to 6 |
+| replica (bias and regulator, the trim search then the step and release) | 30 | 280 us and 300 us | 1.4 to 1.6 |
+| logic_off (routed logic on the kit's cells) | 3, and 3 more for the planted fault | 40 us and 5 us | 3.6 to 8 |
 | loop (.op and .ac) | 9 | none | under 1 |
 | logic_flow (two threads) | 1 | none | about 3 |
 
-The run took 102 minutes of wall time, 88 of them in signoff's spec check and 13 in its planted faults,
-against the 30 aimed at and the 60 required. It is listed in signoff/pending. signoff starts the runs in
-the order of the rows, so quiescent started 46 minutes in, behind the replica draws, and ended the spec
-check at 87 minutes. The longest run, startup, takes over an hour by itself, so the wall time cannot fall
-much below that without a faster simulation. Every bench has a `minutes` time-out of at least three
-times its run in that CI.
-
-The CI run of commit 7f0ee61 took 97 minutes. The whole-circuit decks have not changed since, and a stop is
-fixed by the netlist and the cap, so those runs end at the same caps again. Before the final run we
-estimated it from there: the logic_off bench at three corners (4 to 8 minutes each, measured side by side)
-and again for its planted fault, the gated runs of steady and quiescent (under a minute each) and the
-second regulator run of model_parameters (seconds) add about 10 minutes, so 100 to 110 minutes in all,
-over the 60 required.
+Before the run we estimated it at 100 to 110 minutes from the landed run of commit 7f0ee61 (97 minutes),
+whose whole-circuit decks are the same, plus about 10 minutes for the logic_off bench, its planted fault
+and the gated runs. It took 47 minutes: 37 in signoff's spec check and 9 in its planted faults, under the
+60 required but over the 30 aimed at. The whole-circuit runs were two to three times cheaper than in the
+runs of commits 3ae52fd and a5385b2, which shared the machine with other work, so the 97 minutes of the
+landed run are not a property of the decks. Every bench has a `minutes` time-out of at least three times
+its run.
 
 ## Trim logic
 

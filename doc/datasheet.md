@@ -1,6 +1,6 @@
 # Yersub datasheet
 
-Written by scripts/datasheet.py (`make datasheet`) from the CI run of commit 3ae52fd and the sweeps of make sweeps at commit 3ae52fd. Do not edit it by hand.
+Written by scripts/datasheet.py (`make datasheet`) from the CI run of commit a784c45 and the sweeps of make sweeps at commit 3ae52fd. Do not edit it by hand.
 
 Yersub supplies the always-on subthreshold domain of a smart-sensor chip on IHP SG13G2. A 2:1
 switched-capacitor converter takes the 1.2 V rail (1.1 to 1.3 V) down to V_LL, near 0.6 V, and a series
@@ -26,13 +26,23 @@ a few tens of microseconds, and the regulator's pass gate starts low, so V_OUT f
 replica current pulls the gate up. The oscillator search ends about 190 us after reset is released, and
 its logic then stops its own clock.
 
+The trim logic runs from its own rail, vlogic, behind a header in the hold block. Once done rises, an
+always-on set-reset bit closes four latches on the code and about half a microsecond later turns the
+header off, so after the search the logic draws only the header's off current (row logic_off_power).
+rst_n low opens the header again and starts a new search. Without clk_ref, done never rises and the logic
+stays clocked on its rail. It then draws its searching power on top of the figures below, 9.9 uW at
+the flow's fast corner by its power report (`make logic_flow`).
+
+The IP holds 172,531 um² of MIM, 98.7% of the 174,800 um² that the kit recommends for a whole chip (rule
+MIM.gR), so the 100 pF on vout must be built from MOS capacitance on the chip.
+
 ## Pins
 
 | pin | direction | level or range | connects to |
 |---|---|---|---|
 | vin | supply | 1.1 to 1.3 V | the 1.2 V rail |
 | gnd | ground | 0 V | chip ground |
-| iref | input, current | 100 nA sunk, diode near 0.35 V below vin | the chip's reference current |
+| iref | input, current | 100 nA sunk into two stacked nMOS diodes, about 0.5 V above gnd | the chip's reference current |
 | osc_trim_3 to osc_trim_0 | input | 0 or vin | the code of the osc_trim logic |
 | reg_trim_3 to reg_trim_0 | input, static | 0 or vin | fuses or a register, code chosen at 27 C and 1.2 V |
 | osc | output | 0 to vin, 1 MHz after trim | the osc_trim logic's clock |
@@ -54,35 +64,38 @@ its logic then stops its own clock.
 
 ## Electrical characteristics
 
-Figures from the CI run of commit 3ae52fd, simulated at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C) and ff_hot (1.3 V, 70 C). Min and max are taken over the three corners, their loads and mismatch draws, and typ is the tt figure. A row with figures at fewer corners than it names lost a run, and signoff/pending says why.
+Figures from the CI run of commit a784c45, simulated at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C) and ff_hot (1.3 V, 70 C). Min and max are taken over the three corners, their loads and mismatch draws, and typ is the tt figure (for a row over mismatch draws, the draw at tt nearest the limit). A row with figures at fewer corners than it names lost a run, and signoff/pending says why.
 
 | parameter | row | min | typ | max | unit | limit | simulated on | status |
 |---|---|---|---|---|---|---|---|---|
 | V_OUT at 10 uA, whole circuit on transistors | vout_typical | 0.3794 | 0.3794 | 0.3794 | V | at least 0.36 and at most 0.44 V | transistors (extracted power stage, schematic bias, clock and regulator) | met |
 | V_LL at 10 uA, whole circuit on transistors | vll_typical | 0.5901 | 0.5901 | 0.5901 | V | at least 0.54 and at most 0.66 V | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| least V_LL minus V_OUT at 20 uA in steady state, whole circuit on transistors | headroom | 55.1 | 196.8 | 196.8 | mV | at least 0 mV | transistors (extracted power stage, schematic bias, clock and regulator) | a run gave no value (figures at tt, ss_cold only), tt and ss_cold read from the bench's post script |
-| VIN to V_LL with clock and bias power at 10 uA, on the extracted power stage | converter_efficiency | 66.44 | 72.89 | 75.08 | % | at least 65 % | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| V_OUT ripple at 10 uA into 100 pF, transistors | vout_ripple | 0.7467 | 1.088 | 1.088 | mVpp | at most 10 mVpp | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| worst replica current error from 10 nA after trim, at 1 and 20 uA, over mismatch at every corner, transistors | replica_current | 0.3537 | 0.6331 | 5.597 | % | at most 6 % | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| after the 4-bit trim search, transistors with the logic | oscillator_frequency | 0.9864 | 0.9864 | 1.009 | MHz | at least 0.92 and at most 1.08 MHz | transistors (extracted power stage, schematic bias, clock and regulator) | a run gave no value, open (figures at tt, ss_cold only), tt and ss_cold read from the bench's post script |
-| V_OUT within 5% of final after a 10 us VIN ramp at 20 uA, transistors | startup | 34.64 | 34.64 | 63.32 | us | at most 300 us | transistors (extracted power stage, schematic bias, clock and regulator) | a run gave no value (figures at tt, ss_cold only), tt and ss_cold read from the bench's post script |
-| regulator loop at 1 and 20 uA into 100 pF, transistors | phase_margin | 80.77 | 82.84 | 85.39 | deg | at least 45 deg | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| zero load, transistors | quiescent_power | 2.375 | 2.375 | 2.375 | uW | at most 3 uW | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| least V_LL minus V_OUT at 20 uA in steady state, whole circuit on transistors | headroom | 55.1 | 196.7 | 346.9 | mV | at least 0 mV | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| VIN to V_LL with clock and bias power at 10 uA, on the extracted power stage | converter_efficiency | 66.29 | 72.89 | 75.08 | % | at least 65 % | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| V_OUT ripple at 10 uA into 100 pF, transistors | vout_ripple | 0.7448 | 1.088 | 1.088 | mVpp | at most 10 mVpp | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| worst replica current error from 10 nA after trim, at 1 and 20 uA, over mismatch at every corner, transistors | replica_current | 0.3537 | 1.4 | 5.597 | % | at most 6 % | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| after the 4-bit trim search, transistors with the logic | oscillator_frequency | 0.9864 | 0.9864 | 1.015 | MHz | at least 0.92 and at most 1.08 MHz | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| V_OUT within 5% of final after a 10 us VIN ramp at 20 uA, transistors | startup | 23.38 | 34.65 | 63.33 | us | at most 300 us | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| regulator loop at 1 and 20 uA into 100 pF, transistors | phase_margin | 80.77 | 81.42 | 85.39 | deg | at least 45 deg | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| zero load, transistors | quiescent_power | 2.383 | 2.383 | 2.383 | uW | at most 3 uW | transistors (extracted power stage, schematic bias, clock and regulator) | met |
 | converter_efficiency_stretch | converter_efficiency_stretch | 72.89 | 72.89 | 72.89 | % | at least 80 % | transistors (extracted power stage, schematic bias, clock and regulator) | stretch, missed |
 | total_efficiency | total_efficiency | 45.03 | 45.03 | 45.03 | % | at least 60 % | transistors (extracted power stage, schematic bias, clock and regulator) | stretch, missed |
 | converter efficiency at 10 uA, model against transistors | model_agreement | 0.4466 | 0.4466 | 0.4466 | points | at most 3 points | model against transistors | met |
 | logic_bench | logic_bench | 0 | 0 | 0 |  | at most 0 | RTL (Icarus) | met |
 | logic_reset | logic_reset | 0 | 0 | 0 |  | at most 0 | RTL (Icarus) | met |
 | flow_violations | flow_violations | 0 | 0 | 0 |  | at most 0 | routed netlist | met |
-| flow_setup_slack | flow_setup_slack | 330.4 | 330.4 | 330.4 | ns | at least 0 ns | routed netlist | met |
+| flow_setup_slack | flow_setup_slack | 330.3 | 330.3 | 330.3 | ns | at least 0 ns | routed netlist | met |
 | flow_hold_slack | flow_hold_slack | 0.11 | 0.11 | 0.11 | ns | at least 0 ns | routed netlist | met |
-| slowest edge of phi1, phi2 and osc into their real loads | clock_edges | 1.995 | 1.995 | 2.217 | ns | at most 3 ns | transistors (extracted power stage, schematic bias, clock and regulator) | a run gave no value, open (figures at tt, ss_cold only), tt and ss_cold read from the bench's post script |
-| least time with phi1 and phi2 both low | clock_dead_time | 53.5 | 53.5 | 56.1 | ns | at least 30 ns | transistors (extracted power stage, schematic bias, clock and regulator) | a run gave no value, open (figures at tt, ss_cold only), tt and ss_cold read from the bench's post script |
-| regulator loop at zero load into 100 pF, with only the standing sink | phase_margin_zero_load | 80.15 | 80.15 | 80.67 | deg | at least 45 deg | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| least V_LL minus V_OUT at 20 uA after trim, for every mismatch draw of the replica bench | replica_clearance | 51.19 | 194 | 350.6 | mV | at least 15 mV | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| V_OUT dip of a 1 to 20 uA load step with a 1 us edge, after trim, for every mismatch draw | step_dip | 15.58 | 34.41 | 39.53 | mV | at most 40 mV | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| V_OUT's highest point after a 1 to 20 uA load step with a 1 us edge, above its settled level at 20 uA, after trim, for every mismatch draw | step_overshoot | 0.2607 | 3.719 | 30.21 | mV | at most 40 mV | transistors (extracted power stage, schematic bias, clock and regulator) | met |
-| V_OUT below its final value after a 20 uA to zero release | release_undershoot | 0.2249 | 0.5166 | 0.5166 | mV | at most 20 mV | transistors (extracted power stage, schematic bias, clock and regulator) | a run gave no value (figures at tt, ss_cold only), tt and ss_cold read from the bench's post script |
+| slowest edge of phi1, phi2 and osc into their real loads | clock_edges | 2.052 | 2.059 | 2.279 | ns | at most 3 ns | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| least time with phi1 and phi2 both low | clock_dead_time | 37.87 | 53.5 | 56.1 | ns | at least 30 ns | transistors (extracted power stage, schematic bias, clock and regulator) | met |
+| regulator loop at zero load into 100 pF, with only the standing sink | phase_margin_zero_load | 80.15 | 80.15 | 80.67 | deg | at least 45 deg | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| least V_LL minus V_OUT at 20 uA after trim, for every mismatch draw of the replica bench | replica_clearance | 51.19 | 189.6 | 350.6 | mV | at least 15 mV | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| V_OUT dip of a 1 to 20 uA load step with a 1 us edge, after trim, for every mismatch draw | step_dip | 15.58 | 38.97 | 39.53 | mV | at most 40 mV | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| V_OUT's highest point after a 1 to 20 uA load step with a 1 us edge, above its settled level at 20 uA, after trim, for every mismatch draw | step_overshoot | -0.003258 | 19.37 | 28.03 | mV | at most 40 mV | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| V_OUT above its final value after a 20 uA to zero release, after trim, for every mismatch draw | release_overshoot | 58.98 | 82.53 | 93.42 | mV | none | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | no row judges it |
+| replica current 100 us after a 20 uA to zero release, after trim, for every mismatch draw, so V_OUT recovers and does not wind up | release_replica | 9.751 | 10.11 | 10.67 | nA | at least 7.5 and at most 12.5 nA | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| V_OUT below its final value after a 20 uA to zero release, after trim, for every mismatch draw | release_undershoot | 0.3304 | 1.361 | 1.515 | mV | at most 20 mV | transistors (bias and regulator, V_LL from the converter's Thevenin equivalent) | met |
+| draw from vin after done of the hold block, its header and the routed logic's kit cells behind it | logic_off_power | 9.861e-05 | 0.0003048 | 0.004441 | uW | at most 0.1 uW | transistors (routed logic as the kit's cells, hold block) | met |
 
 ## Curves
 
@@ -102,19 +115,19 @@ Bias and regulator on transistors (replica bench, V_LL from the converter's Thev
 
 ![Start-up at 20 uA](datasheet/startup.png)
 
-Transistors, the CI run of commit 3ae52fd, at tt, ss_cold (a run that stopped has no curve).
+Transistors, the CI run of commit a784c45, at tt, ss_cold, ff_hot (a run that stopped has no curve).
 
 ### Loop gain and phase at 1 and 20 uA
 
 ![Loop gain and phase at 1 and 20 uA](datasheet/loop.png)
 
-Transistors (bias and regulator, V_LL from the converter's Thevenin equivalent), the CI run of commit 3ae52fd: tt, 1 uA; tt, 20 uA; ss_cold, 1 uA; ss_cold, 20 uA; ff_hot, 1 uA; ff_hot, 20 uA.
+Transistors (bias and regulator, V_LL from the converter's Thevenin equivalent), the CI run of commit a784c45: tt, 1 uA; tt, 20 uA; ss_cold, 1 uA; ss_cold, 20 uA; ff_hot, 1 uA; ff_hot, 20 uA.
 
 ### Trim residual over mismatch draws
 
 ![Trim residual over mismatch draws](datasheet/trim.png)
 
-Model over 200 draws from make sweeps at commit 3ae52fd, and the ten transistor draws of the CI run of commit 3ae52fd.
+Model over 200 draws from make sweeps at commit 3ae52fd, and the ten transistor draws of the CI run of commit a784c45.
 
 ### Ripple against capacitor size
 

@@ -257,3 +257,8 @@ At tt no cap from 0.9 to 1.3 ns ended steady (see the stops below), so the tt si
 The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as a plain copy with more nodes saved, and the partial table of osc_trim at ff_hot under 1.0 ns) came in the middle of an osc edge during the search, with vlogic held at 1.199 and 1.293 V by the header and the decap, so they are the osc-edge divergence of the kit notes and not a floating rail. Every stop in the table but startup's at 1.0 ns and osc_trim's at ss_cold under 1.2 ns came before done, and in that last one the partial table shows an osc edge with vlogic at 1.070 V and the held code 0101 within 0.22 mV. The netlist before the hold block (commit 7f0ee61) stopped too, steady at tt under 1.0 ns at 113.868 us and quiescent at tt under 1.2 ns at 68.156 us, so the hold block is not shown to cause the stops at tt. No fix was found, and quiescent at tt gives no figure on its ladder. Outside the ladder, quiescent at tt ended under 0.7 ns (2.3544 uW, 10.464 nA, V_OUT 0.37973 V) and under 0.9 ns (2.3560 uW, 10.464 nA, 0.37973 V).
 
 **The hold block left the whole-circuit benches again.** With the block and the rail's decap in the netlist (commit 8b472ea, above), quiescent at tt ended at no cap of its ladder, and osc_trim and startup at tt and ss_cold had no full-length run that ended, so a CI run on that netlist could stop at every cap of a ladder and give no figure. Before that, only the port cells on vlogic stopped every run within 28 us (commit cc60ac8), and a 40 us copy with 40 decap cells ran through, so this is the third attempt. The runs that 8b472ea had not ended were then made on the same decks at a 0.8 ns cap (`signoff sim signoff/yersub.toml BENCH --corner CORNER --at step_cap=0.8` on commit f1cf4c6, which puts those decks on the present tree): osc_trim stopped at 124.510 us at tt and 73.352 us at ff_hot, and startup at 69.097 us at tt and 71.645 us at ss_cold, so no first cap is known to end them. The whole-circuit benches therefore keep the netlist that ended every run in the CI run of commit 7f0ee61, and steady and quiescent add the hold block's whole draw after done from the logic_off bench's gated run at their own corner. `signoff sim signoff/yersub.toml steady --corner ff_hot` on commit 10244cc read 0.00444 uW for it and 66.29% of converter efficiency with it counted, at a 0.8 ns cap with no stop.
+
+**The header-on fault stopped the logic_off bench at ss_cold.** In the CI run of commit a784c45 the planted fault (header gates on gnd) ran at tt and ff_hot, but at ss_cold its on run stopped in the power-up ramp at 5.31, 5.38 and 5.27 us under 20, 10 and 30 ns and at the reset release (15.00 us) under 5 ns, so the row had an error there, not a miss, and signoff did not count the fault as caught. Plain ngspice copies of that run under 15, 25 and 40 ns stopped in the ramp too, and under 7 ns it ran to its end. The ladder is now 20, 10, 30, 7 and 5 ns. The design's own runs end at 20 or 10 ns as before, so their figures do not change.
+
+**Cap agreement on the final netlist.** Steady at ff_hot read V_LL 0.639455 V, V_OUT 0.278413 V, 10.0428 uW in and 66.293% of converter efficiency under 0.8 ns (CI run of commit a784c45), and 0.639434 V, 0.278413 V, 10.0658 uW and 66.141% under 1.2 ns (`signoff sim signoff/yersub.toml steady --corner ff_hot --at step_cap=1.2` on the same commit), both with the hold block's 0.00444 uW counted: 0.02 mV, 0.000 mV and 0.15 point apart. At tt the CI run read 0.590094 V, 0.379432 V, 8.4255 uW and 72.886% under 0.8 ns, and the same decks under 1.2 ns (commit 7f0ee61, from the hold block's attempt above) 0.590072 V, 0.379427 V, 8.4225 uW and 72.912%: 0.02 mV and 0.03 point. Both pairs agree within the 2 mV and 0.2 point asked, ff_hot by the smaller margin, and as with the hold block in the netlist the difference at ff_hot is all in the energy drawn from vin.
+
