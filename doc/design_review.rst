@@ -233,7 +233,7 @@ covers it.
      - high
      - The start-up run ends once its last window is read (250 us, from 350 us), and the release rows moved
        to the replica bench.
-     - The CI run of commit a784c45 took 47 minutes (README, Benches and CI time).
+     - The CI run of commit b8b8583 took 52 minutes (README, Benches and CI time).
    * - F18
      - The model's trim residual chooses and judges the code at the corner's own temperature and supply.
      - medium
@@ -286,7 +286,7 @@ covers it.
      - high
      - Both benches stay. Every run ends after its last window, and the release rows moved to the replica
        bench.
-     - The CI run of commit a784c45: 47 minutes, 37 of them in the spec check.
+     - The CI run of commit b8b8583: 52 minutes, 39 of them in the spec check.
    * - P4
      - A ladder's first cap that stops the longest run near its end wastes most of a run.
      - high

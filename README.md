@@ -76,7 +76,7 @@ sg13g2_decap_4, so the bench's rail falls faster than the chip's, and its search
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
-From `bash .ci/run` in a fresh clone of commit a784c45 with an empty HOME (47 minutes on 8 cores; yersub ended SIGNOFF FAIL on its planted header-on fault alone, see below). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
+From `bash .ci/run` in a fresh clone of commit b8b8583 with an empty HOME (52 minutes on 8 cores, SIGNOFF PASS for both configurations). Mixed means the power stage extracted from its layout and the other blocks as schematics with estimated wire loads, and no block means a logic simulation or the flow. Each figure is the worst over the corner's loads and mismatch draws.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -115,10 +115,10 @@ From `bash .ci/run` in a fresh clone of commit a784c45 with an empty HOME (47 mi
 Every row is met at every corner it names. The whole-circuit runs ended at their ladder's first cap but
 one: startup at ff_hot stopped at 153.1 us under 1.0 ns and ended under 1.2 ns. converter_efficiency and
 quiescent_power count the hold block's draw after done from the logic_off bench (0.0044 uW at ff_hot),
-because the whole-circuit decks do not carry the block. The one failure of the run was the planted
-header-on fault, which stopped at every cap of the logic_off ladder at ss_cold and so gave an error
-instead of a miss there. The ladder now holds a 7 ns cap that ends that run, and the design's own figures
-are unchanged by it. The model at tt, on block parameters made in the same run, gives the efficiency
+because the whole-circuit decks do not carry the block. All four planted faults were caught. The
+header-on fault's run at ss_cold stopped under 20, 10 and 30 ns and ended under the ladder's 7 ns cap,
+which was added after the CI run of commit a784c45, where it stopped at every cap. The design's figures
+of that run and of this one are the same to the last digit. The model at tt, on block parameters made in the same run, gives the efficiency
 within 0.45 points of the transistors at the model's code. signoff/pending lists every open item with
 its reason, and doc/datasheet.md has the same run in a datasheet's form.
 
@@ -202,7 +202,7 @@ where the logic's clock gate is closed as after done). With no search to wait fo
 before the window at 75 to 100 us. `signoff sim signoff/yersub.toml model --corner tt` on commit 9604371
 read 72.73% on transistors at code 0111 against 73.23% from the model, 0.51 points, in 19 minutes.
 
-The table gives what the CI run of commit a784c45 took, with eight runs sharing the machine. The
+The table gives what the CI run of commit a784c45 took (the run of b8b8583 ran the same decks), with eight runs sharing the machine. The
 whole-circuit benches held 2.86 ms of transient in 172 CPU-minutes, about 60 a simulated millisecond
 (steady about 78).
 
@@ -221,8 +221,9 @@ whole-circuit benches held 2.86 ms of transient in 172 CPU-minutes, about 60 a s
 
 Before the run we estimated it at 100 to 110 minutes from the landed run of commit 7f0ee61 (97 minutes),
 whose whole-circuit decks are the same, plus about 10 minutes for the logic_off bench, its planted fault
-and the gated runs. It took 47 minutes: 37 in signoff's spec check and 9 in its planted faults, under the
-60 required but over the 30 aimed at. The whole-circuit runs were two to three times cheaper than in the
+and the gated runs. It took 47 minutes: 37 in signoff's spec check and 9 in its planted faults. The final
+run, of commit b8b8583, took 52 minutes (39 in the spec check and 13 in the faults, where the header-on
+fault now runs to its end at ss_cold), under the 60 required but over the 30 aimed at. The whole-circuit runs were two to three times cheaper than in the
 runs of commits 3ae52fd and a5385b2, which shared the machine with other work, so the 97 minutes of the
 landed run are not a property of the decks. Every bench has a `minutes` time-out of at least three times
 its run.

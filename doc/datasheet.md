@@ -1,6 +1,6 @@
 # Yersub datasheet
 
-Written by scripts/datasheet.py (`make datasheet`) from the CI run of commit a784c45 and the sweeps of make sweeps at commit 3ae52fd. Do not edit it by hand.
+Written by scripts/datasheet.py (`make datasheet`) from the CI run of commit b8b8583 and the sweeps of make sweeps at commit 3ae52fd. Do not edit it by hand.
 
 Yersub supplies the always-on subthreshold domain of a smart-sensor chip on IHP SG13G2. A 2:1
 switched-capacitor converter takes the 1.2 V rail (1.1 to 1.3 V) down to V_LL, near 0.6 V, and a series
@@ -64,7 +64,7 @@ MIM.gR), so the 100 pF on vout must be built from MOS capacitance on the chip.
 
 ## Electrical characteristics
 
-Figures from the CI run of commit a784c45, simulated at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C) and ff_hot (1.3 V, 70 C). Min and max are taken over the three corners, their loads and mismatch draws, and typ is the tt figure (for a row over mismatch draws, the draw at tt nearest the limit). A row with figures at fewer corners than it names lost a run, and signoff/pending says why.
+Figures from the CI run of commit b8b8583, simulated at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C) and ff_hot (1.3 V, 70 C). Min and max are taken over the three corners, their loads and mismatch draws, and typ is the tt figure (for a row over mismatch draws, the draw at tt nearest the limit). A row with figures at fewer corners than it names lost a run, and signoff/pending says why.
 
 | parameter | row | min | typ | max | unit | limit | simulated on | status |
 |---|---|---|---|---|---|---|---|---|
@@ -115,19 +115,19 @@ Bias and regulator on transistors (replica bench, V_LL from the converter's Thev
 
 ![Start-up at 20 uA](datasheet/startup.png)
 
-Transistors, the CI run of commit a784c45, at tt, ss_cold, ff_hot (a run that stopped has no curve).
+Transistors, the CI run of commit b8b8583, at tt, ss_cold, ff_hot (a run that stopped has no curve).
 
 ### Loop gain and phase at 1 and 20 uA
 
 ![Loop gain and phase at 1 and 20 uA](datasheet/loop.png)
 
-Transistors (bias and regulator, V_LL from the converter's Thevenin equivalent), the CI run of commit a784c45: tt, 1 uA; tt, 20 uA; ss_cold, 1 uA; ss_cold, 20 uA; ff_hot, 1 uA; ff_hot, 20 uA.
+Transistors (bias and regulator, V_LL from the converter's Thevenin equivalent), the CI run of commit b8b8583: tt, 1 uA; tt, 20 uA; ss_cold, 1 uA; ss_cold, 20 uA; ff_hot, 1 uA; ff_hot, 20 uA.
 
 ### Trim residual over mismatch draws
 
 ![Trim residual over mismatch draws](datasheet/trim.png)
 
-Model over 200 draws from make sweeps at commit 3ae52fd, and the ten transistor draws of the CI run of commit a784c45.
+Model over 200 draws from make sweeps at commit 3ae52fd, and the ten transistor draws of the CI run of commit b8b8583.
 
 ### Ripple against capacitor size
 
