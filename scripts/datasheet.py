@@ -60,6 +60,17 @@ def read_values(run_folder):
     return found
 
 
+def printed_once(log, name):
+    """The number a bench's log prints once as 'name = value'."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text()) if log.is_file() else []
+    if len(found) != 1:
+        raise DatasheetError(f"{log}: {name} is printed {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{log}: {name} = {found[0]} is not a number") from None
+
+
 def printed_values(run_folder, rows, values, status):
     """signoff keeps no figure of a row whose run failed at one corner, so for such a row the figures of
     the corners that ran are read from what their command or post script printed. Returns {row: [corners
@@ -74,14 +85,7 @@ def printed_values(run_folder, rows, values, status):
             log = next((folder / log for log in ("command.log", "post.log") if (folder / log).is_file()), None)
             if values.get(row["name"], {}).get(corner) or log is None:
                 continue
-            found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text())
-            if len(found) != 1:
-                raise DatasheetError(f"{log}: {name} is printed {len(found)} times, not once")
-            try:
-                value = float(found[0])
-            except ValueError:
-                raise DatasheetError(f"{log}: {name} = {found[0]} is not a number") from None
-            values.setdefault(row["name"], {})[corner] = [value]
+            values.setdefault(row["name"], {})[corner] = [printed_once(log, name)]
             read.setdefault(row["name"], []).append(corner)
     return read
 
@@ -97,14 +101,7 @@ def bench_printed(run_folder, figure):
         corner = run.name.split("_sample_")[0].split("_iload_")[0]
         if corner not in CORNERS:
             raise DatasheetError(f"{run}: no corner of {', '.join(CORNERS)}")
-        log = run / "command.log"
-        printed = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text()) if log.is_file() else []
-        if len(printed) != 1:
-            raise DatasheetError(f"{log}: {name} is printed {len(printed)} times, not once")
-        try:
-            found.setdefault(corner, []).append(float(printed[0]))
-        except ValueError:
-            raise DatasheetError(f"{log}: {name} = {printed[0]} is not a number") from None
+        found.setdefault(corner, []).append(printed_once(run / "command.log", name))
     if not found:
         raise DatasheetError(f"{folder}: no runs, so {figure} has no figures")
     return found

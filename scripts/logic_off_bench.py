@@ -2,7 +2,6 @@
 
 import dataclasses
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -31,7 +30,6 @@ GATED_WINDOW = (1e-6, 5e-6)
 # and at the release at 5 ns.
 LADDER_NS = (20, 10, 30, 7, 5)
 ATTEMPT_MINUTES = 60
-STOPPED = re.compile(r"timestep too small[^\n]*", re.I)
 
 # meters: the rail meter reads 1 V per nJ; the block, header and port meters 1 V per pJ or pC in the
 # gated run, and 1 V per nJ or nC in the on run, whose edges a finer meter would disturb
@@ -76,14 +74,10 @@ def simulate(run, folder, ladder_ns=LADDER_NS):
         attempt = f"logic_off_{run.name}_cap{cap:g}ns"
         table.unlink(missing_ok=True)
         log, returncode = spicerun.execute(run_deck(run, cap), attempt, folder, ATTEMPT_MINUTES)
-        if STOPPED.search(log):
+        if spicerun.stopped_attempt(log, returncode, f"in the {run.name} run", folder / f"{attempt}.log"):
             stopped.append(cap)
             print(f"note: the {run.name} run at a {cap:g} ns step cap stopped, see {attempt}.log")
             continue
-        if failure := spicerun.FAILURE.search(log):
-            raise MeasureError(f"ngspice failed in the {run.name} run ({failure[0].strip()}), see {folder / attempt}.log")
-        if returncode != 0:
-            raise MeasureError(f"ngspice exited with {returncode} in the {run.name} run, see {folder / attempt}.log")
         if not table.is_file():
             raise MeasureError(f"the {run.name} run wrote no table, see {folder / attempt}.log")
         kept = folder / f"logic_off_{run.name}.txt"

@@ -30,7 +30,7 @@ SWEEP_AGREEMENT = 0.01
 # Step caps tried in turn on a run that stops in ngspice: at 2 ns the sweep stopped at tt, and at 1 ns it
 # stopped once in 86 us, at an osc edge as the kit notes describe.
 STEP_CAPS = (1e-9, 0.7e-9)
-STOPPED = re.compile(r"(?i)timestep too small")
+STOPPED = spicerun.STOPPED
 
 PROBE_CURRENT = 20e-6
 PROBE_HZ = 10e3

@@ -12,6 +12,8 @@ KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 # a printed value or a measure, some with their window after the number, as signoff reads them
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[\s,].*)?$")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|undefined")
+# ngspice's stop at a time step it cannot solve, which only another step cap can get past
+STOPPED = re.compile(r"timestep too small[^\n]*", re.I)
 
 
 def environment(name):
@@ -76,6 +78,18 @@ def run_log(deck_text, name, folder, minutes=40):
         raise MeasureError(f"ngspice exited with {returncode} on {Path(folder) / name}.sp")
     parse_figures(log)
     return log
+
+
+def stopped_attempt(log, returncode, where, log_path):
+    """The 'Timestep too small' line of an attempt that stopped, None for one that ran to its end, and a
+    failure for any other error in its log or a non-zero exit."""
+    if stop := STOPPED.search(log):
+        return stop
+    if failure := FAILURE.search(log):
+        raise MeasureError(f"ngspice failed {where} ({failure[0].strip()}), see {log_path}")
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with {returncode} {where}, see {log_path}")
+    return None
 
 
 def execute(deck_text, name, folder, minutes=40):

@@ -38,7 +38,6 @@ def caps(ladder_ns=LADDER_NS):
 # a guard against a hung ngspice only; signoff's own time-out covers the whole ladder
 ATTEMPT_MINUTES = 240
 
-STOPPED = re.compile(r"timestep too small[^\n]*", re.I)
 STOP_TIME = re.compile(r"time\s*=\s*([-+0-9.eE]+)")
 
 @dataclasses.dataclass(frozen=True)
@@ -125,7 +124,7 @@ def ladder(name, bench, folder):
             table.unlink(missing_ok=True)
 
         log, returncode = spicerun.execute(attempt_deck(bench.deck, cap), attempt, folder, ATTEMPT_MINUTES)
-        if stop := STOPPED.search(log):
+        if stop := spicerun.stopped_attempt(log, returncode, f"at a {cap:g} ns step cap", folder / f"{attempt}.log"):
             stopped += 1
             # Keep the stopped attempt's partial table apart, so that only the run that ends is measured.
             if table and table.exists():
@@ -134,10 +133,6 @@ def ladder(name, bench, folder):
             where = f"{float(at[1]) * 1e6:.3f} us" if at else "an unknown time"
             print(f"note: the attempt at a {cap:g} ns step cap stopped at {where}, see {attempt}.log")
             continue
-        if failure := spicerun.FAILURE.search(log):
-            raise MeasureError(f"ngspice failed at a {cap:g} ns step cap ({failure[0].strip()}), see {folder / attempt}.log")
-        if returncode != 0:
-            raise MeasureError(f"ngspice exited with {returncode} at a {cap:g} ns step cap, see {folder / attempt}.log")
 
         printed = printed_figures(log)
         if missing := [figure for figure in bench.printed if figure not in printed]:
