@@ -4,13 +4,14 @@ Replica current after the reference trim, bias and regulator on transistors
 .include $SIGNOFF_HEADER
 .param supply={vtrim} reg_code=8
 .param iload=1u load_later=1u load_change=1 load_release=1
-.param settle=100u recovery=60u average=10u step_at=100u release_at=200u stop=300u block_step=10n trim_base=40 temp_corner=27
+.param settle=100u recovery=60u average=10u step_at=100u release_at=200u stop=300u step_load=20u block_step=10n trim_base=40 temp_corner=27
 .csparam settle={settle}
 .csparam recovery={recovery}
 .csparam average={average}
 .csparam step_at={step_at}
 .csparam release_at={release_at}
 .csparam stop={stop}
+.csparam step_load={step_load}
 .csparam block_step={block_step}
 .csparam trim_base={trim_base}
 .csparam trim_supply={vtrim}
@@ -107,19 +108,19 @@ end
 echo "trim_best $&best"
 echo "trim_time $&window_end"
 
-* the corner with the chosen code: 1 uA, then 20 uA with a 1 us edge, then a release to zero
+* the corner with the chosen code: 1 uA, then step_load with a 1 us edge, then a release to zero
 delete all
 alterparam supply = $&corner_supply
 alterparam reg_code = $&best
-alterparam load_later = 20u
+alterparam load_later = $&step_load
 alterparam load_change = $&step_at
 alterparam load_release = $&release_at
 reset
 option temp=$&corner_temp
-save v(vout) v(vll) i(vreplica)
+save v(vout) v(vll) i(vreplica) v(xregulator.pull_gate)
 tran 20n $&stop 0 $&block_step
 set wr_singlescale
 set wr_vecnames
-wrdata replica.txt v(vout) v(vll) i(vreplica)
+wrdata replica.txt v(vout) v(vll) i(vreplica) v(xregulator.pull_gate)
 .endc
 .end

@@ -3,11 +3,13 @@
 The bias and the regulator run on transistors with their real load, fed from the converter's Thevenin
 equivalent. benches/replica.sp trims at ttrim and vtrim and then checks the corner, all in one ngspice
 run, so that the mismatch draw holds throughout; this script sets its timing and reads its results.
+With the argument rest, the corner run holds 1 uA and the figures are those of the regulator at rest.
 """
 
 import os
 import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,10 @@ SETTLED_SPAN = 10e-6  # V_OUT's level at 20 uA just before the release, and at z
 OVERSHOOT_FROM = STEP_AT + 1e-6   # the end of the step's 1 us edge, so the level before it is never read as overshoot
 OVERSHOOT_TO = RELEASE_AT - SETTLED_SPAN
 STEP_CAP = 10e-9
+# At rest a draw whose fast pull-down idles half on cycles with a period of 30 us or more, so the rest run
+# reads a whole 100 us window after 100 us of power-up and settling.
+REST_STOP = 200e-6
+REST_SPAN = 100e-6
 
 READING = re.compile(r"(?m)^trim_read (\d+) (\S+) (\S+)\s*$")
 BEST = re.compile(r"(?m)^trim_best (\S+)\s*$")
@@ -118,11 +124,37 @@ def figures(readings, best, table):
     }
 
 
-def main():
+def rest_figures(readings, best, table):
+    """The replica current's mean error from 10 nA over the last REST_SPAN of a run held at 1 uA, with V_OUT's
+    peak-to-peak and pull_gate's highest level over the same window."""
+    missing = [name for name in ("time", "v(vout)", "i(vreplica)", "v(xregulator.pull_gate)") if name not in table]
+    if missing:
+        raise waveform.MeasureError(f"the rest run wrote no {', '.join(missing)}")
+    time, vout, replica, pull_gate = (table[name] for name in ("time", "v(vout)", "i(vreplica)", "v(xregulator.pull_gate)"))
+    if not all(np.all(np.isfinite(values)) for values in (time, vout, replica, pull_gate)):
+        raise waveform.MeasureError("the rest run wrote a value that is not finite")
+    if time[-1] < REST_STOP * 0.999:
+        raise waveform.MeasureError(f"the rest run ends at {time[-1] * 1e6:.1f} us, before {REST_STOP * 1e6:.0f} us")
+    start = REST_STOP - REST_SPAN
+    mean = waveform.average(time, replica, start, REST_STOP)
+    return {
+        "error_pct": abs(mean / TARGET - 1) * 100,
+        "untrimmed_error_pct": abs(readings[0][1] / TARGET - 1) * 100,
+        "trim_code": best,
+        "replica_rest_na": mean * 1e9,
+        "vout_rest_mvpp": waveform.peak_to_peak(time, vout, start, REST_STOP) * 1e3,
+        "pull_gate_rest_v": waveform.maximum(time, pull_gate, start, REST_STOP),
+    }
+
+
+def main(mode):
     folder = Path(spicerun.environment("dir"))
     timing = {"settle": SETTLE, "recovery": RECOVERY, "average": AVERAGE, "step_at": STEP_AT,
               "release_at": RELEASE_AT, "stop": STOP,
               "step_cap": STEP_CAP, "trim_base": TRIM_BASE, "temp_corner": spicerun.environment("temp")}
+    if mode == "rest":
+        # the load stays at 1 uA: no step inside the run and the release after its end
+        timing |= {"stop": REST_STOP, "step_at": REST_STOP, "release_at": 2 * REST_STOP, "step_load": 1e-6}
     deck = spicerun.deck("benches/replica.sp", {name: f"{value:g}" if isinstance(value, float) else value
                                                  for name, value in timing.items()})
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -134,7 +166,7 @@ def main():
         raise waveform.MeasureError("the trim search reported no end time")
     table = waveform.read_table(folder / "replica.txt")
     print(NOTE)
-    for name, value in figures(readings, best, table).items():
+    for name, value in (rest_figures if mode == "rest" else figures)(readings, best, table).items():
         print(f"{name} = {value:.6g}")
     print(f"simulated_us = {(float(trim_time[0]) + table['time'][-1]) * 1e6:.6g}")
     print(f"cpu_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.4g}")
@@ -142,4 +174,6 @@ def main():
 
 if __name__ == "__main__":
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-    main()
+    if sys.argv[1:] not in ([], ["rest"]):
+        sys.exit("usage: replica_bench.py [rest]")
+    main(sys.argv[1] if sys.argv[1:] else "step")

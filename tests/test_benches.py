@@ -283,6 +283,66 @@ def test_replica_run_that_ends_early_fails():
         replica_bench.figures([(8, 1e-8), (8, 1e-8)], 8, table)
 
 
+def rest_table(mean, swing=0.0, period=33e-6, pull_gate=0.0, stop=None):
+    """1 uA held to the end: a replica current of the given mean, V_OUT swinging by swing peak to peak with
+    the replica current in step with it, and pull_gate at its level from the middle of the run on."""
+    stop = replica_bench.REST_STOP if stop is None else stop
+    time = np.linspace(0, stop, 20001)
+    phase = np.sin(2 * np.pi * time / period)
+    # a whole number of periods in the window, so the mean is the mean given
+    window = (replica_bench.REST_STOP - replica_bench.REST_SPAN, replica_bench.REST_STOP)
+    assert round((window[1] - window[0]) / period, 6).is_integer() or swing == 0
+    return {"time": time, "v(vout)": 0.47 + swing / 2 * phase, "v(vll)": np.full_like(time, 0.62),
+            "i(vreplica)": mean * (1 + (0.5 if swing else 0.0) * phase), "v(xregulator.pull_gate)": np.where(time > stop / 2, pull_gate, 0.0)}
+
+
+def test_replica_rest_mean_error_in_both_directions():
+    result = replica_bench.rest_figures([(8, 10.6e-9), (5, 9.98e-9)], 5, rest_table(10.5e-9))
+    assert result["error_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert result["replica_rest_na"] == pytest.approx(10.5, rel=1e-3)
+    assert result["untrimmed_error_pct"] == pytest.approx(6.0, rel=1e-3)
+    assert result["trim_code"] == 5
+    result = replica_bench.rest_figures([(8, 10.6e-9), (5, 9.98e-9)], 5, rest_table(9.5e-9))
+    assert result["error_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert result["replica_rest_na"] == pytest.approx(9.5, rel=1e-3)
+
+
+def test_replica_rest_reads_the_mean_of_a_cycle_and_its_swing():
+    # a cycle of 25 us with the current swinging by half its mean: the mean is read, not a peak
+    table = rest_table(19.6e-9, swing=0.060, period=25e-6, pull_gate=0.42)
+    result = replica_bench.rest_figures([(8, 10.6e-9), (5, 9.98e-9)], 5, table)
+    assert result["error_pct"] == pytest.approx(96, rel=2e-3)
+    assert result["vout_rest_mvpp"] == pytest.approx(60, rel=2e-3)
+    assert result["pull_gate_rest_v"] == pytest.approx(0.42, rel=1e-6)
+    quiet = replica_bench.rest_figures([(8, 10.6e-9), (5, 9.98e-9)], 5, rest_table(10.0e-9, pull_gate=0.0))
+    assert quiet["vout_rest_mvpp"] == pytest.approx(0, abs=1e-9)
+    assert quiet["pull_gate_rest_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_replica_rest_ignores_the_power_up():
+    # pull_gate high and the current far off before the window, as at power-up, are not read
+    table = rest_table(10.1e-9)
+    early = table["time"] < replica_bench.REST_STOP - replica_bench.REST_SPAN - 1e-6
+    table["i(vreplica)"][early] = 40e-9
+    table["v(xregulator.pull_gate)"][early] = 1.2
+    result = replica_bench.rest_figures([(8, 10.6e-9), (5, 9.98e-9)], 5, table)
+    assert result["error_pct"] == pytest.approx(1.0, rel=1e-2)
+    assert result["pull_gate_rest_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_replica_rest_run_that_ends_early_or_lacks_a_trace_fails():
+    with pytest.raises(MeasureError):
+        replica_bench.rest_figures([(8, 1e-8), (8, 1e-8)], 8, rest_table(1e-8, stop=150e-6))
+    table = rest_table(1e-8)
+    del table["v(xregulator.pull_gate)"]
+    with pytest.raises(MeasureError):
+        replica_bench.rest_figures([(8, 1e-8), (8, 1e-8)], 8, table)
+    table = rest_table(1e-8)
+    table["i(vreplica)"][-5] = np.nan
+    with pytest.raises(MeasureError):
+        replica_bench.rest_figures([(8, 1e-8), (8, 1e-8)], 8, table)
+
+
 def test_loop_operating_point():
     assert loop_bench.operating_point("x\noperating_point 10.28 0.4676 0.5496\n") == (10.28, 0.4676, 0.5496)
     for log in ("operating_point 74.05 0.5376 0.5478\n", "operating_point 0.3 0.1 0.5\n", "no point here\n",
