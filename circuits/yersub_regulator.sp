@@ -67,30 +67,34 @@ XMN pgate iref_reg sink_mid gnd sg13_lv_nmos w=14u l=4u ng=2 as=4.06p ad=4.06p p
 XMNB sink_mid iref_reg gnd gnd sg13_lv_nmos w=1.4u l=40u ng=2 as=0.406p ad=0.406p ps=3.96u pd=3.96u $ copy of the diode, 20 nA
 
 * fast pull-down of the pass gate
-* A replica stack six times as wide as the replica feeds a pMOS mirror against two copies of the
-* reference's 20 nA, so sense_high rests near vin while the replica carries 10 nA. When V_OUT falls
-* about 15 mV below that, the sink wins, pull_gate rises, and the pull-down takes the pass gate down
+* A replica stack twelve times as wide as the replica feeds a pMOS mirror against a long sink on the
+* reference's gate, so sense_high rests near vin while the replica carries 10 nA. When V_OUT falls
+* about 11 mV below that, the sink wins, pull_gate rises, and the pull-down takes the pass gate down
 * within a few hundred nanoseconds, which the Miller path alone cannot do.
-XD17 sense_drain vsense ds16 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD16 ds16 vsense ds15 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD15 ds15 vsense ds14 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD14 ds14 vsense ds13 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD13 ds13 vsense ds12 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD12 ds12 vsense ds11 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD11 ds11 vsense ds10 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD10 ds10 vsense ds9 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD9 ds9 vsense ds8 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD8 ds8 vsense ds7 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD7 ds7 vsense ds6 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD6 ds6 vsense ds5 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD5 ds5 vsense ds4 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD4 ds4 vsense ds3 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD3 ds3 vsense ds2 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD2 ds2 vsense ds1 gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XD1 ds1 vsense gnd gnd sg13_lv_nmos w=6u l=0.13u ng=6 as=1.015p ad=1.015p ps=9.03u pd=9.03u
-XMDD sense_drain sense_drain vin vin sg13_lv_pmos w=1u l=1u ng=2 as=0.2175p ad=0.2175p ps=2.37u pd=2.37u $ short, for a mirror pole near 10 MHz
-XMDM sense_high sense_drain vin vin sg13_lv_pmos w=1u l=1u ng=2 as=0.2175p ad=0.2175p ps=2.37u pd=2.37u
-XMDN sense_high iref_reg gnd gnd sg13_lv_nmos w=2.8u l=40u ng=4 as=0.5075p ad=0.5075p ps=4.95u pd=4.95u $ about twice the reference, from its own gate
+* The trip point spreads by about 3 mV (one sigma) with the mirror's offset and the replica's own, and a
+* draw whose trip point reaches V_OUT's level holds the pull-down half on and cycles at light load. The
+* stack carries about 130 nA and the sink about 95 nA, so that sense_high slews fast enough to keep the
+* trip point that far down.
+XD17 sense_drain vsense ds16 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD16 ds16 vsense ds15 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD15 ds15 vsense ds14 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD14 ds14 vsense ds13 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD13 ds13 vsense ds12 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD12 ds12 vsense ds11 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD11 ds11 vsense ds10 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD10 ds10 vsense ds9 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD9 ds9 vsense ds8 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD8 ds8 vsense ds7 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD7 ds7 vsense ds6 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD6 ds6 vsense ds5 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD5 ds5 vsense ds4 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD4 ds4 vsense ds3 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD3 ds3 vsense ds2 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD2 ds2 vsense ds1 gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XD1 ds1 vsense gnd gnd sg13_lv_nmos w=12u l=0.13u ng=12 as=1.885p ad=1.885p ps=16.77u pd=16.77u
+XMDD sense_drain sense_drain vin vin sg13_lv_pmos w=1.4u l=1.4u ng=2 as=0.3045p ad=0.3045p ps=2.97u pd=2.97u $ 2 um2 each, so the pair's offset is about 2.2 mV (one sigma)
+XMDM sense_high sense_drain vin vin sg13_lv_pmos w=1.4u l=1.4u ng=2 as=0.3045p ad=0.3045p ps=2.97u pd=2.97u
+XMDN sense_high iref_reg gnd gnd sg13_lv_nmos w=5.2u l=40u ng=8 as=0.848p ad=0.848p ps=8.46u pd=8.46u $ about 95 nA with its drain near vin
 
 * trip stage and pull-down
 * pull_gate idles at ground, so the pull-down takes nothing from the error node. Long lv nMOS leak

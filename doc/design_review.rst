@@ -142,9 +142,9 @@ covers it.
    * - F6
      - A 20 uA to zero release dipped 30.4 mV at ss_cold, and a 1 to 20 uA step dipped about 120 mV.
      - medium
-     - A fast pull-down of the pass gate: a sense stack six times as wide as the replica, against twice
-       the reference, trips a stack of six short nMOS when V_OUT falls about 15 mV. A copy of the pass
-       device (1/167 of it) opens the stack's foot once it carries more than the load, which bounds the
+     - A fast pull-down of the pass gate: a sense stack twelve times as wide as the replica, against a
+       long sink of about 95 nA, trips a stack of six short nMOS when V_OUT falls about 11 mV. A copy of
+       the pass device (1/167 of it) opens the stack's foot once it carries more than the load, which bounds the
        overshoot after the step (``step_overshoot``, at most 40 mV).
      - ``release_undershoot``, ``step_dip`` and ``step_overshoot`` per draw at every corner (replica bench).
    * - F7
@@ -269,6 +269,11 @@ covers it.
        corner and draw, beside the release undershoot and replica rows that moved there from the start-up.
      - ``replica`` at three corners and ten draws, and the datasheet beside ``step_overshoot``; no limit
        or fast path yet (``release_overshoot`` in signoff/pending).
+   * - F23
+     - Draw 9 at ss, 0 C, 1.3 V idled with the fast pull-down half on, 6.5% high.
+     - high
+     - Sense branch at twice its current, mirror 2 um², trip about 11 mV down.
+     - ``rest_replica``, twenty draws at ss_cold and both supplies.
    * - P1
      - done comes from the gated rail, so it cannot hold the latches or the header once the rail falls.
      - high

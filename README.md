@@ -181,7 +181,12 @@ and ngspice then stops with 'Timestep too small' at a time fixed by the netlist 
 their runs in the CI run of commit a5385b2. A run that stops at every cap fails. Every bench prints the cap that gave its figures (step_cap_ns)
 and the attempts that stopped (stopped_attempts). The replica and loop benches run the bias and the
 regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
-phases held low, and say so in their output.
+phases held low, and say so in their output. The replica bench trims at 27 C and 1.2 V, then steps the
+load from 1 to 20 uA and releases it. The replica_rest bench runs the same trim and then holds 1 uA for
+200 us, and reads the replica current's mean, V_OUT's peak-to-peak and pull_gate's highest level over
+the last 100 us. A draw whose fast pull-down idles half on cycles there with a period of about 30 us,
+which the step run's 10 us window at 1 uA does not show. Row rest_replica runs it over twenty draws at
+ss_cold, at 1.1 and 1.3 V, where the trip stage's rest margin is least.
 
 The model_parameters bench simulates each block alone at every corner and writes the figures the model
 reads to model_parameters.json in its run folder. The clock runs twice. Bias, clock and the extracted power
@@ -215,6 +220,7 @@ whole-circuit benches held 2.86 ms of transient in 172 CPU-minutes, about 60 a s
 | model (block parameters at tt, then 100 us with the code held) | 1 | 100 us | 10 |
 | model_parameters (block runs) | 3, and 3 more for the planted fault | none of the whole circuit | 3.5 to 6 |
 | replica (bias and regulator, the trim search then the step and release) | 30 | 280 us and 300 us | 1.4 to 1.6 |
+| replica_rest (the same trim search, then 200 us at 1 uA) | 40 | 220 us and 200 us | 1.2 to 1.8 |
 | logic_off (routed logic on the kit's cells) | 3, and 3 more for the planted fault | 40 us and 5 us | 3.6 to 8 |
 | loop (.op and .ac) | 9 | none | under 1 |
 | logic_flow (two threads) | 1 | none | about 3 |

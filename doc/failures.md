@@ -135,6 +135,23 @@ The dips moved by less than 0.5 mV from the ten draws before the change (38.9, 3
 
 The four-times mirror with XMDN 10% wider also ran as `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` on the working tree: step_dip 24.1 to 39.43 mV (sample 5), step_overshoot at most 30.7 mV (sample 9), replica_current at most 5.60%, release_replica 10.41 to 10.67 nA, release_undershoot at most 1.52 mV, and 5.3 nA more from vin at ff_hot. It gained nothing on the worst draw, so the netlist was left as it was. The spread of the trip point has to narrow, or sense_high has to slew faster without more standing current, before the trip can move. The latch is the strongest lever found for the late draw. It pulls the pass gate down to the limit's level (about 0.44 V at ff_hot) even when the trip comes while the load is still near 8 uA, so on its own it lifts the early draw's overshoot. A stack of nine devices instead of six slows the pull-down enough to hold that overshoot on the copy, and this pair went into the netlist in commit e87cf88 and out again in its revert. On that netlist `taskset -c 5 signoff sim signoff/yersub.toml replica --corner ff_hot --samples 10` read step_dip from 16.5 to 32.72 mV (sample 5), step_overshoot from 13.8 to 38.81 mV (sample 9, against 30.2 mV before), replica_current at most 5.49%, clearance at least 341.4 mV, release_undershoot at most 1.50 mV, release_replica from 10.41 to 10.66 nA and release_overshoot from 91.3 to 93.5 mV, and `signoff sim signoff/yersub.toml loop --corner ff_hot` read 80.28 degrees at zero load. At ss_cold the same command with `--corner ss_cold` read step_dip from 13.9 to 35.07 mV (sample 5, 35.55 mV before), step_overshoot at most 17.4 mV, replica_current at most 4.57%, clearance at least 51.1 mV, release_undershoot at most 0.88 mV, release_replica from 9.75 to 10.08 nA and release_overshoot from 59.2 to 63.9 mV. The overshoot's margin at ff_hot fell from 9.8 to 1.2 mV, so at the earliest draw the margin has moved from one row to the other. At tt, `--corner tt --samples 6` read 28.1 to 36.14 mV (sample 5, so 3.86 mV of margin there), and sample 3 stopped with "Timestep too small" at 100.555 us of the corner run, right at the load step, with "trouble with node vin" as in the kit notes. The latch flips sense_high and pull_gate together inside one step, which is the kind of fast regenerative edge that makes the kit's PSP models run away in ngspice, so a replica run can no longer be trusted to end. The latch was taken out again. It needs a non-regenerative form, such as a sink that follows pull_gate's level without flipping it, and a stop that ends an early trip near the load's current instead of at the limit's. The part of the spread that the mirror does not carry was not traced to its devices, but the replica's own threshold sigma (2.6 mV) is the largest single term left.
 
+**Fast pull-down idling half on at rest.** The sense stack was six times the replica's width and XMDN carried about 51 nA, because its drain sits near vin, so at rest the mirror's output beat XMDN by only about 1.3 times. The trip point then lay about 9 mV below V_OUT's level at tt and 6 mV at ss, 0 C and 1.3 V, where XMDN's current rises with the supply, and it spread by about 4 mV (one sigma) over draws: about 3 mV from the offset of the 1 um² XMDD and XMDM pair, and 2.4 mV from the replica's threshold against the sense stack's. Draw 9 at ss, 0 C and 1.3 V (code 0101) idled with pull_gate at 0.57 V and V_OUT cycling by 3.1 mVpp, and its replica current averaged 6.54% above 10 nA over 100 us (row rest_replica, `signoff sim signoff/yersub.toml replica_rest --corner ss_cold --samples 20 --at vdd=1.1,1.3` on commit 5647b0f). The ten-draw replica bench never ran that draw at 1.3 V. The trip margin could not simply grow, because over the bench's draws the 1 to 20 uA dip rises by about 1.5 mV for each millivolt of margin, from about 21 mV at zero margin at ff_hot, where step_dip kept 0.47 mV. Most of the time from the trip point to the pull-down is sense_high slewing 140 mV (ff_hot) to 300 mV (tt) on a few nanoamps of shortfall.
+
+The attempts were judged on plain ngspice copies in build/dev: DC sweeps of a forced V_OUT for the margin (V_OUT at 10 nA of replica current less V_OUT where pull_gate reaches 0.2 V) over the bench's draws and codes, and steps at 60 us on draws 5 and 9 at ff_hot and tt. "Dip at zero margin" is each step's dip less 1.5 times its draw's margin.
+
+| change | margin spread at ff_hot (one sigma) | dip at zero margin, ff_hot | what went wrong |
+|---|---|---|---|
+| none | 3.2 mV | 20.9 mV | |
+| XMDD and XMDM 1 by 4 um | 2.4 mV | 26.5 mV | the mirror's gate capacitance slowed the trip; draw 5 dipped 45.6 mV |
+| sense stack of nine 3 um devices | 3.8 mV | 17 to 18.6 mV | the smaller stack's own offset widened the spread |
+| both of the above | 3.3 mV | 22.5 mV | no gain |
+| XMDN self-cascoded | 3.3 mV | 22 to 23 mV | the margin tripled and came out 1.7 times larger at 0 C than at 70 C |
+| a behavioural clamp holding sense_high just above XMIP's trip level (scratch only) | | 2.6 mV less (5 mV less at tt) | drawn as a pMOS clamp biased by two diodes it did not follow XMIP at ff_hot, where XMIP carries 8 nA at rest with 50 mV of gate drive |
+| sense stack and XMDN at 1.5 times their current, mirror 1.5 times the area, margin raised 2.5 mV | 2.8 mV | 18.3 mV | draw 5 dipped 40.6 mV |
+| the same at twice the current, mirror unchanged | 3.0 mV | 15.9 to 17.2 mV | draw 9 at tt stopped ngspice at 31.7 us of power-up |
+
+The kept design runs the sense branch at twice its current, so sense_high slews twice as fast, with the mirror at twice the area: a stack of 12 um devices (about 130 nA), XMDD and XMDM 1.4 by 1.4 um, and XMDN 5.2 by 40 um (about 95 nA). That narrowed the spread to 2.7 mV at ff_hot and 3.1 mV at ss, 0 C, and the margin was raised by about 2.5 mV, to a mean of 10 to 12 mV at tt, ff_hot and ss at 0 C and either supply. On the copies draw 9's margin went from -1.6 to 5.2 mV at ss, 0 C and 1.3 V, and it holds pull_gate at 10 uV at rest. From `signoff sim signoff/yersub.toml BENCH --corner ...` on the tree of the commit that made this change: rest_replica at most 2.79% over 40 runs (pull_gate at most 10 uV at rest); over ten draws step_dip 38.82, 35.83 and 39.60 mV and step_overshoot 13.85, 0.00 and 30.63 mV at tt, ss_cold and ff_hot (38.97, 35.55, 39.53 and 19.37, 8.55, 28.03 mV before); replica_current at most 5.52%; phase margins at least 80.18 degrees. The 60 us copy had read 39.00 mV for draw 5 at ff_hot, but with the step at 100 us, as in the bench, it reads 39.60 mV, so the step dip's margin at ff_hot is now 0.40 mV. Over twenty draws at ss_cold the dip of draw 11 is 41.17 mV at 1.1 V (45.73 mV before) and the worst at 1.3 V is 38.33 mV (42.85 mV before). The branch draws about 110 nA more from vin, which takes converter_efficiency at ff_hot from 66.29 to 65.35%, 0.35 points above the row (`signoff sim signoff/yersub.toml steady --corner ff_hot`, which stopped at the ladder's 0.8 ns cap and ended at 1.0 ns). At one and a half times the current the ff_hot dip misses, so no cheaper branch was found.
+
 ## Trim logic
 
 **A window holds the previous trial code.** The code changes two osc periods after a window opens, because the falling-edge window closes up to one and a half periods after the rising one and the decision waits for both. A window therefore holds about four edges of the previous trial code. A ring 0.3 edges above 63 can read 62 and keep its bit, and after the 16% jump from 1000 to 1100 a ring even 0.7 edges above 63 can. The windows are now bounded alternately by the rising and the falling edges of clk_ref, so after a code change the next window opens half a reference period later and holds the new code's edges only. The three missed cases pass, with four more just above the threshold after a fall of the code, and the search ends near 213 us instead of 165 us.
