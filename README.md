@@ -66,7 +66,7 @@ sg13g2_decap_4, so the bench's rail falls faster than the chip's, and its search
 | gnd | ground | 0 V | chip ground |
 | iref | input, current | 100 nA sunk into two stacked nMOS diodes, about 0.5 V above gnd | the chip's reference current |
 | osc_trim_3 to osc_trim_0 | input | 0 or vin | the code of the osc_trim logic |
-| reg_trim_3 to reg_trim_0 | input, static | 0 or vin | fuses or a register, code chosen at 27 C and 1.2 V |
+| reg_trim_3 to reg_trim_0 | input, static | 0 or vin | fuses or a register, holding the code whose replica current at mon is nearest 10 nA with 1 uA drawn from vout, at 27 C and 1.2 V (a code chosen at 10 uA of load fails replica_current at ff_hot) |
 | osc | output | 0 to vin, 1 MHz after trim | the osc_trim logic's clock |
 | vll | output | 0.54 to 0.66 V, 0 to 20 uA | the converter's output, tied to vll_reg in metal |
 | vll_reg | supply of the regulator | equal to vll | vll |

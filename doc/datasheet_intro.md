@@ -5,8 +5,10 @@ regulator makes V_OUT, about 0.38 V at typical, for loads of 0 to 20 uA from 0 t
 The regulator does not hold a fixed voltage. It sets V_OUT so that a replica of the load's logic gate
 carries 10 nA, so the load's gates keep the same on-current at every process corner and temperature. The
 oscillator that clocks the converter is trimmed to 1 MHz at power-up by a 4-bit search against a
-32.768 kHz reference, and the regulator's reference is trimmed once for each die by a static 4-bit code
-chosen at 27 C and 1.2 V.
+32.768 kHz reference, and the regulator's reference is trimmed once for each die by a static 4-bit code.
+The code is the one whose replica current at mon is nearest 10 nA with 1 uA drawn from vout, at 27 C and
+1.2 V. At ff the replica current falls with load, so a code chosen at 10 uA sits one step high in many
+draws and fails the replica_current row at ff_hot.
 
 {diagram}
 
