@@ -14,9 +14,9 @@ import waveform
 from waveform import MeasureError
 
 # Step caps in ns, in the order tried. A stop is fixed by the netlist and the cap, so only another cap can
-# end a stopped run. Each bench starts at the cap that ended most of its full-length runs of the present
-# netlist in CI (commit a5385b2): steady ended at 0.8 ns at every corner, while osc_trim, startup and
-# quiescent stopped at 0.8 ns in five of seven runs and four of those ended at 1.0 ns.
+# end a stopped run. Each bench starts at the cap that ended most of its full-length runs in CI: steady
+# ended at 0.8 ns at every corner but ff_hot, and osc_trim and startup at 1.0 ns at every corner (commit
+# 6f0863a), while quiescent stopped at 1.0 and 1.2 ns and ended at 0.8 ns.
 LADDER_NS = (0.8, 1.0, 1.2)
 LATE_LADDER_NS = (1.0, 1.2, 0.8)
 
@@ -72,7 +72,7 @@ BENCHES = {
     "startup": Bench("benches/startup.sp", table="startup.txt", finish=finish_startup, ladder=LATE_LADDER_NS),
     "osc_trim": Bench("benches/osc_trim.sp", table="osc_trim.txt", finish=finish_osc_trim, ladder=LATE_LADDER_NS),
     "quiescent": Bench("benches/quiescent.sp", printed=("vout_v", "power_uw", "replica_na"), finish=finish_plain,
-                       ladder=LATE_LADDER_NS, gated=True),
+                       gated=True),
     "step": Bench("benches/step.sp", printed=("vout_light_v", "step_dip_mv"), finish=finish_plain),
 }
 

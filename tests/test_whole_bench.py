@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -133,13 +134,14 @@ def test_one_cap_asked_for(monkeypatch):
 
 
 def test_late_benches_start_at_their_own_cap(signoff, monkeypatch):
-    bench = whole_bench.BENCHES["quiescent"]
+    bench = dataclasses.replace(whole_bench.BENCHES["quiescent"], ladder=whole_bench.LATE_LADDER_NS)
     caps = fake_ngspice(monkeypatch, [(STOP_LOG, 0), ("vout_v = 0.38\npower_uw = 2.4\nreplica_na = 10.5\n", 0)])
     cap, stopped, printed = whole_bench.ladder("quiescent", bench, signoff)
     assert caps == [1.0, 1.2]
     assert (cap, stopped) == (1.2, 1)
     assert printed["power_uw"] == 2.4
-    assert whole_bench.BENCHES["steady"].ladder[0] == 0.8
+    assert whole_bench.BENCHES["startup"].ladder == whole_bench.BENCHES["osc_trim"].ladder == (1.0, 1.2, 0.8)
+    assert whole_bench.BENCHES["steady"].ladder == whole_bench.BENCHES["quiescent"].ladder == (0.8, 1.0, 1.2)
 
 
 def test_gated_draw_is_added_to_the_input():

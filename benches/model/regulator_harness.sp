@@ -39,3 +39,6 @@ xload load 0 load_domain current={iload} later={load_later} change={load_change}
 .nodeset v(vout)=0.4 v(xregulator.pgate)=0.3 v(xregulator.cascode_bias)=0.7
 .nodeset v(xregulator.mirror_mid)={vdd-0.1} v(xregulator.output_mid)={vdd-0.1}
 .nodeset v(xbias.pg_mid)={vdd-0.1} v(xbias.reg_mid)={vdd-0.1}
+* The fast pull-down rests untripped. Without a guess on its nodes the operating point of one ss_cold
+* mismatch draw failed.
+.nodeset v(xregulator.sense_high)={vdd-0.05} v(xregulator.pull_gate)=0 v(xregulator.enable)={vdd} v(xregulator.limit)=0

@@ -176,9 +176,10 @@ reference, clk_ref, reset and the regulator's trim pins), and benches/lib/chip.s
 its load). Power is energy that the simulator integrates, never a sampled average of v·i. Each whole-circuit bench
 is a command bench, scripts/whole_bench.py, that runs its plain deck at a first step cap and reruns a
 stopped run at the next cap of its ladder. Across an osc edge Newton can diverge in the kit's PSP models,
-and ngspice then stops with 'Timestep too small' at a time fixed by the netlist and the cap. steady tries
-0.8, 1.0 and 1.2 ns, and osc_trim, startup and quiescent try 1.0, 1.2 and 0.8 ns, the caps that ended
-their runs in the CI run of commit a5385b2. A run that stops at every cap fails. Every bench prints the cap that gave its figures (step_cap_ns)
+and ngspice then stops with 'Timestep too small' at a time fixed by the netlist and the cap. steady and
+quiescent try 0.8, 1.0 and 1.2 ns, and osc_trim and startup try 1.0, 1.2 and 0.8 ns. In the CI run of
+commit 6f0863a steady ended at 0.8 ns at tt and ss_cold and at 1.0 ns at ff_hot, osc_trim and startup at
+1.0 ns at every corner, and quiescent stopped at 1.0 and 1.2 ns and ended at 0.8 ns. A run that stops at every cap fails. Every bench prints the cap that gave its figures (step_cap_ns)
 and the attempts that stopped (stopped_attempts). The replica and loop benches run the bias and the
 regulator on transistors, with V_LL from VIN/2 behind 1.25 kOhm and the drawn power stage on vll with its
 phases held low, and say so in their output. The replica bench trims at 27 C and 1.2 V, then steps the

@@ -279,3 +279,4 @@ The two stops whose waveforms were written (steady at tt under 1.2 ns, rerun as 
 
 **Cap agreement on the final netlist.** Steady at ff_hot read V_LL 0.639455 V, V_OUT 0.278413 V, 10.0428 uW in and 66.293% of converter efficiency under 0.8 ns (CI run of commit a784c45), and 0.639434 V, 0.278413 V, 10.0658 uW and 66.141% under 1.2 ns (`signoff sim signoff/yersub.toml steady --corner ff_hot --at step_cap=1.2` on the same commit), both with the hold block's 0.00444 uW counted: 0.02 mV, 0.000 mV and 0.15 point apart. At tt the CI run read 0.590094 V, 0.379432 V, 8.4255 uW and 72.886% under 0.8 ns, and the same decks under 1.2 ns (commit 7f0ee61, from the hold block's attempt above) 0.590072 V, 0.379427 V, 8.4225 uW and 72.912%: 0.02 mV and 0.03 point. Both pairs agree within the 2 mV and 0.2 point asked, ff_hot by the smaller margin, and as with the hold block in the netlist the difference at ff_hot is all in the energy drawn from vin.
 
+**Operating point of one draw after the sense branch doubled.** In the CI run of commit 6f0863a the model_parameters bench failed at ss_cold, because the operating point of mismatch draw 2 (replica_draw2) ended in 'Timestep too small' in gmin stepping, source stepping and the transient fallback. A guess that the fast pull-down rests untripped (sense_high 50 mV below vin, pull_gate and limit at ground, enable at vin) in the regulator's model harness gives it in 2.4 s (10.14 nA), and `signoff sim signoff/yersub.toml model_parameters --corner tt,ss_cold,ff_hot` then ran every draw (model_trim_residual 1.12 to 5.84%). In the same CI run quiescent stopped at 1.0 ns (162.8 us) and 1.2 ns (62.4 us) and ended at 0.8 ns after 45 minutes, the spec check's longest path, so its ladder now starts at 0.8 ns.
